@@ -1,0 +1,24 @@
+Rovant startup: oscillator from the settled disabled state; both TIAs from their stuck state at VDD
+.param dl=0 lmis=0 code=32
+.include benches/frontend.inc
+
+* IBIAS arrives after VDD
+ib vdd ibias pwl(0 0 50n 10u)
+rib vdd ibias 10meg
+
+* 10 mV kick (470 fC on C_T) with EN low at 0.3 us; EN edge at 1 us with a 1 mV imbalance (47 fC)
+ikick10 lref lsen pulse(0 4.7m 0.3u 10p 10p 100p 1)
+ven en_drive 0 pwl(0 0 1u 0 1.0001u {vdd})
+ren en_drive en 50
+ikick lref lsen pulse(0 0.47m 1u 10p 10p 100p 1)
+
+* TIA inputs and outputs start at VDD, as leakage leaves them before bias
+.ic v(vosp)={vdd} v(vosn)={vdd} v(vorp)={vdd} v(vorn)={vdd}
+.ic v(xdut.xsen.inp)={vdd} v(xdut.xsen.inn)={vdd} v(xdut.xref.inp)={vdd} v(xdut.xref.inn)={vdd}
+
+.control
+save v(en) v(lsen) v(lref) v(vosp) v(vosn) v(vorp) v(vorn) v(xdut.vcm) v(vdd)
+tran 0.1n 5u
+wrdata startup.txt v(en) v(lsen) v(lref) v(vosp) v(vosn) v(vorp) v(vorn) v(xdut.vcm) v(vdd)
+.endc
+.end

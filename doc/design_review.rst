@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. Each finding below was shown with a failing case worked by hand; the plan was changed
+as the fix says, and no limit was eased. A second reading of the plan, also by hand and with nothing simulated,
+added the cases S1 to S4. The last column names the run or test that covers each finding, or says that nothing
+covers it yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The mixer moves the 2.0 pF summing node between the OTA inputs each half period, a switched-capacitor
+       resistor of about 10 kohm. The OTA's baseband noise and offset see a gain G_lf = 1 + 2 R_f f_exc C_S
+       (about 13), which a held-phase .noise does not see, so resolution would have read 2.6 to 3.7 pH as under
+       2 pH.
+     - serious
+     - OTA 1/f noise of at most 0.45 uV/rtHz at 10 Hz, offset sigma at most 0.5 mV, A0 of at least 76 dB. The
+       noise bench measures G_lf in a clocked transient and applies it to the OTA's baseband noise.
+     - noise bench (g_lf beside res_ph); tests/test_noise.py (folding and G_lf arithmetic with known answers)
+   * - R2
+     - The sensor's net current and the reference current are in anti-phase, so identical mixer wiring gives
+       D_out = -dL/(beta Lref).
+     - serious
+     - The sensor mixer's outputs are crossed (PH1 to N, PH2 to P); the model is to carry signed phasors and the
+       search is to raise the code on a positive sample.
+     - transfer_tt over -10..+10 nH; tests/test_dout.py (flipped sign case)
+   * - R3
+     - A model anchored only at code 32 turns its slope error into offset after a 24-code trim (1.2% FS at a 2%
+       slope error).
+     - serious
+     - Each trim point runs the transistors at code 32, searches, runs them at the first pick, refits the offset
+       there, and searches again.
+     - not covered yet: the model and the search are not built (listed in signoff/pending)
+   * - R4
+     - At A0 = 60 dB the TIA's loop gain A0/G_lf leaves a gain error of 1.6 to 3.1% and INL near 0.6% FS; a
+       static OTA sweep would hide it.
+     - serious
+     - A0 of at least 76 dB at mid-swing and within 6 dB at full swing. The model's V_lim and channel transfer
+       come from channel runs with the mixer switching.
+     - stability bench prints a0_db at every corner; linearity row not covered yet (model not built)
+   * - R5
+     - The model loaded the reference coil with C_drr(code), although LREF carries the whole array at every code,
+       and ignored the 60 fF growth of the sensor summing node from code 32 to 56.
+     - moderate
+     - C_se,r is the whole array at every code; the sensor channel transfer is taken at several codes.
+     - not covered yet: the model is not built
+   * - R6
+     - At slow_cold a transmission gate across the tank is at or below threshold in both halves, so the
+       oscillator runs with EN low.
+     - moderate
+     - An NMOS-only switch of L about 1 um, at most 150 ohm at slow_cold.
+     - startup bench (decay_ok beside t90_us) at every corner and both temperatures
+   * - R7
+     - V_CM from IBIAS times a resistor reached 0.435 V at slow_cold, leaving 45 mV of OTA input headroom and
+       raising the mixer's R_on by 30 to 55%.
+     - moderate
+     - V_CM = 0.37 VDD from an rppd ratio; R_f of 60 kohm.
+     - dout and stability at slow_cold
+   * - R8
+     - The CPU count left out fault re-runs and per-die runs: about 85 whole-circuit runs, over the 30-minute aim.
+     - moderate
+     - Six mismatch samples, planted circuit faults on short rows, one timed slow_cold run.
+     - one timed slow_cold run and the CI wall time, both in the README
+   * - R9
+     - LREF carries 77.5 fF more than LSEN (the whole array against C_in), about 0.8% FS of offset at code 32 that
+       moves with the capacitor corners.
+     - minor
+     - A 77.5 fF dummy on LSEN with a replica of a bit switch's junctions, beside twins of C_ref and C_comp.
+     - transfer_tt at dL = 0
+   * - R10
+     - The output formula had a factor of 2 too many.
+     - minor
+     - Full scale is (2/pi) I_pk R_f.
+     - dout at dL = 10 nH (amp_v, dout)
+   * - R11
+     - The OTA's loop gain at 100 MHz is about 0.6 at a GBW of 150 MHz, so the plan's claim of loop gain at
+       2 f_exc was false.
+     - minor
+     - GBW of at least 300 MHz; the datasheet states that the ripple is held passively and cancels in the ratio.
+     - dout prints ripple_mv at dL = 10 nH
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With IBIAS late, leakage can leave the OTA outputs and inputs near VDD; the PMOS input pair is then cut
+       off, the NMOS second stage stays off, and the TIAs hold their outputs at VDD. No bench looked for it.
+     - serious
+     - See doc/failures.rst and the OTA schematic for the device that leaves this state.
+     - startup bench: both TIAs start from VDD with IBIAS late; t90_us is printed only when they settle at V_CM
+   * - S2
+     - The layout never enters sign-off, so the stability row could pass on the schematic while wiring lowers the
+       extracted phase margin, and an LVS error would pass.
+     - serious
+     - A configuration of kind analog for sens_channel, with DRC, LVS and the stability row on its extracted
+       netlist at every corner.
+     - not covered yet: the layout is not drawn (listed in signoff/pending)
+   * - S3
+     - The NMOS pair's grounded sources move the tank's common mode at 2 f_exc; C_in and C_drr add for common
+       mode, and a clock duty error rectifies this current into offset beyond the ratiometric limit.
+     - moderate
+     - See the comparator's schematic for the duty measured and the fix taken.
+     - comparator block deck (duty at every corner); dout_p5_high and dout_p5_low
+   * - S4
+     - Taking the model's V_os from the +5 nH transistor run lets a slope error of the model pass the agreement
+       row.
+     - moderate
+     - model_check takes V_os from a separate transistor run at dL = 0 and code 32 (six whole-circuit units).
+     - not covered yet: the model is not built (the rule stands in the pending entry of the model)

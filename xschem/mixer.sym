@@ -1,0 +1,27 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+B 5 -62.5 -42.5 -57.5 -37.5 {name=S dir=inout}
+B 5 57.5 -42.5 62.5 -37.5 {name=P dir=inout}
+B 5 57.5 -22.5 62.5 -17.5 {name=N dir=inout}
+B 5 -62.5 -22.5 -57.5 -17.5 {name=PH1 dir=in}
+B 5 -62.5 -2.5 -57.5 2.5 {name=PH2 dir=in}
+B 5 -62.5 17.5 -57.5 22.5 {name=VSS dir=inout}
+T {S} -55 -47 0 0 0.15 0.15 {}
+T {P} 55 -47 0 1 0.15 0.15 {}
+T {N} 55 -27 0 1 0.15 0.15 {}
+T {PH1} -55 -27 0 0 0.15 0.15 {}
+T {PH2} -55 -7 0 0 0.15 0.15 {}
+T {VSS} -55 13 0 0 0.15 0.15 {}
+T {@symname} -30 30 0 0 0.2 0.2 {}
+T {@name} -30 -80 0 0 0.2 0.2 {}
