@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 # leaf cells come from signoff (schematic, mismatch or extracted); the levels above them from levels.spice
-LEAVES := bias osc_lc comp_clk mixer ota trim_array
+LEAVES := bias osc_lc comp_clk mixer ota_core ota_cmfb trim_array
 
 .PHONY: all netlist sim check clean
 all: netlist

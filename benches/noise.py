@@ -261,7 +261,7 @@ def channel_power(folder, name, path, gain_lf, phases=(1, 2)):
         ota.append(o)
         fh, isw = read_table(os.path.join(folder, f"{name}_isw_{phase}.txt"), ("isw",))
         folded.append(noise.fold(fh, isw["isw"] ** 2, F_EXC, HARMONICS))
-        fz, z = read_table(os.path.join(folder, f"{name}_zt_{phase}.txt"), ("zt",))
+        _, z = read_table(os.path.join(folder, f"{name}_zt_{phase}.txt"), ("zt",))
         zt.append(float(z["zt"][0]))
     whole, ota = sum(whole) / len(phases), sum(ota) / len(phases)
     folded, zt = sum(folded) / len(phases), sum(zt) / len(phases)
@@ -279,8 +279,7 @@ def main():
     folder = bench.setting("DIR")
     kept = levels(bench.setting("NETLIST"))
 
-    if not os.environ.get("NOISE_SKIP_GLF"):
-        run(os.path.join(folder, "glf"), "Rovant noise: G_lf and channel gain, clocked sensor channel", glf_deck(kept))
+    run(os.path.join(folder, "glf"), "Rovant noise: G_lf and channel gain, clocked sensor channel", glf_deck(kept))
     t, columns = read_table(os.path.join(folder, "glf", "glf.txt"), ("vd",))
     vd = columns["vd"]
     gain_lf = noise.g_lf(t, vd, (T1 - WINDOW, T1), (T2 - WINDOW, T2), STEP)

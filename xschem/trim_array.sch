@@ -34,13 +34,13 @@ C {devices/lab_pin.sym} -1180 -730 0 0 {name=l9 lab=B5}
 C {devices/lab_pin.sym} -1180 -670 0 0 {name=l10 lab=S}
 C {devices/lab_pin.sym} -1220 -700 0 0 {name=l11 lab=TRIM5}
 C {devices/lab_pin.sym} -1180 -700 0 0 {name=l12 lab=VSS}
-T {to S: R_on C w < 0.01 at slow_cold} -1240 -770 0 0 0.15 0.15 {}
+T {to S: width with the bit, R_on C w 0.008 at slow_cold} -1240 -770 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -550 0 0 {name=MG5 l=0.25u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -580 0 0 {name=l13 lab=B5}
 C {devices/lab_pin.sym} -1180 -520 0 0 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} -1220 -550 0 0 {name=l15 lab=TB5}
 C {devices/lab_pin.sym} -1180 -550 0 0 {name=l16 lab=VSS}
-T {to VSS: half width, V_GS = VDD gives the same R_on} -1240 -620 0 0 0.15 0.15 {}
+T {to VSS: half width, V_GS = VDD keeps R_on below the S side} -1240 -620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1200 -400 0 0 {name=MIP5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -430 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} -1180 -370 0 0 {name=l18 lab=TB5}
