@@ -1,4 +1,4 @@
-tia loop gain by tian's method, mixer held in each phase
+loop gain by tian's method: tia loops with the mixer held in each phase, and the comparator's input stage
 .include build/xschem/bias.spice
 .include build/xschem/ota.spice
 
@@ -41,6 +41,33 @@ x2 vdd 0 on 0 x2p x2n y2p y2n tia_loop
 x3 vdd 0 0 on x3p x3n y3p y3n tia_loop
 x4 vdd 0 0 on x4p x4n y4p y4n tia_loop
 
+* loop 5: the comparator's resistive-feedback input stage, rebuilt from the kit devices of comp_clk.sch so
+* that the probe sits between the inverter's drains and what they drive; keep sizes in step with comp_clk.sch.
+* vc, which the duty loop holds at the gain stage's threshold, comes from a self-biased copy of that stage.
+.subckt comp_loop vdd vss lref xa yb
+xcc lref xin cap_cmim w=11.5e-6 l=11.5e-6 m=1
+xcw1 xin vss cap_cmim w=1.8e-6 l=1.8e-6 m=1
+xm1p xa xin vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1
+xm1n xa xin vss vss sg13_lv_nmos w=8u l=0.2u ng=2 m=1
+xrf yb xin vss rppd w=0.5e-6 l=40e-6 m=1 b=0
+xcw2 yb vss cap_cmim w=1.8e-6 l=1.8e-6 m=1
+xcl yb g2 cap_cmim w=16e-6 l=16e-6 m=1
+xrb vc g2 vss rppd w=0.5e-6 l=42e-6 m=1 b=0
+xcw3 g2 vss cap_cmim w=1.8e-6 l=1.8e-6 m=1
+xm2p z2 g2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
+xm2n z2 g2 vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+xm3p z3 z2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xm3n z3 z2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xrp vc vc vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 m=1
+xrn vc vc vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+cvc vc vss 2p
+.ends
+
+* lref from the tank's common mode through the coil resistance
+vlref lref_src 0 0.45
+rlref lref_src lref 10
+x5 vdd 0 lref x5p y5p comp_loop
+
 * probes: series voltage source and shunt current source at each output, driven in anti-phase for
 * the differential loop and in phase for the common-mode loop (which opens the cmfb sense too)
 v1p y1p x1p dc 0 ac 1
@@ -59,6 +86,8 @@ v4p y4p x4p dc 0 ac 1
 v4n y4n x4n dc 0 ac 1
 i4p 0 x4p dc 0 ac 0
 i4n 0 x4n dc 0 ac 0
+v5p y5p x5p dc 0 ac 1
+i5p 0 x5p dc 0 ac 0
 
 .control
 op
@@ -69,6 +98,8 @@ foreach k 1 2 3 4
   alter i{$k}p acmag = 1
   alter i{$k}n acmag = 1
 end
+alter v5p acmag = 0
+alter i5p acmag = 1
 ac dec 20 10 10g
 
 * middlebrook's general result from the two runs: t = (tv ti - 1)/(tv + ti + 2),
@@ -78,18 +109,24 @@ let npts = length(f)
 let pmmin = 1000
 let ugfmin = -1
 let bad = 0
-foreach k 1 2 3 4
-  if $k = 1 or $k = 3
-    let sg = -1
+foreach k 1 2 3 4 5
+  if $k = 5
+    let tv = -ac1.v(x5p)/ac1.v(y5p)
+    let ilp = -i(v5p)
+    let ti = (1 - ilp)/ilp
   else
-    let sg = 1
+    if $k = 1 or $k = 3
+      let sg = -1
+    else
+      let sg = 1
+    end
+    let vx = ac1.v(x{$k}p) + sg*ac1.v(x{$k}n)
+    let vy = ac1.v(y{$k}p) + sg*ac1.v(y{$k}n)
+    let ilp = -i(v{$k}p)
+    let iln = -i(v{$k}n)
+    let tv = -vx/vy
+    let ti = ((1 - ilp) + sg*(sg - iln))/(ilp + sg*iln)
   end
-  let vx = ac1.v(x{$k}p) + sg*ac1.v(x{$k}n)
-  let vy = ac1.v(y{$k}p) + sg*ac1.v(y{$k}n)
-  let ilp = -i(v{$k}p)
-  let iln = -i(v{$k}n)
-  let tv = -vx/vy
-  let ti = ((1 - ilp) + sg*(sg - iln))/(ilp + sg*iln)
   let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = cph(t)*180/pi

@@ -28,12 +28,15 @@ def main():
     folder = bench.setting("DIR")
     body = bench.deck_body("benches/dout.sp")
 
-    untrimmed = offset_pct(os.path.join(folder, "code32"), body, lmis, trim.NOMINAL)
+    # a mismatch sample needs no untrimmed run until the search anchors on it
+    sample = os.environ.get("SIGNOFF_SEED", "") != ""
+    untrimmed = None if sample else offset_pct(os.path.join(folder, "code32"), body, lmis, trim.NOMINAL)
     code = trim.nominal_rule(lmis)
     trimmed = offset_pct(os.path.join(folder, f"code{code}"), body, lmis, code)
 
     print(f"trim: code {code} from the nominal rule 32 + lmis/0.25 nH (the model search is not built yet)")
-    print(f"dout_untrimmed_pct = {untrimmed:.6g}")
+    if untrimmed is not None:
+        print(f"dout_untrimmed_pct = {untrimmed:.6g}")
     print(f"dout_pct = {trimmed:.6g}")
     print(f"code = {code}")
 

@@ -4,93 +4,89 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -600 -500 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -600 -480 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -600 -460 0 0 {name=p3 lab=LSEN}
-C {devices/iopin.sym} -600 -440 0 0 {name=p4 lab=LREF}
-C {devices/ipin.sym} -600 -420 0 0 {name=p5 lab=EN}
-C {devices/ipin.sym} -600 -400 0 0 {name=p6 lab=IB}
-T {tail 40:1 from the 10 uA at IB: 0.40 mA; V_dsat 0.12 V at slow_cold} -560 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -300 0 0 {name=M5 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -480 -330 0 0 {name=l7 lab=VDD}
-C {devices/lab_pin.sym} -520 -300 0 0 {name=l8 lab=IB}
-C {devices/lab_pin.sym} -480 -270 0 0 {name=l9 lab=IB}
-C {devices/lab_pin.sym} -480 -300 0 0 {name=l10 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -300 0 0 {name=M6 l=0.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -360 -330 0 0 {name=l11 lab=VDD}
-C {devices/lab_pin.sym} -400 -300 0 0 {name=l12 lab=IB}
-C {devices/lab_pin.sym} -360 -270 0 0 {name=l13 lab=TAIL}
-C {devices/lab_pin.sym} -360 -300 0 0 {name=l14 lab=VDD}
-T {20 pF tail cap: the pairs' even-harmonic current returns here, not through the coils (4 f_exc common mode halved)} -270 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -240 -300 0 0 {name=C1 model=cap_cmim w=57.5e-6 l=57.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -240 -330 0 0 {name=l15 lab=VDD}
-C {devices/lab_pin.sym} -240 -270 0 0 {name=l16 lab=TAIL}
-C {sg13g2_pr/cap_cmim.sym} -140 -300 0 0 {name=C2 model=cap_cmim w=57.5e-6 l=57.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -140 -330 0 0 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} -140 -270 0 0 {name=l18 lab=TAIL}
-C {sg13g2_pr/cap_cmim.sym} -40 -300 0 0 {name=C3 model=cap_cmim w=57.5e-6 l=57.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -40 -330 0 0 {name=l19 lab=VDD}
-C {devices/lab_pin.sym} -40 -270 0 0 {name=l20 lab=TAIL}
-C {sg13g2_pr/cap_cmim.sym} 60 -300 0 0 {name=C4 model=cap_cmim w=57.5e-6 l=57.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 60 -330 0 0 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 60 -270 0 0 {name=l22 lab=TAIL}
-T {PMOS 8x the NMOS width: both pairs draw alike at 2 f_exc, least tank common mode} -560 -200 0 0 0.2 0.2 {}
-T {wells at TAIL: no body effect in the stack at slow_cold} -560 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 -100 0 0 {name=M3 l=0.5u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -480 -130 0 0 {name=l23 lab=TAIL}
-C {devices/lab_pin.sym} -520 -100 0 0 {name=l24 lab=LREF}
-C {devices/lab_pin.sym} -480 -70 0 0 {name=l25 lab=LSEN}
-C {devices/lab_pin.sym} -480 -100 0 0 {name=l26 lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -100 0 0 {name=M4 l=0.5u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -360 -130 0 0 {name=l27 lab=TAIL}
-C {devices/lab_pin.sym} -400 -100 0 0 {name=l28 lab=LSEN}
-C {devices/lab_pin.sym} -360 -70 0 0 {name=l29 lab=LREF}
-C {devices/lab_pin.sym} -360 -100 0 0 {name=l30 lab=TAIL}
-T {(g_mn + g_mp)/2 2.5 to 3.2 mS, above 3/R_p = 2.4 mS at every corner; V_GS 0.45 V at slow_cold} -560 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 100 0 0 {name=M1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -480 70 0 0 {name=l31 lab=LSEN}
-C {devices/lab_pin.sym} -520 100 0 0 {name=l32 lab=LREF}
-C {devices/lab_pin.sym} -480 130 0 0 {name=l33 lab=VSS}
-C {devices/lab_pin.sym} -480 100 0 0 {name=l34 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 100 0 0 {name=M2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -360 70 0 0 {name=l35 lab=LREF}
-C {devices/lab_pin.sym} -400 100 0 0 {name=l36 lab=LSEN}
-C {devices/lab_pin.sym} -360 130 0 0 {name=l37 lab=VSS}
-C {devices/lab_pin.sym} -360 100 0 0 {name=l38 lab=VSS}
-T {EN low: tank short, <= 120 ohm at ss (1.08 V, -40 to 85 C) against -310 ohm of the pairs; L 1u, low Vth} -260 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=M7 l=1u w=80u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -180 70 0 0 {name=l39 lab=LSEN}
-C {devices/lab_pin.sym} -220 100 0 0 {name=l40 lab=ENB}
-C {devices/lab_pin.sym} -180 130 0 0 {name=l41 lab=LREF}
-C {devices/lab_pin.sym} -180 100 0 0 {name=l42 lab=VSS}
-T {EN buffer: ENB = not EN into 0.4 pF of switch gate} -60 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 300 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 270 0 0 {name=l43 lab=EN1}
-C {devices/lab_pin.sym} -60 300 0 0 {name=l44 lab=EN}
-C {devices/lab_pin.sym} -20 330 0 0 {name=l45 lab=VSS}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -40 220 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 190 0 0 {name=l47 lab=VDD}
-C {devices/lab_pin.sym} -60 220 0 0 {name=l48 lab=EN}
-C {devices/lab_pin.sym} -20 250 0 0 {name=l49 lab=EN1}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l50 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 300 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 270 0 0 {name=l51 lab=EN2}
-C {devices/lab_pin.sym} 60 300 0 0 {name=l52 lab=EN1}
-C {devices/lab_pin.sym} 100 330 0 0 {name=l53 lab=VSS}
-C {devices/lab_pin.sym} 100 300 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 220 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 100 190 0 0 {name=l55 lab=VDD}
-C {devices/lab_pin.sym} 60 220 0 0 {name=l56 lab=EN1}
-C {devices/lab_pin.sym} 100 250 0 0 {name=l57 lab=EN2}
-C {devices/lab_pin.sym} 100 220 0 0 {name=l58 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l59 lab=ENB}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l60 lab=EN2}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l61 lab=VSS}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 220 0 0 {name=M13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 190 0 0 {name=l63 lab=VDD}
-C {devices/lab_pin.sym} 180 220 0 0 {name=l64 lab=EN2}
-C {devices/lab_pin.sym} 220 250 0 0 {name=l65 lab=ENB}
-C {devices/lab_pin.sym} 220 220 0 0 {name=l66 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -600 0 0 {name=MB l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 -630 0 0 {name=l1 lab=VDD}
+C {devices/lab_pin.sym} -320 -600 0 0 {name=l2 lab=IB}
+C {devices/lab_pin.sym} -280 -570 0 0 {name=l3 lab=IB}
+C {devices/lab_pin.sym} -280 -600 0 0 {name=l4 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -600 0 0 {name=MT l=0.5u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -120 -630 0 0 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} -160 -600 0 0 {name=l6 lab=IB}
+C {devices/lab_pin.sym} -120 -570 0 0 {name=l7 lab=TAIL}
+C {devices/lab_pin.sym} -120 -600 0 0 {name=l8 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -600 0 0 {name=MP1 l=0.5u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 -630 0 0 {name=l9 lab=TAIL}
+C {devices/lab_pin.sym} 0 -600 0 0 {name=l10 lab=LREF}
+C {devices/lab_pin.sym} 40 -570 0 0 {name=l11 lab=LSEN}
+C {devices/lab_pin.sym} 40 -600 0 0 {name=l12 lab=TAIL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -600 0 0 {name=MP2 l=0.5u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 200 -630 0 0 {name=l13 lab=TAIL}
+C {devices/lab_pin.sym} 160 -600 0 0 {name=l14 lab=LSEN}
+C {devices/lab_pin.sym} 200 -570 0 0 {name=l15 lab=LREF}
+C {devices/lab_pin.sym} 200 -600 0 0 {name=l16 lab=TAIL}
+C {sg13g2_pr/cap_cmim.sym} 340 -600 0 0 {name=CW1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 -630 0 0 {name=l17 lab=LSEN}
+C {devices/lab_pin.sym} 340 -570 0 0 {name=l18 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 500 -600 0 0 {name=CW2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -630 0 0 {name=l19 lab=LREF}
+C {devices/lab_pin.sym} 500 -570 0 0 {name=l20 lab=VSS}
+T {IB diode, 10 uA} -340 -670 0 0 0.15 0.15 {}
+T {tail 40:1, 0.4 mA, V_dsat 0.12 V at slow_cold} -180 -670 0 0 0.15 0.15 {}
+T {own well at TAIL: lower |V_T|, V_SG 0.48 V at slow_cold} -20 -670 0 0 0.15 0.15 {}
+T {cw_lsen 20 fF} 300 -670 0 0 0.15 0.15 {}
+T {cw_lref 20 fF} 460 -670 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -380 0 0 {name=MN1 l=0.5u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 -410 0 0 {name=l21 lab=LSEN}
+C {devices/lab_pin.sym} -320 -380 0 0 {name=l22 lab=LREF}
+C {devices/lab_pin.sym} -280 -350 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} -280 -380 0 0 {name=l24 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -380 0 0 {name=MN2 l=0.5u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -120 -410 0 0 {name=l25 lab=LREF}
+C {devices/lab_pin.sym} -160 -380 0 0 {name=l26 lab=LSEN}
+C {devices/lab_pin.sym} -120 -350 0 0 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} -120 -380 0 0 {name=l28 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -380 0 0 {name=MS l=1u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 -410 0 0 {name=l29 lab=LSEN}
+C {devices/lab_pin.sym} 0 -380 0 0 {name=l30 lab=SW}
+C {devices/lab_pin.sym} 40 -350 0 0 {name=l31 lab=LREF}
+C {devices/lab_pin.sym} 40 -380 0 0 {name=l32 lab=VSS}
+T {V_GS sets the tank common mode; 28u keeps its 2 f_exc part small} -340 -450 0 0 0.15 0.15 {}
+T {tank short while EN low: L 1u for low V_T, 110 ohm at slow_cold} -20 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -160 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 -190 0 0 {name=l33 lab=VDD}
+C {devices/lab_pin.sym} -320 -160 0 0 {name=l34 lab=EN}
+C {devices/lab_pin.sym} -280 -130 0 0 {name=l35 lab=ENB}
+C {devices/lab_pin.sym} -280 -160 0 0 {name=l36 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -160 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -120 -190 0 0 {name=l37 lab=ENB}
+C {devices/lab_pin.sym} -160 -160 0 0 {name=l38 lab=EN}
+C {devices/lab_pin.sym} -120 -130 0 0 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} -120 -160 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -160 0 0 {name=MI2P l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 40 -190 0 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} 0 -160 0 0 {name=l42 lab=ENB}
+C {devices/lab_pin.sym} 40 -130 0 0 {name=l43 lab=ENI}
+C {devices/lab_pin.sym} 40 -160 0 0 {name=l44 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -160 0 0 {name=MI2N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 200 -190 0 0 {name=l45 lab=ENI}
+C {devices/lab_pin.sym} 160 -160 0 0 {name=l46 lab=ENB}
+C {devices/lab_pin.sym} 200 -130 0 0 {name=l47 lab=VSS}
+C {devices/lab_pin.sym} 200 -160 0 0 {name=l48 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 -160 0 0 {name=MI3P l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 360 -190 0 0 {name=l49 lab=VDD}
+C {devices/lab_pin.sym} 320 -160 0 0 {name=l50 lab=ENI}
+C {devices/lab_pin.sym} 360 -130 0 0 {name=l51 lab=SW}
+C {devices/lab_pin.sym} 360 -160 0 0 {name=l52 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -160 0 0 {name=MI3N l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 -190 0 0 {name=l53 lab=SW}
+C {devices/lab_pin.sym} 480 -160 0 0 {name=l54 lab=ENI}
+C {devices/lab_pin.sym} 520 -130 0 0 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 520 -160 0 0 {name=l56 lab=VSS}
+T {EN buffer} -340 -230 0 0 0.15 0.15 {}
+T {switch gate driver} 300 -230 0 0 0.15 0.15 {}
+C {devices/iopin.sym} -500 -800 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -500 -780 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -500 -760 0 0 {name=p3 lab=LSEN}
+C {devices/iopin.sym} -500 -740 0 0 {name=p4 lab=LREF}
+C {devices/ipin.sym} -500 -720 0 0 {name=p5 lab=EN}
+C {devices/ipin.sym} -500 -700 0 0 {name=p6 lab=IB}

@@ -23,5 +23,5 @@ T {LSEN} 55 -37 0 1 0.15 0.15 {}
 T {LREF} 55 -17 0 1 0.15 0.15 {}
 T {EN} -55 3 0 0 0.15 0.15 {}
 T {IB} -55 23 0 0 0.15 0.15 {}
-T {@symname} -30 20 0 0 0.2 0.2 {}
+T {@symname} -30 30 0 0 0.2 0.2 {}
 T {@name} -30 -70 0 0 0.2 0.2 {}

@@ -1,53 +1,55 @@
-osc_lc with EN low: DC state, switch resistance, headroom, and a 10 mV differential kick that must decay
+osc_lc with EN low: settled state and a 10 mV differential kick that must decay
 .include build/xschem/osc_lc.spice
 .option method=gear reltol=1e-4
-
-vdd vdd 0 {vdd} pwl(0 0 20n {vdd})
-ib ib 0 10u pwl(0 0 20n 10u)
+vdd vdd 0 {vdd}
+ib ib 0 10u
 rib ib 0 10meg
-ven en_s 0 0
-ren en_s en 50
-x1 vdd 0 lsen lref en ib osc_lc
+ven enx 0 0
+ren enx en 50
 
-* tank and loads off the block
-ls lsen ls1 100n
-rs ls1 mid 1.571
-lr mid lr1 100n
-rr lr1 lref 1.571
+* coils, MID and C_T (off chip)
+lsen lsen ns 100n
+rsen ns mid 1.571
+lref mid nr 100n
+rref nr lref 1.571
 cmid mid 0 1n
 ct lsen lref 47p
-cchs lsen 0 1.38p
-cchr lref 0 1.18p
-ccmp lref 0 0.2p
 
-* 470 fC differential: 10 mV on C_T
-ikick lsen lref pulse(0 4.7m 3u 10p 10p 100p 1)
+* channel input capacitors and C_comp, to an ac ground
+vag ag 0 0.44
+cls lsen ag 1.38p
+clr lref ag 1.38p
+ccomp lref ag 0.2p
+
+* kick: 600 fC onto C_T at 300 ns (about 10 mV), then left to decay
+ikick lref lsen pwl(0 0 300n 0 300.01n 600u 301n 600u 301.01n 0)
+
+x1 vdd 0 lsen lref en ib osc_lc
 
 .control
-* device figures at the DC state; the transient below settles it again from a supply ramp
 op
-let vdd_dc = v(vdd)
-let vgsn = v(lsen)
-let vsgp = v(x1.tail) - v(lsen)
-let vdsat_tail = @n.x1.xm6.nsg13_lv_pmos[vdss]
-let vds_tail = v(vdd) - v(x1.tail)
-let stack_v = vgsn + vsgp + vdsat_tail
-let rsw_ohm = 1/@n.x1.xm7.nsg13_lv_nmos[gds]
-let gm_avg_ms = 1e3*(@n.x1.xm1.nsg13_lv_nmos[gm] + @n.x1.xm3.nsg13_lv_pmos[gm])/2
-let itail_ma = 1e3*@n.x1.xm6.nsg13_lv_pmos[ids]
-let vcm_dc = (v(lsen) + v(lref))/2
-print vdd_dc vcm_dc vgsn vsgp vdsat_tail vds_tail stack_v rsw_ohm gm_avg_ms itail_ma
+let vgs_n = v(lsen)
+let vsg_p = v(x1.tail) - v(lsen)
+let vdsat_tail = @n.x1.xmt.nsg13_lv_pmos[vdss]
+let headroom_v = vgs_n + vsg_p + vdsat_tail
+let itail_ma = @n.x1.xmt.nsg13_lv_pmos[ids]*1e3
+let gneg_ms = (@n.x1.xmn1.nsg13_lv_nmos[gm] + @n.x1.xmp1.nsg13_lv_pmos[gm])/2*1e3
+let gneg_ratio = gneg_ms/1e3*1257/3
+let rsw_ohm = 1/@n.x1.xms.nsg13_lv_nmos[gds]
+print vgs_n vsg_p vdsat_tail headroom_v itail_ma gneg_ms gneg_ratio rsw_ohm
 
-save lsen lref x1.tail
-tran 0.1n 3.4u uic
-let avd = abs(v(lsen) - v(lref))
-meas tran vcm_tran avg lsen from=2.9u to=2.99u
-meas tran vtail_tran avg x1.tail from=2.9u to=2.99u
-meas tran kick_pk max avd from=3u to=3.05u
-meas tran rest_pk max avd from=3.3u to=3.4u
-let kick_mv = 1e3*kick_pk
-let rest_mv = 1e3*rest_pk
-let decay_ok = rest_mv lt 0.1*kick_mv
-print vcm_tran vtail_tran kick_mv rest_mv decay_ok
+save v(lsen) v(lref) v(x1.tail)
+tran 0.1n 600n 0 0.2n
+let vd = v(lsen) - v(lref)
+let avd = abs(vd)
+meas tran vcm_v avg v(lsen) from=250n to=300n
+meas tran vd_rest max avd from=250n to=300n
+meas tran kick_mv max avd from=300n to=360n
+meas tran left_mv max avd from=500n to=600n
+let kick_mv = kick_mv*1e3
+let left_mv = left_mv*1e3
+let vd_rest_mv = vd_rest*1e3
+let decay_ok = (left_mv lt 0.01*kick_mv) and (kick_mv gt 8)
+print vcm_v vd_rest_mv kick_mv left_mv decay_ok
 .endc
 .end
