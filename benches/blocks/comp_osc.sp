@@ -35,7 +35,7 @@ cw2 ph2 0 50f
 
 .control
 save v(vdd) v(ph1) v(ph2) v(lref) i(vmeas) i(vdd)
-tran 10p 4u 0 20p
+tran 100p 4u
 let h = v(vdd)[0]/2
 let ic = i(vmeas)
 let dv = deriv(v(lref))
