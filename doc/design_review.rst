@@ -106,8 +106,10 @@ Second review
      - With IBIAS late, leakage can leave the OTA outputs and inputs near VDD; the PMOS input pair is then cut
        off, the NMOS second stage stays off, and the TIAs hold their outputs at VDD. No bench looked for it.
      - serious
-     - See doc/failures.rst and the OTA schematic for the device that leaves this state.
-     - startup bench: both TIAs start from VDD with IBIAS late; t90_us is printed only when they settle at V_CM
+     - A detector in the OTA's CMFB turns on two small PMOS pull-ups on the second-stage gates when the outputs
+       stick high; they are off in normal operation.
+     - startup bench: both TIAs start from VDD with IBIAS late, and t90_us is printed only when they settle at
+       V_CM (tia_settled); block deck tia_startup.sp at every corner
    * - S2
      - The layout never enters sign-off, so the stability row could pass on the schematic while wiring lowers the
        extracted phase margin, and an LVS error would pass.
@@ -119,8 +121,10 @@ Second review
      - The NMOS pair's grounded sources move the tank's common mode at 2 f_exc; C_in and C_drr add for common
        mode, and a clock duty error rectifies this current into offset beyond the ratiometric limit.
      - moderate
-     - See the comparator's schematic for the duty measured and the fix taken.
-     - comparator block deck (duty at every corner); dout_p5_high and dout_p5_low
+     - The case held: the tank's 2 f_exc common mode is 1.1 to 4.2 mV per node (osc_cm.sp). A duty loop in the
+       comparator equalises the averages of PH1 and PH2 and holds the duty within 0.07% of 50% at every corner
+       (comp_clk.sp, comp_osc.sp), which leaves at most 0.09% FS of offset from this term.
+     - comparator block decks comp_clk.sp and comp_osc.sp (duty at every corner); dout_p5_high and dout_p5_low
    * - S4
      - Taking the model's V_os from the +5 nH transistor run lets a slope error of the model pass the agreement
        row.

@@ -82,3 +82,41 @@ Noise output parsing
 The first reading of ngspice's noise output split its header on spaces, but the poly resistor names its noise
 sources with spaces and the MOS model repeats "flicker". The header is now split on the scale name, repeats are
 numbered, and the plot of the spectrum is selected explicitly, since .noise leaves the integrated totals current.
+
+Oscillator tail capacitor
+-------------------------
+
+A capacitor of 2 to 30 pF from the oscillator's tail node to VDD raised the common-mode voltage at 2 f_exc on the
+tank nodes from 2.8 to about 6 mV at tt (osc_cm.sp): with the tail node held, the PMOS pair's summed current gains
+a 2 f_exc part that adds to the NMOS pair's. The tail has no capacitor, and the NMOS pair's width (28 um) was
+chosen for the lowest 2 f_exc common mode at the worst corner; the null moves with the corner.
+
+Comparator chain at slow_cold
+-----------------------------
+
+The class-A inverter chain of the comparator took 1.2 to 1.5 ns at slow_cold (comp_clk.sp), because its devices
+run subthreshold at 1.08 V and -40 C and each stage must slew back from its rail. An RC lead into the first gain
+stage, biased from the duty loop, brings the delay from the C_comp current's zero crossing to 0.41 ns there, but
+over-compensates at fast_hot (-0.36 ns), and the lag behind the quadrature of V_LREF is still 0.9 ns at slow_cold.
+A current-steering chain was tried and dropped: its converters took 0.5 to 0.7 ns and it drew more than 0.6 mA at
+tt.
+
+Duty loop as a relaxation oscillator
+------------------------------------
+
+The first duty loop, a 10 uA amplifier integrating on 0.6 pF, crossed over far above the 3 MHz pole of the PH1
+and PH2 averaging filters and oscillated. It is now a 1.2 uA amplifier with L = 10 um on 2 pF, and settles in
+about 1 us (comp_osc.sp).
+
+Transfer slope at typical
+-------------------------
+
+The first whole-circuit runs (dout at tt) gave D_out = 0.959 at dL = +10 nH and -0.980 at -10 nH, which misses
+the transfer limit of 3% FS at +10 nH, while the channels alone, driven from ideal sinusoids and clocks
+(channels.sp), follow dL/(beta Lref) within 0.3% FS. Part of the difference was traced to the tank: with an ideal
+differential negative resistance in place of the oscillator the coil voltages keep the ratio of their inductances
+(1.0505 at +5 nH, where 1.05 is ideal and the rest is the channels' load), while a cross-coupled pair whose sources
+are held at AC ground loads the tank nodes' common mode, which the coil imbalance creates, and moves the ratio by
+one to two percent of D_out. An oscillator with an NMOS tail and a slow common-mode loop on its PMOS loads kept the
+ratio at 1.0505 in a block run at every corner, but it has not been built into the schematic yet, and the rest of
+the slope and the even-order part are not explained. The row stays pending with its measured figure.

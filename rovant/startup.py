@@ -45,13 +45,18 @@ def edge_time(t, v, level):
     return t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
 
 
-def decay_ok(t, env, t_enable):
-    """The kick given with EN low has fallen below a tenth of its peak DECAY_WAIT later."""
-    before = t < t_enable
-    if not np.any(before):
+def decay_ok(t, tank, env, t_enable):
+    """The kick given with EN low has fallen below a tenth of its peak DECAY_WAIT later.
+
+    The shorted tank discharges the kick within a few nanoseconds, faster than the envelope's window, so its
+    peak is taken from the tank voltage itself.
+    """
+    before = np.nonzero(t < t_enable)[0]
+    if len(before) == 0:
         raise MeasurementError("no time before enable")
-    peak_index = int(np.argmax(np.where(before, env, -1.0)))
-    peak = env[peak_index]
+    deviation = np.abs(tank[before] - np.median(tank[before]))
+    peak_index = int(before[np.argmax(deviation)])
+    peak = float(deviation.max())
     if peak < KICK_MIN:
         raise MeasurementError(f"kick of {peak * 1e3:.2f} mV with EN low: the kick did not reach the tank")
     t_check = t[peak_index] + DECAY_WAIT
@@ -89,9 +94,10 @@ def tia_settled(t, columns):
 def figures(t, columns):
     vdd = float(np.max(columns["vdd"]))
     t_enable = edge_time(t, columns["en"], 0.5 * vdd)
-    env = envelope(t, columns["lsen"] - columns["lref"])
+    tank = columns["lsen"] - columns["lref"]
+    env = envelope(t, tank)
     result = {
-        "decay_ok": 1.0 if decay_ok(t, env, t_enable) else 0.0,
+        "decay_ok": 1.0 if decay_ok(t, tank, env, t_enable) else 0.0,
         "tia_settled": 1.0 if tia_settled(t, columns) else 0.0,
     }
     if result["decay_ok"] and result["tia_settled"]:

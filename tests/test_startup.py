@@ -95,3 +95,10 @@ def test_command_with_stuck_tia_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "rovant.startup"], env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert read_figures(result.stdout).get("tia_settled") == 0
+
+
+def test_kick_into_the_shorted_tank_is_seen_though_it_decays_in_nanoseconds():
+    t, c = run(tau_decay=4e-9)
+    f = startup.figures(t, c)
+    assert f["decay_ok"] == 1
+    assert f["t90_us"] == pytest.approx(expected_t90() * 1e6, abs=0.03)
