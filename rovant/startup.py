@@ -45,7 +45,7 @@ def edge_time(t, v, level):
     return t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
 
 
-def decay_ok(t, tank, env, t_enable):
+def decay_ok(t, tank, t_enable):
     """The kick given with EN low has fallen below a tenth of its peak DECAY_WAIT later.
 
     The shorted tank discharges the kick within a few nanoseconds, faster than the envelope's window, so its
@@ -54,15 +54,21 @@ def decay_ok(t, tank, env, t_enable):
     before = np.nonzero(t < t_enable)[0]
     if len(before) == 0:
         raise MeasurementError("no time before enable")
-    deviation = np.abs(tank[before] - np.median(tank[before]))
+    # the bench settles for the first quarter of the time before enable, then kicks
+    settled = before[t[before] < t[0] + 0.25 * (t_enable - t[0])]
+    if len(settled) == 0:
+        raise MeasurementError("no settled time before the kick")
+    baseline = np.median(tank[settled])
+    deviation = np.abs(tank[before] - baseline)
     peak_index = int(before[np.argmax(deviation)])
     peak = float(deviation.max())
     if peak < KICK_MIN:
         raise MeasurementError(f"kick of {peak * 1e3:.2f} mV with EN low: the kick did not reach the tank")
     t_check = t[peak_index] + DECAY_WAIT
-    if t_check >= t_enable:
+    if t_check + 2 * PERIOD >= t_enable:
         raise MeasurementError("enable comes before the kick could decay")
-    return bool(np.interp(t_check, t, env) < DECAY_RATIO * peak)
+    late = (t >= t_check) & (t <= t_check + 2 * PERIOD)
+    return bool(np.max(np.abs(tank[late] - baseline)) < DECAY_RATIO * peak)
 
 
 def t90(t, env, t_enable):
@@ -97,7 +103,7 @@ def figures(t, columns):
     tank = columns["lsen"] - columns["lref"]
     env = envelope(t, tank)
     result = {
-        "decay_ok": 1.0 if decay_ok(t, tank, env, t_enable) else 0.0,
+        "decay_ok": 1.0 if decay_ok(t, tank, t_enable) else 0.0,
         "tia_settled": 1.0 if tia_settled(t, columns) else 0.0,
     }
     if result["decay_ok"] and result["tia_settled"]:

@@ -14,13 +14,14 @@ T_EN = 1e-6
 T_KICK = 0.3e-6
 
 
-def run(tau_grow=60e-9, tau_decay=50e-9, final=0.3, stuck=False, en_rises=True):
+def run(tau_grow=60e-9, tau_decay=50e-9, final=0.3, stuck=False, en_rises=True, ringing=False):
     t = np.arange(0, 5e-6, 0.25e-9)
     phase = np.sin(2 * np.pi * F * t)
     kick = np.where(t >= T_KICK, 10e-3 * np.exp(-(t - T_KICK) / tau_decay), 0.0) * (t < T_EN)
     x = np.clip((t - T_EN) / tau_grow, 0, None)
     grow = np.where(t >= T_EN, final / (1 + (final / 1e-3 - 1) * np.exp(-x)), 0.0)
-    tank = (kick + grow) * phase
+    # the shorted tank does not ring: the kick is a step that the switch discharges; an open one rings
+    tank = (kick * phase if ringing else kick) + grow * phase
     vdd = np.full_like(t, 1.2)
     en = np.clip((t - T_EN) / 100e-12, 0, 1) * 1.2 if en_rises else 1.2 - np.clip((t - T_EN) / 100e-12, 0, 1) * 1.2
     vcm = np.full_like(t, 0.444)
@@ -47,9 +48,11 @@ def test_slower_growth_gives_twice_the_time():
 
 
 def test_kick_that_does_not_decay_withholds_t90():
-    t, c = run(tau_decay=5e-6)
+    t, c = run(tau_decay=5e-6, ringing=True)
     f = startup.figures(t, c)
     assert f["decay_ok"] == 0 and "t90_us" not in f
+    t, c = run(tau_decay=5e-6)
+    assert startup.figures(t, c)["decay_ok"] == 0
 
 
 def test_stuck_tia_withholds_t90():
