@@ -1,8 +1,6 @@
 * whole front end on its bench: supply, bias pin, coils and tank, trim code, output loads
-* needs the parameters dl, lmis and code, and the nodes en and ibias driven by the deck
+* needs the parameters dl, lmis and code, and the nodes vdd, en and ibias driven by the deck
 .include build/xschem/levels.spice
-
-vdd vdd 0 {vdd}
 
 * coils, tank capacitor and MID capacitor, off chip
 lsen lsen_l mid {100n+dl+lmis}

@@ -2,6 +2,8 @@ Rovant startup: oscillator from the settled disabled state; both TIAs from their
 .param dl=0 lmis=0 code=32
 .include benches/frontend.inc
 
+vdd vdd 0 {vdd}
+
 * IBIAS arrives after VDD
 ib vdd ibias pwl(0 0 50n 10u)
 rib vdd ibias 10meg
