@@ -14,13 +14,15 @@ ven en_drive 0 pwl(0 0 1u 0 1.0001u {vdd})
 ren en_drive en 50
 ikick lref lsen pulse(0 0.47m 1u 10p 10p 100p 1)
 
-* TIA inputs and outputs start at VDD, as leakage leaves them before bias
+* uic: the operating point with EN low does not converge at slow_cold and -40 C, so the bench starts from zero
+* with VDD on and lets the disabled state settle for 0.3 us; the TIA inputs and outputs start at VDD, as leakage
+* leaves them before bias
 .ic v(vosp)={vdd} v(vosn)={vdd} v(vorp)={vdd} v(vorn)={vdd}
 .ic v(xdut.xsen.inp)={vdd} v(xdut.xsen.inn)={vdd} v(xdut.xref.inp)={vdd} v(xdut.xref.inn)={vdd}
 
 .control
 save v(en) v(lsen) v(lref) v(vosp) v(vosn) v(vorp) v(vorn) v(xdut.vcm) v(vdd)
-tran 0.1n 5u
+tran 0.1n 5u uic
 wrdata startup.txt v(en) v(lsen) v(lref) v(vosp) v(vosn) v(vorp) v(vorn) v(xdut.vcm) v(vdd)
 .endc
 .end

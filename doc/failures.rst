@@ -120,3 +120,22 @@ are held at AC ground loads the tank nodes' common mode, which the coil imbalanc
 one to two percent of D_out. An oscillator with an NMOS tail and a slow common-mode loop on its PMOS loads kept the
 ratio at 1.0505 in a block run at every corner, but it has not been built into the schematic yet, and the rest of
 the slope and the even-order part are not explained. The row stays pending with its measured figure.
+
+Operating point of the whole front end
+--------------------------------------
+
+In the first whole sign-off run the operating point of the whole front end failed at tt and slow_cold with
+dL = +5 nH and in three trim runs: gmin and source stepping failed, and ngspice's transient fallback stopped with
+"timestep too small", so those rows gave no value, while the same deck converged at other displacements. The dout
+deck, which the trim bench also runs, now powers the circuit up from zero (VDD ramped over 100 ns, uic) and
+enables the oscillator at 300 ns, which is also the order in which the part starts in use. The startup bench's
+operating point with EN low failed the same way at slow_cold and -40 C; that bench now starts from zero with VDD on
+and the TIA nodes at VDD (uic), and lets the disabled state settle for 0.3 us before the kick.
+
+Start-up kick measured through the envelope
+-------------------------------------------
+
+The startup bench first read the 10 mV kick with EN low from the tank's envelope, over a window of two periods.
+The EN switch discharges C_T in a few nanoseconds, so at -40 C the window saw only 3.7 mV and the run was
+refused as if the kick had not reached the tank. The kick's peak and its residue 0.5 us later are now read from
+the tank voltage against its settled value before the kick.

@@ -20,14 +20,55 @@ rebuilt at 1.2 V with a plain two-stage Miller OTA and a 6-bit cancellation arra
   (EN, IB) +-- LREF ---||---+
            |
    LREF ---+--||-- C_ref 0.10 pF -- S_ref --[mixer]--[ OTA ]-------------- VORP / VORN
-           |      (C_dummy 1.90 pF to VSS)
+           |      (C_dummy 1.98 pF to VSS)
            +--||-- C_comp 0.2 pF -- comp_clk --> PH1, PH2 (both mixers)
    IBIAS (10 uA) -- bias --> tail, comparator and OTA currents; V_CM = 0.37 VDD
 ```
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (xschem netlists with estimated wire loads, no layout yet), from one whole
+`signoff run signoff/rovant.toml` in a fresh clone (the run of `.ci/run`), bench and corner as named. Corners are
+tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res/cap wcs) and fast_hot (ff, 1.32 V, 85 C, res/cap bcs). The
+rows that are not met stand in `signoff/pending` with their reasons.
+
+| row (limit) | figure | run | status |
+|---|---|---|---|
+| transfer_tt (within 3 %FS) | -4.08 %FS at +10 nH; +2.03, +1.29, +0.10, -1.67 %FS at -10, -5, 0, +5 nH | dout, tt | not met |
+| dout_p5_tt (0.45 to 0.55) | 0.483 | dout, tt | met |
+| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.483 (tt), 0.501 (slow_cold), 0.483 (fast_hot) | dout, every corner | met |
+| ratiometric stability (0.98 to 1.02 of tt) | 1.037 (slow_cold), 0.999 (fast_hot) | dout, every corner | high side not met |
+| offset after trim (within 2 %FS) | +1.44 / -2.07 (tt), -0.56 / -0.18 (slow_cold), +1.38 / -1.99 (fast_hot) %FS at -6 / +6 nH | trim, every corner, lmis = -6 and +6 nH, code 8 and 56 from the nominal rule (the model search is not built) | not met at tt, +6 nH |
+| offset over mismatch (within 2 %FS) | +0.35 to +3.49 %FS at -6 nH, -3.02 to -0.37 %FS at +6 nH | trim, tt, six fixed-seed samples | not met |
+| offset before trim (printed) | -58.5 / +57.9 (tt), -60.7 / +60.0 (slow_cold), -58.4 / +57.9 (fast_hot) %FS | trim, every corner | stretch, printed |
+| resolution (at most 2 pH; an estimate) | 1.89 (tt), 1.66 (slow_cold), 2.30 (fast_hot) pH | noise, every corner | not met at fast_hot |
+| resolution stretch (1 pH; an estimate) | as above | noise | stretch, not met |
+| stability (at least 55 deg) | 61.9 deg least, fast_hot at 85 C (TIA common-mode loop); comparator input stage 65 deg or more | stability, every corner, -40 and 85 C | met |
+| start-up t90 (at most 2 us) | 0.28 to 0.52 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C (run on its own after the bench changed; see below) | met |
+| power (at most 10 mA) | 3.19 mA | dout, tt, dL = 0 | met |
+| clock duty (49.8 to 50.2 %, the project's own row) | 50.03 (tt), 50.07 (slow_cold), 49.98 (fast_hot) % | clock, every corner | met |
+| linearity, model agreement, logic bench, route, slack | not built | | pending |
+
+The start-up figures come from `signoff sim signoff/rovant.toml startup` at every corner, run after the startup
+bench was changed to start from zero (its operating point did not converge at slow_cold and -40 C in the whole
+run); every other figure is from the whole run.
+
+Other figures of the same runs: the noise bench's clocked low-frequency noise gain g_lf is 12.0 (tt), 13.7
+(slow_cold) and 10.2 (fast_hot); the OTA's low-frequency gain a0_db is 76.8 to 85.9 dB over the corners and both
+temperatures (stability bench); the virtual-ground ripple at +10 nH is 9.1 mV pp differential at tt (dout bench),
+against the plan's 3 mV, mostly the mixer's charge injection at the clock edges; f_exc is 49.5 to 52.1 MHz and the
+tank amplitude 0.69 to 0.74 V differential peak over dL at tt.
+
+Run cost: one 10 us whole-circuit run at slow_cold took 592 CPU seconds on one thread (`signoff sim
+signoff/rovant.toml dout --corner slow_cold --at dl=5n`, timed with /usr/bin/time), against an aim of 3
+CPU-minutes; the whole `.ci/run` in a fresh clone took about 45 minutes of wall time on 8 cores (2607 s of it in
+the spec check), against an aim of 30. Both are measurements, not tests.
+
+Block budgets of the plan that the first cut misses, from the block decks in `benches/blocks/` (schematic):
+the OTA's GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator's
+V_GSn + V_SGp + V_dsat,tail is 1.067 V at slow_cold against 1.0 V (osc_enoff.sp); the comparator lags the
+quadrature of V_LREF by 0.9 ns at slow_cold and draws 0.92 mA at fast_hot against 0.6 mA (comp_clk.sp); the
+virtual-ground ripple is 6 to 11 mV pp against 3 mV (channels.sp).
 
 ## Use
 
