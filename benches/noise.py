@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from rovant import bench, noise  # noqa: E402
 from rovant.dout import window_mean  # noqa: E402
-from rovant.ngspice import MeasurementError, read_table  # noqa: E402
+from rovant.ngspice import MeasurementError, read_table, run_command  # noqa: E402
 
 LEVEL_NETLISTS = ("build/xschem/sens_channel.spice", "build/xschem/ref_channel.spice")
 F_EXC = 50e6
@@ -319,8 +319,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command("noise", main)

@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from rovant import bench, dout, trim  # noqa: E402
-from rovant.ngspice import MeasurementError, read_table, spice_number  # noqa: E402
+from rovant.ngspice import MeasurementError, read_table, run_command, spice_number  # noqa: E402
 
 
 def offset_pct(folder, body, lmis, code):
@@ -42,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command("trim", main)

@@ -5,11 +5,11 @@ Run as `python3 -m rovant.dout` after the dout deck: it reads $SIGNOFF_DIR/dout.
 """
 
 import os
-import sys
 
 import numpy as np
 
-from rovant.ngspice import MeasurementError, read_table
+from rovant.bench import setting
+from rovant.ngspice import MeasurementError, read_table, run_command
 
 BETA = 0.1
 LREF = 100e-9
@@ -83,17 +83,11 @@ def figures(t, columns, start, stop):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set")
+    folder = setting("DIR")
     t, columns = read_table(os.path.join(folder, "dout.txt"), COLUMNS)
     for name, value in figures(t, columns, t[-1] - 4e-6, t[-1]).items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"dout: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command("dout", main)

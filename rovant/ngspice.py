@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 
 import numpy as np
 
@@ -86,3 +87,12 @@ def spice_number(text):
         raise MeasurementError(f"not a SPICE number: {text!r}")
     suffix = (match.group(2) or "").lower()
     return float(match.group(1)) * _SUFFIX.get(suffix, 1.0)
+
+
+def run_command(name, main):
+    """Run a bench's main(); a measurement error ends it with a message and a non-zero exit, never a figure."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -6,11 +6,11 @@ since otherwise the run did not start from the state that the row assumes.
 """
 
 import os
-import sys
 
 import numpy as np
 
-from rovant.ngspice import MeasurementError, read_table
+from rovant.bench import setting
+from rovant.ngspice import MeasurementError, read_table, run_command
 
 COLUMNS = ("en", "lsen", "lref", "vosp", "vosn", "vorp", "vorn", "vcm", "vdd")
 PERIOD = 20e-9
@@ -112,9 +112,7 @@ def figures(t, columns):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set")
+    folder = setting("DIR")
     t, columns = read_table(os.path.join(folder, "startup.txt"), COLUMNS)
     found = figures(t, columns)
     for name, value in found.items():
@@ -124,8 +122,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command("startup", main)
