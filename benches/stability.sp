@@ -168,7 +168,11 @@ foreach k 1 2 3 4 5
         end
         let j = j + 1
       end
-      echo "loop $k: unity gain at $&fu Hz, phase margin $&pm deg, gain margin $&gmar dB"
+      if gmar = 0
+        echo "loop $k: unity gain at $&fu Hz, phase margin $&pm deg, phase never reaches -180 deg"
+      else
+        echo "loop $k: unity gain at $&fu Hz, phase margin $&pm deg, gain margin $&gmar dB"
+      end
       if pm < pmmin
         let pmmin = pm
         let ugfmin = fu
