@@ -28,15 +28,18 @@ x1 vdd 0 lsen lref en ib osc_lc
 
 .control
 op
-let vgs_n = v(lsen)
-let vsg_p = v(x1.tail) - v(lsen)
-let vdsat_tail = @n.x1.xmt.nsg13_lv_pmos[vdss]
-let headroom_v = vgs_n + vsg_p + vdsat_tail
-let itail_ma = @n.x1.xmt.nsg13_lv_pmos[ids]*1e3
-let gneg_ms = (@n.x1.xmn1.nsg13_lv_nmos[gm] + @n.x1.xmp1.nsg13_lv_pmos[gm])/2*1e3
+let vsg_p = vdd - v(lsen)
+let vgs_n = v(lsen) - v(x1.tail)
+let vdsat_tail = @n.x1.xmt.nsg13_lv_nmos[vdss]
+let headroom_v = vsg_p + vgs_n + vdsat_tail
+* balanced (EN low) the tail may sit in triode; oscillating, its drain follows the high node less V_GS
+let vds_tail = v(x1.tail)
+let itail_ma = @n.x1.xmt.nsg13_lv_nmos[ids]*1e3
+* NMOS pair only: the differential negative conductance is g_m/2, against 1/R_p (R_p 1.26 kohm)
+let gneg_ms = @n.x1.xmn1.nsg13_lv_nmos[gm]/2*1e3
 let gneg_ratio = gneg_ms/1e3*1257/3
 let rsw_ohm = 1/@n.x1.xms.nsg13_lv_nmos[gds]
-print vgs_n vsg_p vdsat_tail headroom_v itail_ma gneg_ms gneg_ratio rsw_ohm
+print vsg_p vgs_n vdsat_tail vds_tail headroom_v itail_ma gneg_ms gneg_ratio rsw_ohm
 
 save v(lsen) v(lref) v(x1.tail)
 tran 0.1n 600n 0 0.2n
