@@ -123,7 +123,10 @@ Second review
      - moderate
      - The case held: the tank's 2 f_exc common mode is 1.1 to 4.2 mV per node (osc_cm.sp). A duty loop in the
        comparator equalises the averages of PH1 and PH2 and holds the duty within 0.07% of 50% at every corner
-       (comp_clk.sp, comp_osc.sp), which leaves at most 0.09% FS of offset from this term.
+       (comp_clk.sp, comp_osc.sp), which leaves at most 0.09% FS of offset from this term. The oscillator was
+       later rebuilt as an NMOS pair on a current tail for the transfer slope (see the design failures, "Transfer
+       slope at typical"); its 2 f_exc common mode is now 0.9, 3.6 and 0.7 mV at tt, slow_cold and fast_hot
+       (osc_cm.sp), and the duty loop is unchanged.
      - comparator block decks comp_clk.sp and comp_osc.sp (duty at every corner); dout_p5_high and dout_p5_low
    * - S4
      - Taking the model's V_os from the +5 nH transistor run lets a slope error of the model pass the agreement

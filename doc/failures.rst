@@ -111,15 +111,41 @@ about 1 us (comp_osc.sp).
 Transfer slope at typical
 -------------------------
 
-The first whole-circuit runs (dout at tt) gave D_out = 0.959 at dL = +10 nH and -0.980 at -10 nH, which misses
-the transfer limit of 3% FS at +10 nH, while the channels alone, driven from ideal sinusoids and clocks
-(channels.sp), follow dL/(beta Lref) within 0.3% FS. Part of the difference was traced to the tank: with an ideal
-differential negative resistance in place of the oscillator the coil voltages keep the ratio of their inductances
-(1.0505 at +5 nH, where 1.05 is ideal and the rest is the channels' load), while a cross-coupled pair whose sources
-are held at AC ground loads the tank nodes' common mode, which the coil imbalance creates, and moves the ratio by
-one to two percent of D_out. An oscillator with an NMOS tail and a slow common-mode loop on its PMOS loads kept the
-ratio at 1.0505 in a block run at every corner, but it has not been built into the schematic yet, and the rest of
-the slope and the even-order part are not explained. The row stays pending with its measured figure.
+The first whole-circuit runs (dout at tt) gave D_out = 0.959 at dL = +10 nH and -0.980 at -10 nH: a slope about
+3% low with an even-order part of about 1% FS, against the transfer limit of 3% FS, while the channels alone,
+driven from ideal sinusoids and clocks (channels.sp), followed dL/(beta Lref) within 0.3% FS. The dout deck was
+re-run at tt with the tank nodes, the clocks and both summing nodes saved, and analysed over whole periods:
+
+- an ideal demodulation of the simulated coil voltages with the simulated PH1/PH2 gave D_out within 1.1% FS of
+  dL/(beta Lref), so the coil-voltage ratio and the clock phase were not the cause;
+- the oscillator, then a cross-coupled NMOS pair with grounded sources under a PMOS pair with a tail, put 15 mV of
+  4 f_exc common mode on both tank nodes (14 mV in an oscillator-only run). C_in and C_drr, 2 pF together, turn
+  that into about 38 uA peak into the sensor summing node, four times the full-scale signal current, while the
+  reference channel's 0.1 pF sees a twentieth of it;
+- the same pair's diode-like common-mode load turned the sensor coil voltage by -4.3 degrees against the
+  reference coil, where the coils' own resistance gives +2.9 degrees.
+
+The channels were not driven with the 4 f_exc part alone, so which of the two moved the slope by how much is not
+separated. The oscillator is now an NMOS pair on a current tail, with PMOS loads whose gates follow the tank
+common mode through 2 x 52 kohm and hold it with 1.35 pF (osc_lc): the 4 f_exc part is 2.6 mV at tt
+(osc_cm.sp), the sensor coil's quadrature is +1.9 degrees at +10 nH, and the dout deck at tt (`signoff sim
+signoff/rovant.toml dout --corner tt`) reads -1.26, -0.64, +0.02, +0.65 and +1.17 %FS at -10, -5, 0, +5 and
++10 nH, with no even-order part left.
+
+What remains is a gain error of about +1.2%: with a capacitance C from each tank node to ground, V_LSEN / V_LREF =
+(L_sen / L_ref) (1 - w^2 L_ref C) / (1 - w^2 L_sen C), which is 1 + dL/L_ref times 1 + w^2 L C / (1 - w^2 L C),
+about 1.015 with 1.6 pF per node. The plan counts only the quadratic part of this term (0.12% FS); its linear part
+is a gain error of D_out, the same in the model's phasor equations. It is inside the limit and is not trimmed out.
+
+Oscillator with a tail in triode
+--------------------------------
+
+With EN low and the tank shorted, the NMOS tail of the new oscillator has only 0.09 V of V_DS at slow_cold
+(osc_enoff.sp), below its V_dsat of 0.17 V: the tank sits at VDD - V_SG of the PMOS loads, 0.53 V, and the pair's
+V_GS takes 0.43 V of it. Oscillating, the tail's drain follows the higher tank node less one V_GS, so the tail
+current holds once the tank swings; the start-up bench holds the start at every corner. The plan's budget of 1.0 V
+for V_GSn + V_SGp + V_dsat,tail at slow_cold is missed (1.16 V); the PMOS loads were widened to 200 um to lower
+V_SG, which raised the tank common mode at slow_cold from 0.46 to 0.52 V and lowered the 2 f_exc part there from 4.8 to 3.4 mV (oscillator-only runs at +10 nH).
 
 Operating point of the whole front end
 --------------------------------------

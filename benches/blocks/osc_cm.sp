@@ -1,4 +1,4 @@
-osc_lc common mode of the tank at twice the excitation frequency
+osc_lc common mode of the tank at two and four times the excitation frequency
 .include build/xschem/osc_lc.spice
 .option method=gear reltol=1e-4
 vdd vdd 0 {vdd}
@@ -39,12 +39,16 @@ let c1 = vd*cos(w*time)
 let s1 = vd*sin(w*time)
 let c2 = vcm*cos(2*w*time)
 let s2 = vcm*sin(2*w*time)
+let c4 = vcm*cos(4*w*time)
+let s4 = vcm*sin(4*w*time)
 let c2s = v(lsen)*cos(2*w*time)
 let s2s = v(lsen)*sin(2*w*time)
 meas tran ic1 integ c1 from=ta to=tb
 meas tran is1 integ s1 from=ta to=tb
 meas tran ic2 integ c2 from=ta to=tb
 meas tran is2 integ s2 from=ta to=tb
+meas tran ic4 integ c4 from=ta to=tb
+meas tran is4 integ s4 from=ta to=tb
 meas tran ic2s integ c2s from=ta to=tb
 meas tran is2s integ s2s from=ta to=tb
 meas tran vcm_dc avg vcm from=ta to=tb
@@ -52,7 +56,9 @@ let f_exc_mhz = f/1e6
 let amp_v = k*sqrt(ic1^2 + is1^2)
 let cm2_mv = 1e3*k*sqrt(ic2^2 + is2^2)
 let lsen2_mv = 1e3*k*sqrt(ic2s^2 + is2s^2)
+* 4 f_exc: 2 pF of C_in and C_drr turn 15 mV of it into 35 uA peak into the sensor summing node
+let cm4_mv = 1e3*k*sqrt(ic4^2 + is4^2)
 let cm2_rel_pct = 100*cm2_mv/1e3/amp_v
-print f_exc_mhz amp_v vcm_dc cm2_mv lsen2_mv cm2_rel_pct
+print f_exc_mhz amp_v vcm_dc cm2_mv lsen2_mv cm2_rel_pct cm4_mv
 .endc
 .end

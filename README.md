@@ -34,41 +34,44 @@ rows that are not met stand in `signoff/pending` with their reasons.
 
 | row (limit) | figure | run | status |
 |---|---|---|---|
-| transfer_tt (within 3 %FS) | -4.08 %FS at +10 nH; +2.03, +1.29, +0.10, -1.67 %FS at -10, -5, 0, +5 nH | dout, tt | not met |
-| dout_p5_tt (0.45 to 0.55) | 0.483 | dout, tt | met |
-| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.483 (tt), 0.501 (slow_cold), 0.483 (fast_hot) | dout, every corner | met |
-| ratiometric stability (0.98 to 1.02 of tt) | 1.037 (slow_cold), 0.999 (fast_hot) | dout, every corner | high side not met |
-| offset after trim (within 2 %FS) | +1.44 / -2.07 (tt), -0.56 / -0.18 (slow_cold), +1.38 / -1.99 (fast_hot) %FS at -6 / +6 nH | trim, every corner, lmis = -6 and +6 nH, code 8 and 56 from the nominal rule (the model search is not built) | not met at tt, +6 nH |
-| offset over mismatch (within 2 %FS) | +0.35 to +3.49 %FS at -6 nH, -3.02 to -0.37 %FS at +6 nH | trim, tt, six fixed-seed samples | not met |
-| offset before trim (printed) | -58.5 / +57.9 (tt), -60.7 / +60.0 (slow_cold), -58.4 / +57.9 (fast_hot) %FS | trim, every corner | stretch, printed |
+| transfer_tt (within 3 %FS) | -1.26, -0.64, +0.02, +0.65, +1.17 %FS at -10, -5, 0, +5, +10 nH | dout, tt | met |
+| dout_p5_tt (0.45 to 0.55) | 0.507 | dout, tt | met |
+| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.507 (tt), 0.507 (slow_cold), 0.500 (fast_hot) | dout, every corner | met |
+| ratiometric stability (0.98 to 1.02 of tt) | 1.002 (slow_cold), 0.987 (fast_hot) | dout, every corner | met |
+| offset after trim (within 2 %FS) | -0.87 / +0.93 (tt), -1.15 / +0.94 (slow_cold), -0.28 / +0.18 (fast_hot) %FS at -6 / +6 nH | trim, every corner, lmis = -6 and +6 nH, code 8 and 56 from the nominal rule (the model search is not built) | met with the nominal-rule code |
+| offset over mismatch (within 2 %FS) | -0.80 to -0.11 %FS at -6 nH, +0.90 to +1.71 %FS at +6 nH | trim, tt, six fixed-seed samples, nominal-rule code | met with the nominal-rule code |
+| offset before trim (printed) | -60.8 / +60.8 (tt), -61.2 / +60.9 (slow_cold), -60.1 / +59.9 (fast_hot) %FS | trim, every corner | stretch, printed |
 | resolution (at most 2 pH; an estimate) | 1.89 (tt), 1.66 (slow_cold), 2.30 (fast_hot) pH | noise, every corner | not met at fast_hot |
 | resolution stretch (1 pH; an estimate) | as above | noise | stretch, not met |
 | stability (at least 55 deg) | 61.9 deg least, fast_hot at 85 C (TIA common-mode loop); comparator input stage 65 deg or more | stability, every corner, -40 and 85 C | met |
-| start-up t90 (at most 2 us) | 0.28 to 0.52 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C (run on its own after the bench changed; see below) | met |
-| power (at most 10 mA) | 3.19 mA | dout, tt, dL = 0 | met |
+| start-up t90 (at most 2 us) | 0.52 to 1.17 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C | met |
+| power (at most 10 mA) | 3.53 mA | dout, tt, dL = 0 | met |
 | clock duty (49.8 to 50.2 %, the project's own row) | 50.03 (tt), 50.07 (slow_cold), 49.98 (fast_hot) % | clock, every corner | met |
 | linearity, model agreement, logic bench, route, slack | not built | | pending |
 
-The start-up figures come from `signoff sim signoff/rovant.toml startup` at every corner, run after the startup
-bench was changed to start from zero (its operating point did not converge at slow_cold and -40 C in the whole
-run); every other figure is from the whole run.
+The offset rows are met with the code of the nominal rule 32 + lmis/0.25 nH, which the trim bench takes until the
+model and the trim search exist (it says so in its output); the search has to meet them again with the code that
+it picks, and stands in `signoff/pending` with that rule.
 
 Other figures of the same runs: the noise bench's clocked low-frequency noise gain g_lf is 12.0 (tt), 13.7
 (slow_cold) and 10.2 (fast_hot); the OTA's low-frequency gain a0_db is 76.8 to 85.9 dB over the corners and both
-temperatures (stability bench); the virtual-ground ripple at +10 nH is 9.1 mV pp differential at tt (dout bench),
-against the plan's 3 mV, mostly the mixer's charge injection at the clock edges; f_exc is 49.5 to 52.1 MHz and the
-tank amplitude 0.69 to 0.74 V differential peak over dL at tt.
+temperatures (stability bench); the virtual-ground ripple at +10 nH is 8.1 mV pp differential at tt (dout bench),
+against the plan's 3 mV, mostly the mixer's charge injection at the clock edges; f_exc is 49.9 to 52.5 MHz and the
+tank amplitude 0.56 to 0.61 V differential peak over dL at tt. D_out's slope is about 1.2% high at tt: the tank
+nodes' capacitance to ground raises V_LSEN / V_LREF by w^2 L C / (1 - w^2 L C) of dL / L_ref (see
+`doc/failures.rst`, "Transfer slope at typical").
 
-Run cost: one 10 us whole-circuit run at slow_cold took 592 CPU seconds on one thread (`signoff sim
+Run cost: one 10 us whole-circuit run at slow_cold took 635 CPU seconds on one thread (`signoff sim
 signoff/rovant.toml dout --corner slow_cold --at dl=5n`, timed with /usr/bin/time), against an aim of 3
-CPU-minutes; the whole `.ci/run` in a fresh clone took about 45 minutes of wall time on 8 cores (2607 s of it in
+CPU-minutes; the whole `.ci/run` in a fresh clone took about 49 minutes of wall time on 8 cores (2933 s of it in
 the spec check), against an aim of 30. Both are measurements, not tests.
 
 Block budgets of the plan that the first cut misses, from the block decks in `benches/blocks/` (schematic):
-the OTA's GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator's
-V_GSn + V_SGp + V_dsat,tail is 1.067 V at slow_cold against 1.0 V (osc_enoff.sp); the comparator lags the
-quadrature of V_LREF by 0.9 ns at slow_cold and draws 0.92 mA at fast_hot against 0.6 mA (comp_clk.sp); the
-virtual-ground ripple is 6 to 11 mV pp against 3 mV (channels.sp).
+the OTA's GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator, now an
+NMOS pair on a current tail, needs V_SGp + V_GSn + V_dsat,tail = 1.16 V at slow_cold against 1.0 V, so its tail is
+in triode while EN is low, and its small-signal negative conductance g_m/2 is 0.71 to 0.87 of 3/R_p against 1
+(osc_enoff.sp); the comparator lags the quadrature of V_LREF by 0.9 ns at slow_cold and draws 0.92 mA at fast_hot
+against 0.6 mA (comp_clk.sp); the virtual-ground ripple is 6 to 11 mV pp against 3 mV (channels.sp).
 
 ## Use
 
