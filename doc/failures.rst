@@ -128,14 +128,15 @@ re-run at tt with the tank nodes, the clocks and both summing nodes saved, and a
 The channels were not driven with the 4 f_exc part alone, so which of the two moved the slope by how much is not
 separated. The oscillator is now an NMOS pair on a current tail, with PMOS loads whose gates follow the tank
 common mode through 2 x 52 kohm and hold it with 1.35 pF (osc_lc): the 4 f_exc part is 2.6 mV at tt
-(osc_cm.sp), the sensor coil's quadrature is +1.9 degrees at +10 nH, and the dout deck at tt (`signoff sim
+(osc_cm.sp), the sensor coil's quadrature is +2.1 degrees at +10 nH, and the dout deck at tt (`signoff sim
 signoff/rovant.toml dout --corner tt`) reads -1.26, -0.64, +0.02, +0.65 and +1.17 %FS at -10, -5, 0, +5 and
 +10 nH, with no even-order part left.
 
 What remains is a gain error of about +1.2%: with a capacitance C from each tank node to ground, V_LSEN / V_LREF =
-(L_sen / L_ref) (1 - w^2 L_ref C) / (1 - w^2 L_sen C), which is 1 + dL/L_ref times 1 + w^2 L C / (1 - w^2 L C),
-about 1.015 with 1.6 pF per node. The plan counts only the quadratic part of this term (0.12% FS); its linear part
-is a gain error of D_out, the same in the model's phasor equations. It is inside the limit and is not trimmed out.
+(L_sen / L_ref) (1 - w^2 L_ref C) / (1 - w^2 L_sen C), which is (1 + x)(1 + e x) to first order in x = dL / L_ref,
+with e = w^2 L C / (1 - w^2 L C), about 0.016 for 1.6 pF per node. The plan counts only the quadratic part of this
+term (0.12% FS); its linear part e is a gain error of D_out, and the model's phasor equations carry it. It is
+inside the limit and is not trimmed out.
 
 Oscillator with a tail in triode
 --------------------------------
@@ -145,7 +146,8 @@ With EN low and the tank shorted, the NMOS tail of the new oscillator has only 0
 V_GS takes 0.43 V of it. Oscillating, the tail's drain follows the higher tank node less one V_GS, so the tail
 current holds once the tank swings; the start-up bench holds the start at every corner. The plan's budget of 1.0 V
 for V_GSn + V_SGp + V_dsat,tail at slow_cold is missed (1.16 V); the PMOS loads were widened to 200 um to lower
-V_SG, which raised the tank common mode at slow_cold from 0.46 to 0.52 V and lowered the 2 f_exc part there from 4.8 to 3.4 mV (oscillator-only runs at +10 nH).
+V_SG, which raised the tank common mode at slow_cold from 0.46 to 0.52 V and lowered the 2 f_exc part there from
+4.8 to 3.4 mV (oscillator-only runs at +10 nH).
 
 Operating point of the whole front end
 --------------------------------------

@@ -56,7 +56,7 @@ let f_exc_mhz = f/1e6
 let amp_v = k*sqrt(ic1^2 + is1^2)
 let cm2_mv = 1e3*k*sqrt(ic2^2 + is2^2)
 let lsen2_mv = 1e3*k*sqrt(ic2s^2 + is2s^2)
-* 4 f_exc: 2 pF of C_in and C_drr turn 15 mV of it into 35 uA peak into the sensor summing node
+* 4 f_exc: 2 pF of C_in and C_drr turn 15 mV of it into about 38 uA peak into the sensor summing node
 let cm4_mv = 1e3*k*sqrt(ic4^2 + is4^2)
 let cm2_rel_pct = 100*cm2_mv/1e3/amp_v
 print f_exc_mhz amp_v vcm_dc cm2_mv lsen2_mv cm2_rel_pct cm4_mv

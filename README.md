@@ -58,8 +58,8 @@ Other figures of the same runs: the noise bench's clocked low-frequency noise ga
 temperatures (stability bench); the virtual-ground ripple at +10 nH is 8.1 mV pp differential at tt (dout bench),
 against the plan's 3 mV, mostly the mixer's charge injection at the clock edges; f_exc is 49.9 to 52.5 MHz and the
 tank amplitude 0.56 to 0.61 V differential peak over dL at tt. D_out's slope is about 1.2% high at tt: the tank
-nodes' capacitance to ground raises V_LSEN / V_LREF by w^2 L C / (1 - w^2 L C) of dL / L_ref (see
-`doc/failures.rst`, "Transfer slope at typical").
+nodes' capacitance C to ground raises V_LSEN / V_LREF - 1 by a factor 1 + w^2 L C / (1 - w^2 L C) (see the
+design failures, section "Transfer slope at typical").
 
 Run cost: one 10 us whole-circuit run at slow_cold took 635 CPU seconds on one thread (`signoff sim
 signoff/rovant.toml dout --corner slow_cold --at dl=5n`, timed with /usr/bin/time), against an aim of 3
