@@ -63,7 +63,7 @@ design failures, section "Transfer slope at typical").
 
 Run cost: one 10 us whole-circuit run at slow_cold took 635 CPU seconds on one thread (`signoff sim
 signoff/rovant.toml dout --corner slow_cold --at dl=5n`, timed with /usr/bin/time), against an aim of 3
-CPU-minutes; the whole `.ci/run` in a fresh clone took about 49 minutes of wall time on 8 cores (2933 s of it in
+CPU-minutes; the whole `.ci/run` in a fresh clone took about 44 minutes of wall time on 8 cores (2607 s of it in
 the spec check), against an aim of 30. Both are measurements, not tests.
 
 Block budgets of the plan that the first cut misses, from the block decks in `benches/blocks/` (schematic):
