@@ -117,7 +117,7 @@ driven from ideal sinusoids and clocks (channels.sp), followed dL/(beta Lref) wi
 re-run at tt with the tank nodes, the clocks and both summing nodes saved, and analysed over whole periods:
 
 - an ideal demodulation of the simulated coil voltages with the simulated PH1/PH2 gave D_out within 1.1% FS of
-  dL/(beta Lref), so the coil-voltage ratio and the clock phase were not the cause;
+  dL/(beta Lref), so the coil-voltage ratio and the clock phase were not the main cause;
 - the oscillator, then a cross-coupled NMOS pair with grounded sources under a PMOS pair with a tail, put 15 mV of
   4 f_exc common mode on both tank nodes (14 mV in an oscillator-only run). C_in and C_drr, 2 pF together, turn
   that into about 38 uA peak into the sensor summing node, four times the full-scale signal current, while the
@@ -143,8 +143,9 @@ Oscillator with a tail in triode
 
 With EN low and the tank shorted, the NMOS tail of the new oscillator has only 0.09 V of V_DS at slow_cold
 (osc_enoff.sp), below its V_dsat of 0.17 V: the tank sits at VDD - V_SG of the PMOS loads, 0.53 V, and the pair's
-V_GS takes 0.43 V of it. Oscillating, the tail's drain follows the higher tank node less one V_GS, so the tail
-current holds once the tank swings; the start-up bench holds the start at every corner. The plan's budget of 1.0 V
+V_GS takes 0.43 V of it. Oscillating, the tail's drain follows the higher tank node less one V_GS, which leaves
+it more room (reasoned from the node voltages; the tail current was not measured while oscillating); the start-up
+bench shows the start at every corner and temperature (t90 0.52 to 1.17 us). The plan's budget of 1.0 V
 for V_GSn + V_SGp + V_dsat,tail at slow_cold is missed (1.16 V); the PMOS loads were widened to 200 um to lower
 V_SG, which raised the tank common mode at slow_cold from 0.46 to 0.52 V and lowered the 2 f_exc part there from
 4.8 to 3.4 mV (oscillator-only runs at +10 nH).

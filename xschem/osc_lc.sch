@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 340 -630 0 0 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 340 -570 0 0 {name=l18 lab=VSS}
 T {IB 10 uA out of the pin; 1:1 PMOS, then NMOS diode} -340 -680 0 0 0.15 0.15 {}
 T {tail 55:1 of 10 uA, 0.6 to 0.75 mA over corners (its V_DS is below that of the diode): 0.27 to 0.29 V peak per coil node} 140 -680 0 0 0.15 0.15 {}
-T {0.6 pF: tail AC ground at 2 f_exc} 300 -660 0 0 0.15 0.15 {}
+T {0.6 pF on the tail: 2.7 kohm at 2 f_exc, lowers the tail's swing there (not separated in runs)} 300 -660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -400 0 0 {name=MN1 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -430 0 0 {name=l19 lab=LSEN}
 C {devices/lab_pin.sym} -320 -400 0 0 {name=l20 lab=LREF}
@@ -66,8 +66,8 @@ C {sg13g2_pr/cap_cmim.sym} 660 -400 0 0 {name=CW2 model=cap_cmim w=3.6e-6 l=3.6e
 C {devices/lab_pin.sym} 660 -430 0 0 {name=l43 lab=LREF}
 C {devices/lab_pin.sym} 660 -370 0 0 {name=l44 lab=VSS}
 T {NMOS pair on a current tail, not a pair with grounded sources: that pair loaded the tank common mode,} -340 -495 0 0 0.15 0.15 {}
-T {turned the sensor coil voltage by -7 deg and put 15 mV of 4 f_exc on both nodes. L 1u: lower V_T, lower 4 and 6 f_exc} -340 -480 0 0 0.15 0.15 {}
-T {PMOS loads 200u: gate at the tank common mode through 2 x 52k, held by 1.35 pF to VDD;} -20 -460 0 0 0.15 0.15 {}
+T {turned the sensor coil by -4.3 deg (coil R gives +2.9) and put 15 mV of 4 f_exc on both nodes. 80u/1u: lower V_T, 4 f_exc 2.6 mV at tt} -340 -480 0 0 0.15 0.15 {}
+T {PMOS loads 200u: gate at the tank common mode through 2 x 52k, held by 1.35 pF to VDD (pole 4.5 MHz, 11x below f_exc);} -20 -460 0 0 0.15 0.15 {}
 T {a diode at DC that sets V_CM = VDD - V_SG (0.52 V at slow_cold: wide, for a low V_SG), a current source at f_exc} -20 -445 0 0 0.15 0.15 {}
 T {cw_lsen, cw_lref 20 fF} 540 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 -240 0 0 {name=MS l=1u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 40 -270 0 0 {name=l45 lab=LSEN}
 C {devices/lab_pin.sym} 0 -240 0 0 {name=l46 lab=SW}
 C {devices/lab_pin.sym} 40 -210 0 0 {name=l47 lab=LREF}
 C {devices/lab_pin.sym} 40 -240 0 0 {name=l48 lab=VSS}
-T {tank short while EN low: L 1u for low V_T, <= 150 ohm at slow_cold with the tank at VDD - V_SG} -20 -300 0 0 0.15 0.15 {}
+T {tank short while EN low: L 1u for low V_T; 120u since the tank now sits at VDD - V_SG: 103 ohm at slow_cold, 189 at fast_hot} -20 -300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -120 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -150 0 0 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} -320 -120 0 0 {name=l50 lab=EN}
