@@ -40,10 +40,10 @@ T {cw_g2 5 fF} 620 -670 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -380 0 0 {name=M1P l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -410 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} -320 -380 0 0 {name=l22 lab=X}
-C {devices/lab_pin.sym} -280 -350 0 0 {name=l23 lab=Y}
+C {devices/lab_pin.sym} -280 -350 0 0 {name=l23 lab=YA}
 C {devices/lab_pin.sym} -280 -380 0 0 {name=l24 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 -380 0 0 {name=M1N l=0.2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -120 -410 0 0 {name=l25 lab=Y}
+C {devices/lab_pin.sym} -120 -410 0 0 {name=l25 lab=YA}
 C {devices/lab_pin.sym} -160 -380 0 0 {name=l26 lab=X}
 C {devices/lab_pin.sym} -120 -350 0 0 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} -120 -380 0 0 {name=l28 lab=VSS}
@@ -203,3 +203,5 @@ C {devices/ipin.sym} -500 -760 0 0 {name=p3 lab=IN}
 C {devices/ipin.sym} -500 -740 0 0 {name=p4 lab=IB}
 C {devices/opin.sym} -500 -720 0 0 {name=p5 lab=PH1}
 C {devices/opin.sym} -500 -700 0 0 {name=p6 lab=PH2}
+C {devices/opin.sym} -500 -680 0 0 {name=p7 lab=YA}
+C {devices/iopin.sym} -500 -660 0 0 {name=p8 lab=Y}

@@ -17,11 +17,15 @@ B 5 -62.5 -22.5 -57.5 -17.5 {name=IN dir=in}
 B 5 -62.5 -2.5 -57.5 2.5 {name=IB dir=in}
 B 5 57.5 -62.5 62.5 -57.5 {name=PH1 dir=out}
 B 5 57.5 -42.5 62.5 -37.5 {name=PH2 dir=out}
+B 5 57.5 -2.5 62.5 2.5 {name=YA dir=out}
+B 5 57.5 17.5 62.5 22.5 {name=Y dir=inout}
 T {VDD} -55 -67 0 0 0.15 0.15 {}
 T {VSS} -55 -47 0 0 0.15 0.15 {}
 T {IN} -55 -27 0 0 0.15 0.15 {}
 T {IB} -55 -7 0 0 0.15 0.15 {}
 T {PH1} 55 -67 0 1 0.15 0.15 {}
 T {PH2} 55 -47 0 1 0.15 0.15 {}
+T {YA} 55 -7 0 1 0.15 0.15 {}
+T {Y} 55 13 0 1 0.15 0.15 {}
 T {@symname} -30 50 0 0 0.2 0.2 {}
 T {@name} -30 -100 0 0 0.2 0.2 {}

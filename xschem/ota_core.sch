@@ -214,11 +214,3 @@ C {devices/lab_pin.sym} 660 770 0 0 {name=l127 lab=VPC}
 C {devices/lab_pin.sym} 620 800 0 0 {name=l128 lab=NB}
 C {devices/lab_pin.sym} 660 830 0 0 {name=l129 lab=VSS}
 C {devices/lab_pin.sym} 660 800 0 0 {name=l130 lab=VSS}
-T {wire estimate 10 fF} 840 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 800 0 0 {name=cw_x1 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 770 0 0 {name=l131 lab=X1}
-C {devices/lab_pin.sym} 900 830 0 0 {name=l132 lab=VSS}
-T {wire estimate 10 fF} -460 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -400 1020 0 0 {name=cw_x2 model=cap_cmim w=2.5e-6 l=2.5e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -400 990 0 0 {name=l133 lab=X2}
-C {devices/lab_pin.sym} -400 1050 0 0 {name=l134 lab=VSS}

@@ -11,6 +11,8 @@ C {devices/ipin.sym} -1400 -940 0 0 {name=p4 lab=PH1}
 C {devices/ipin.sym} -1400 -920 0 0 {name=p5 lab=PH2}
 C {devices/opin.sym} -1400 -900 0 0 {name=p6 lab=VORP}
 C {devices/opin.sym} -1400 -880 0 0 {name=p7 lab=VORN}
+C {devices/opin.sym} -1400 -820 0 0 {name=p10 lab=OAP}
+C {devices/opin.sym} -1400 -800 0 0 {name=p11 lab=OAN}
 C {devices/ipin.sym} -1400 -860 0 0 {name=p8 lab=VCM}
 C {devices/ipin.sym} -1400 -840 0 0 {name=p9 lab=IB}
 C {sg13g2_pr/cap_cmim.sym} -1200 -1200 0 0 {name=CREF1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
@@ -48,6 +50,8 @@ C {devices/lab_pin.sym} -260 -320 0 0 {name=l21 lab=INP}
 C {devices/lab_pin.sym} -260 -300 0 0 {name=l22 lab=INN}
 C {devices/lab_pin.sym} -140 -360 0 0 {name=l23 lab=VORP}
 C {devices/lab_pin.sym} -140 -340 0 0 {name=l24 lab=VORN}
+C {devices/lab_pin.sym} -140 -300 0 0 {name=l31 lab=OAP}
+C {devices/lab_pin.sym} -140 -280 0 0 {name=l32 lab=OAN}
 C {devices/lab_pin.sym} -260 -280 0 0 {name=l25 lab=VCM}
 C {devices/lab_pin.sym} -260 -260 0 0 {name=l26 lab=IB}
 C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=cw_s model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
@@ -58,3 +62,19 @@ C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=cw_lref model=cap_cmim w=3.6e-6 l=
 C {devices/lab_pin.sym} 300 -330 0 0 {name=l29 lab=LREF}
 C {devices/lab_pin.sym} 300 -270 0 0 {name=l30 lab=VSS}
 T {wire estimate 20 fF} 260 -370 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=cw_inp model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -330 0 0 {name=l33 lab=INP}
+C {devices/lab_pin.sym} 400 -270 0 0 {name=l34 lab=VSS}
+T {wire estimate 20 fF} 360 -370 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=cw_inn model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 -330 0 0 {name=l35 lab=INN}
+C {devices/lab_pin.sym} 500 -270 0 0 {name=l36 lab=VSS}
+T {wire estimate 20 fF} 460 -370 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=cw_outp model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 -330 0 0 {name=l37 lab=VORP}
+C {devices/lab_pin.sym} 600 -270 0 0 {name=l38 lab=VSS}
+T {wire estimate 30 fF} 560 -370 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 700 -300 0 0 {name=cw_outn model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 -330 0 0 {name=l39 lab=VORN}
+C {devices/lab_pin.sym} 700 -270 0 0 {name=l40 lab=VSS}
+T {wire estimate 30 fF} 660 -370 0 0 0.15 0.15 {}

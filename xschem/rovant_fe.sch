@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 460 -630 0 1 {name=l11 lab=LSEN}
 C {devices/lab_pin.sym} 460 -610 0 1 {name=l12 lab=LREF}
 C {devices/lab_pin.sym} 340 -590 0 0 {name=l13 lab=EN}
 C {devices/lab_pin.sym} 340 -570 0 0 {name=l14 lab=IB_OSC}
-T {clock comparator on LREF through C_comp} 700 -700 0 0 0.2 0.2 {}
+T {clock comparator on LREF through C_comp; its input inverter closes on CMP_Y here} 700 -700 0 0 0.2 0.2 {}
 C {comp_clk.sym} 800 -600 0 0 {name=xcmp}
 C {devices/lab_pin.sym} 740 -660 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 740 -640 0 0 {name=l16 lab=VSS}
@@ -30,7 +30,9 @@ C {devices/lab_pin.sym} 740 -620 0 0 {name=l17 lab=LREF}
 C {devices/lab_pin.sym} 740 -600 0 0 {name=l18 lab=IB_CMP}
 C {devices/lab_pin.sym} 860 -660 0 1 {name=l19 lab=PH1}
 C {devices/lab_pin.sym} 860 -640 0 1 {name=l20 lab=PH2}
-T {sensor channel: C_in, C_drr + trim, crossed mixer, TIA} -100 -180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 860 -600 0 1 {name=l76 lab=CMP_Y}
+C {devices/lab_pin.sym} 860 -580 0 1 {name=l77 lab=CMP_Y}
+T {sensor channel: C_in, C_drr + trim, crossed mixer, TIA; OTA outputs joined to the network here} -100 -180 0 0 0.2 0.2 {}
 C {sens_channel.sym} 0 0 0 0 {name=xsen}
 C {devices/lab_pin.sym} -60 -120 0 0 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} -60 -100 0 0 {name=l22 lab=VSS}
@@ -48,7 +50,9 @@ C {devices/lab_pin.sym} 60 -120 0 1 {name=l33 lab=VOSP}
 C {devices/lab_pin.sym} 60 -100 0 1 {name=l34 lab=VOSN}
 C {devices/lab_pin.sym} 60 -80 0 1 {name=l35 lab=VCM}
 C {devices/lab_pin.sym} 60 -60 0 1 {name=l36 lab=IB_OTS}
-T {reference channel: C_ref + C_dummy, straight mixer, TIA} 300 -180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 60 -40 0 1 {name=l72 lab=VOSP}
+C {devices/lab_pin.sym} 60 -20 0 1 {name=l73 lab=VOSN}
+T {reference channel: C_ref + C_dummy, straight mixer, TIA; OTA outputs joined here} 300 -180 0 0 0.2 0.2 {}
 C {ref_channel.sym} 400 0 0 0 {name=xref}
 C {devices/lab_pin.sym} 340 -50 0 0 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l38 lab=VSS}
@@ -59,6 +63,8 @@ C {devices/lab_pin.sym} 460 -50 0 1 {name=l42 lab=VORP}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l43 lab=VORN}
 C {devices/lab_pin.sym} 460 -10 0 1 {name=l44 lab=VCM}
 C {devices/lab_pin.sym} 460 10 0 1 {name=l45 lab=IB_OTR}
+C {devices/lab_pin.sym} 460 30 0 1 {name=l74 lab=VORP}
+C {devices/lab_pin.sym} 460 50 0 1 {name=l75 lab=VORN}
 T {LSEN twins: LSEN and LREF each carry 1.3775 pF} 700 -180 0 0 0.2 0.2 {}
 T {twin of C_comp on LREF, same device} 700 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 720 -80 0 0 {name=CTCOMP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}

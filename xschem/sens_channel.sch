@@ -18,6 +18,8 @@ C {devices/ipin.sym} -1400 -800 0 0 {name=p11 lab=TRIM1}
 C {devices/ipin.sym} -1400 -780 0 0 {name=p12 lab=TRIM0}
 C {devices/opin.sym} -1400 -760 0 0 {name=p13 lab=VOSP}
 C {devices/opin.sym} -1400 -740 0 0 {name=p14 lab=VOSN}
+C {devices/opin.sym} -1400 -680 0 0 {name=p17 lab=OAP}
+C {devices/opin.sym} -1400 -660 0 0 {name=p18 lab=OAN}
 C {devices/ipin.sym} -1400 -720 0 0 {name=p15 lab=VCM}
 C {devices/ipin.sym} -1400 -700 0 0 {name=p16 lab=IB}
 C {sg13g2_pr/cap_cmim.sym} -1200 -1200 0 0 {name=CIN1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
@@ -337,17 +339,7 @@ C {devices/lab_pin.sym} -260 -320 0 0 {name=l211 lab=INP}
 C {devices/lab_pin.sym} -260 -300 0 0 {name=l212 lab=INN}
 C {devices/lab_pin.sym} -140 -360 0 0 {name=l213 lab=VOSP}
 C {devices/lab_pin.sym} -140 -340 0 0 {name=l214 lab=VOSN}
+C {devices/lab_pin.sym} -140 -300 0 0 {name=l223 lab=OAP}
+C {devices/lab_pin.sym} -140 -280 0 0 {name=l224 lab=OAN}
 C {devices/lab_pin.sym} -260 -280 0 0 {name=l215 lab=VCM}
 C {devices/lab_pin.sym} -260 -260 0 0 {name=l216 lab=IB}
-C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=cw_s model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -330 0 0 {name=l217 lab=S}
-C {devices/lab_pin.sym} 200 -270 0 0 {name=l218 lab=VSS}
-T {wire estimate 30 fF} 160 -370 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=cw_lsen model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -330 0 0 {name=l219 lab=LSEN}
-C {devices/lab_pin.sym} 300 -270 0 0 {name=l220 lab=VSS}
-T {wire estimate 20 fF} 260 -370 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=cw_lref model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -330 0 0 {name=l221 lab=LREF}
-C {devices/lab_pin.sym} 400 -270 0 0 {name=l222 lab=VSS}
-T {wire estimate 20 fF} 360 -370 0 0 0.15 0.15 {}

@@ -23,6 +23,8 @@ B 5 -62.5 37.5 -57.5 42.5 {name=TRIM3 dir=in}
 B 5 -62.5 57.5 -57.5 62.5 {name=TRIM2 dir=in}
 B 5 -62.5 77.5 -57.5 82.5 {name=TRIM1 dir=in}
 B 5 -62.5 97.5 -57.5 102.5 {name=TRIM0 dir=in}
+B 5 57.5 -42.5 62.5 -37.5 {name=OAP dir=out}
+B 5 57.5 -22.5 62.5 -17.5 {name=OAN dir=out}
 B 5 57.5 -122.5 62.5 -117.5 {name=VOSP dir=out}
 B 5 57.5 -102.5 62.5 -97.5 {name=VOSN dir=out}
 B 5 57.5 -82.5 62.5 -77.5 {name=VCM dir=in}
@@ -43,5 +45,7 @@ T {VOSP} 55 -127 0 1 0.15 0.15 {}
 T {VOSN} 55 -107 0 1 0.15 0.15 {}
 T {VCM} 55 -87 0 1 0.15 0.15 {}
 T {IB} 55 -67 0 1 0.15 0.15 {}
+T {OAP} 55 -47 0 1 0.15 0.15 {}
+T {OAN} 55 -27 0 1 0.15 0.15 {}
 T {@symname} -30 110 0 0 0.2 0.2 {}
 T {@name} -30 -160 0 0 0.2 0.2 {}

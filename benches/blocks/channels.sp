@@ -32,8 +32,8 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-xsen vdd 0 lsen lref ph1 ph2 trim5 trim4 trim3 trim2 trim1 trim0 vosp vosn vcm ibs sens_channel
-xref vdd 0 lref ph1 ph2 vorp vorn vcm ibr ref_channel
+xsen vdd 0 lsen lref ph1 ph2 trim5 trim4 trim3 trim2 trim1 trim0 vosp vosn vosp vosn vcm ibs sens_channel
+xref vdd 0 lref ph1 ph2 vorp vorn vorp vorn vcm ibr ref_channel
 cosp vosp 0 1p
 cosn vosn 0 1p
 corp vorp 0 1p

@@ -19,7 +19,7 @@ xg2b sd ph2 sd 0 sg13_lv_nmos w=12u l=0.25u ng=4
 cw1 ph1 0 50f
 cw2 ph2 0 50f
 
-x1 vdd 0 in ib ph1 ph2 comp_clk
+x1 vdd 0 in ib ph1 ph2 y y comp_clk
 
 .control
 save v(vdd) v(ph1) v(ph2) i(vmeas) i(vdd)

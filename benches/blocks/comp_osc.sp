@@ -23,7 +23,7 @@ ikick lref lsen pwl(0 0 2n 0 2.01n 47u 3n 47u 3.01n 0)
 
 xo vdd 0 lsen lref en ibo osc_lc
 vmeas lref in 0
-xc vdd 0 in ibc ph1 ph2 comp_clk
+xc vdd 0 in ibc ph1 ph2 y y comp_clk
 
 vsd sd 0 0.44
 xg1a sd ph1 sd 0 sg13_lv_nmos w=12u l=0.25u ng=4

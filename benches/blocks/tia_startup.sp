@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 ibias vdd bref pwl(0 0 10n 0 1u 10u)
 rbias vdd bref 10meg
 xbias vdd 0 bref nc_osc nc_cmp ib nc_otr vcm bias
-xtia vdd 0 inp inn outp outn vcm ib tia
+xtia vdd 0 inp inn outp outn outp outn vcm ib tia
 * mixer held in ph1: summing node on inp
 xsw_p s vdd inp 0 sg13_lv_nmos w=12u l=0.25u ng=1 m=1
 xsw_n s 0 inn 0 sg13_lv_nmos w=12u l=0.25u ng=1 m=1
