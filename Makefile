@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 # leaf cells come from signoff (schematic, mismatch or extracted); the levels above them from levels.spice
 LEAVES := bias osc_lc comp_clk mixer ota_core ota_cmfb trim_array
 
-.PHONY: all netlist sim check clean
+.PHONY: all netlist sim check clean layout render
 all: netlist
 
 netlist: $(NETLISTS) build/xschem/levels.spice build/xschem/cells.spice
@@ -36,6 +36,26 @@ sim: netlist
 check: netlist
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/rovant.toml
+
+# layout of the sensor channel: magic draws it from the kit's generators, klayout adds the
+# rppd EXTBlock layer that magic leaves out, then renders the datasheet's picture
+export PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/sens_channel.gds
+
+build/layout/sens_channel.gds: layout/sens_channel.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f build/layout/sens_channel.raw.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sens_channel.tcl >magic.log 2>&1
+	@grep -q '^wrote ' build/layout/magic.log || (cat build/layout/magic.log; exit 1)
+	$(KLAYOUT_PY) layout/extblock.py build/layout/sens_channel.raw.gds $@
+
+render: doc/sens_channel_layout.png
+
+doc/sens_channel_layout.png: build/layout/sens_channel.gds layout/render.py
+	$(KLAYOUT_PY) layout/render.py $< sens_channel $@ 1600
 
 clean:
 	rm -rf build

@@ -134,3 +134,76 @@ Second review
      - moderate
      - model_check takes V_os from a separate transistor run at dL = 0 and code 32 (six whole-circuit units).
      - not covered yet: the model is not built (the rule stands in the pending entry of the model)
+
+Third review
+------------
+
+The layout of the sensor channel, its loop-break pins, its extraction and configuration, the crossed corners and
+a new CPU budget were reviewed before they were built, by hand and with nothing simulated. Each finding was
+checked against the schematics, benches and the sign-off command's help, and the plan was changed as the fix
+says. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - With the CMFB inside the ota cell, it senses the OTA's own outputs, so a probe between the OTA outputs and
+       the feedback network leaves the CMFB loop closed and measures the closed-loop common-mode gain through
+       R_f instead of the CMFB loop, which has the least margin.
+     - serious
+     - tia places ota_core and ota_cmfb directly, and the CMFB senses OUTP and OUTN, the network side. The
+       stability decks refuse a common-mode loop whose low-frequency gain is under 20 dB.
+     - stability bench of rovant.toml (loops 2, 4, 6 and 8 print their low-frequency gain, 57 to 64 dB) and of
+       sens_channel.toml (loops 2 and 4)
+   * - R13
+     - Extracted finger by finger, the sensor channel holds about three times the MOS instances of the schematic,
+       which multiplies the cost of every whole-circuit run; trim points that repeated model transients added
+       more.
+     - serious
+     - Time one extracted unit before fixing the target; if it costs more than 1.3 times the schematic's, the
+       channel's netlist is a C-only extraction with parallel fingers merged. The trim bench takes no channel
+       transients of its own.
+     - the run-cost table in the design failures ("Run cost") and the README's run cost
+   * - R14
+     - The reference channel joined its OTA outputs to VORP and VORN inside the cell and the comparator's input
+       stage had no pins, so both loops could be probed only in hand copies, which had drifted (C_dummy 1.90,
+       1.98 and 2.0 pF in three places).
+     - moderate
+     - Both channels carry the split pins OAP, OAN beside their outputs, and comp_clk carries YA (the input
+       inverter's drains) beside Y (R_f, C_l and the wire); rovant_fe joins them. The stability decks probe the
+       real cells between these pins and keep no copy.
+     - stability bench (benches/stability.py over stability_channels.sp and stability_comp.sp)
+   * - R15
+     - R_f drawn as N straight segments gains about 140 ohm of heads per extra segment, which LVS cannot see:
+       +0.23% of sensor gain each.
+     - minor
+     - R_f is one straight rppd in the layout as in the schematic; only the CMFB sense resistors may be
+       segmented.
+     - transfer_tt and the dout_p5 rows on the extracted channel
+   * - R16
+     - Removing the wire estimates from the drawn channel's schematics leaves the noise bench, which keeps the
+       schematic channel for its ammeter, without wire load, so G_lf reads about 1.4% low.
+     - minor
+     - The noise bench adds the extracted capacitance of the summing node, the inputs and the outputs, read from
+       the extracted netlist, to its schematic channel and prints what it added.
+     - noise bench (prints the added capacitances beside g_lf)
+
+The oscillator's loads
+----------------------
+
+The specification names a cross-coupled NMOS/PMOS oscillator. The oscillator is an NMOS pair on a current tail
+whose PMOS devices are current sources, their gates holding the tank's common mode through a slow RC. A
+cross-coupled pair without its own tail is a diode-like load for the tank's common mode, and when dL is not zero
+(V_LSEN + V_LREF)/2 has a part at f_exc, which that load turns into unequal coil currents. The first cut (a PMOS
+pair on a tail over a grounded-source NMOS pair) turned the sensor coil by -4.3 degrees, put 15 mV of 4 f_exc on
+both tank nodes and took 3% off the transfer slope (dout bench at tt; the design failures, "Transfer slope at
+typical"). Both pairs on tails need V_dsat,p + V_SGp + V_GSn + V_dsat,n of about 1.25 V, more than the 1.08 V
+supply. With the common-mode-held loads the 4 f_exc part is 2.6 mV at tt (osc_cm.sp), the sensor coil's
+quadrature is +2.1 degrees at +10 nH, and transfer_tt reads within 1.26% FS (dout bench at tt). This is kept as a
+design choice of the datasheet.

@@ -17,18 +17,18 @@ C {devices/ipin.sym} -1400 -820 0 0 {name=p10 lab=TRIM0}
 T {unit 20.0 fF: 3.6 um square, 1.5 fF/um2 area + 0.04 fF/um perimeter} -1200 -1100 0 0 0.2 0.2 {}
 T {top plates on TOP at every code: LREF load does not move with code} -1200 -1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1200 -900 0 0 {name=C5a model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1200 -930 0 0 {name=l1 lab=TOP}
-C {devices/lab_pin.sym} -1200 -870 0 0 {name=l2 lab=B5}
+C {devices/lab_pin.sym} -1200 -930 0 0 {name=l1 lab=B5}
+C {devices/lab_pin.sym} -1200 -870 0 0 {name=l2 lab=TOP}
 T {bit 5: 4 units of 20 fF, own instances} -1240 -970 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -1140 -900 0 0 {name=C5b model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1140 -930 0 0 {name=l3 lab=TOP}
-C {devices/lab_pin.sym} -1140 -870 0 0 {name=l4 lab=B5}
+C {devices/lab_pin.sym} -1140 -930 0 0 {name=l3 lab=B5}
+C {devices/lab_pin.sym} -1140 -870 0 0 {name=l4 lab=TOP}
 C {sg13g2_pr/cap_cmim.sym} -1080 -900 0 0 {name=C5c model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1080 -930 0 0 {name=l5 lab=TOP}
-C {devices/lab_pin.sym} -1080 -870 0 0 {name=l6 lab=B5}
+C {devices/lab_pin.sym} -1080 -930 0 0 {name=l5 lab=B5}
+C {devices/lab_pin.sym} -1080 -870 0 0 {name=l6 lab=TOP}
 C {sg13g2_pr/cap_cmim.sym} -1020 -900 0 0 {name=C5d model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1020 -930 0 0 {name=l7 lab=TOP}
-C {devices/lab_pin.sym} -1020 -870 0 0 {name=l8 lab=B5}
+C {devices/lab_pin.sym} -1020 -930 0 0 {name=l7 lab=B5}
+C {devices/lab_pin.sym} -1020 -870 0 0 {name=l8 lab=TOP}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -700 0 0 {name=MS5 l=0.25u w=15u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -1180 -730 0 0 {name=l9 lab=B5}
 C {devices/lab_pin.sym} -1180 -670 0 0 {name=l10 lab=S}
@@ -53,12 +53,12 @@ C {devices/lab_pin.sym} -1180 -270 0 0 {name=l22 lab=VSS}
 C {devices/lab_pin.sym} -1220 -300 0 0 {name=l23 lab=TRIM5}
 C {devices/lab_pin.sym} -1180 -300 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -800 -900 0 0 {name=C4a model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -800 -930 0 0 {name=l25 lab=TOP}
-C {devices/lab_pin.sym} -800 -870 0 0 {name=l26 lab=B4}
+C {devices/lab_pin.sym} -800 -930 0 0 {name=l25 lab=B4}
+C {devices/lab_pin.sym} -800 -870 0 0 {name=l26 lab=TOP}
 T {bit 4: 2 units} -840 -970 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -740 -900 0 0 {name=C4b model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -740 -930 0 0 {name=l27 lab=TOP}
-C {devices/lab_pin.sym} -740 -870 0 0 {name=l28 lab=B4}
+C {devices/lab_pin.sym} -740 -930 0 0 {name=l27 lab=B4}
+C {devices/lab_pin.sym} -740 -870 0 0 {name=l28 lab=TOP}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 -700 0 0 {name=MS4 l=0.25u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -780 -730 0 0 {name=l29 lab=B4}
 C {devices/lab_pin.sym} -780 -670 0 0 {name=l30 lab=S}
@@ -80,8 +80,8 @@ C {devices/lab_pin.sym} -780 -270 0 0 {name=l42 lab=VSS}
 C {devices/lab_pin.sym} -820 -300 0 0 {name=l43 lab=TRIM4}
 C {devices/lab_pin.sym} -780 -300 0 0 {name=l44 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} -400 -900 0 0 {name=C3 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -400 -930 0 0 {name=l45 lab=TOP}
-C {devices/lab_pin.sym} -400 -870 0 0 {name=l46 lab=B3}
+C {devices/lab_pin.sym} -400 -930 0 0 {name=l45 lab=B3}
+C {devices/lab_pin.sym} -400 -870 0 0 {name=l46 lab=TOP}
 T {bit 3: 1 unit} -440 -970 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -700 0 0 {name=MS3 l=0.25u w=4.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -730 0 0 {name=l47 lab=B3}
@@ -104,8 +104,8 @@ C {devices/lab_pin.sym} -380 -270 0 0 {name=l60 lab=VSS}
 C {devices/lab_pin.sym} -420 -300 0 0 {name=l61 lab=TRIM3}
 C {devices/lab_pin.sym} -380 -300 0 0 {name=l62 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 -900 0 0 {name=C2 model=cap_cmim w=2.53e-6 l=2.53e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -930 0 0 {name=l63 lab=TOP}
-C {devices/lab_pin.sym} 0 -870 0 0 {name=l64 lab=B2}
+C {devices/lab_pin.sym} 0 -930 0 0 {name=l63 lab=B2}
+C {devices/lab_pin.sym} 0 -870 0 0 {name=l64 lab=TOP}
 T {10.0 fF: 2.53 um square, unit/2 with perimeter} -40 -970 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=MS2 l=0.25u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -730 0 0 {name=l65 lab=B2}
@@ -128,8 +128,8 @@ C {devices/lab_pin.sym} 20 -270 0 0 {name=l78 lab=VSS}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l79 lab=TRIM2}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l80 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 400 -900 0 0 {name=C1 model=cap_cmim w=1.775e-6 l=1.775e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 -930 0 0 {name=l81 lab=TOP}
-C {devices/lab_pin.sym} 400 -870 0 0 {name=l82 lab=B1}
+C {devices/lab_pin.sym} 400 -930 0 0 {name=l81 lab=B1}
+C {devices/lab_pin.sym} 400 -870 0 0 {name=l82 lab=TOP}
 T {5.0 fF: 1.775 um square, unit/4} 360 -970 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=MS1 l=0.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 -730 0 0 {name=l83 lab=B1}
@@ -152,8 +152,8 @@ C {devices/lab_pin.sym} 420 -270 0 0 {name=l96 lab=VSS}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l97 lab=TRIM1}
 C {devices/lab_pin.sym} 420 -300 0 0 {name=l98 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 -900 0 0 {name=C0 model=cap_cmim w=1.24e-6 l=1.24e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 -930 0 0 {name=l99 lab=TOP}
-C {devices/lab_pin.sym} 800 -870 0 0 {name=l100 lab=B0}
+C {devices/lab_pin.sym} 800 -930 0 0 {name=l99 lab=B0}
+C {devices/lab_pin.sym} 800 -870 0 0 {name=l100 lab=TOP}
 T {2.5 fF LSB: 1.24 um square, unit/8} 760 -970 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -700 0 0 {name=MS0 l=0.25u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -730 0 0 {name=l101 lab=B0}
