@@ -9,12 +9,12 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 # leaf cells come from signoff (schematic, mismatch or extracted); the levels above them from levels.spice
-LEAVES := bias osc_lc comp_clk mixer ota_core ota_cmfb trim_array
+LEAVES := bias osc_lc comp_clk mixer ota_core ota_cmfb sens_channel
 
-.PHONY: all netlist sim check clean layout render
+.PHONY: all netlist sim check clean layout render extract
 all: netlist
 
-netlist: $(NETLISTS) build/xschem/levels.spice build/xschem/cells.spice
+netlist: $(NETLISTS) build/xschem/levels.spice
 
 # xschem needs a writable $HOME/.xschem and an in-memory undo when several runs start together
 build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem/xschemrc
@@ -23,11 +23,9 @@ build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(wildcard xschem/*.sym) xschem
 	  -o build/xschem -N $*.spice $< >build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
 	@test -s $@ || (echo "no netlist for $<"; cat build/xschem/$*.log; exit 1)
 
-build/xschem/levels.spice: build/xschem/rovant_fe.spice
+build/xschem/levels.spice: build/xschem/rovant_fe.spice Makefile benches/levels.awk
 	awk -v leaves="$(LEAVES)" -f benches/levels.awk $< >$@
 
-build/xschem/cells.spice: $(patsubst %,build/xschem/%.spice,$(LEAVES))
-	cat $^ >$@
 
 # main job: D_out over dL at typical, with the table
 sim: netlist
@@ -51,6 +49,14 @@ build/layout/sens_channel.gds: layout/sens_channel.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sens_channel.tcl >magic.log 2>&1
 	@grep -q '^wrote ' build/layout/magic.log || (cat build/layout/magic.log; exit 1)
 	$(KLAYOUT_PY) layout/extblock.py build/layout/sens_channel.raw.gds $@
+
+# whole-circuit runs take the capacitance-only extraction with its parallel fingers merged, one device for each
+# schematic device: finger by finger it costs more than twice the schematic's run time
+extract: build/layout/sens_channel.merged.spice
+
+build/layout/sens_channel.merged.spice: build/layout/sens_channel.gds build/xschem/sens_channel.spice layout/merge_fingers.py
+	signoff extract signoff/sens_channel.toml sens_channel
+	$(PYTHON) layout/merge_fingers.py build/extracted/sens_channel.spice $@
 
 render: doc/sens_channel_layout.png
 
