@@ -4,6 +4,11 @@ The channels are built in the decks from the leaf cells in $SIGNOFF_NETLIST and 
 schematics' netlists (sens_channel, ref_channel, tia: the same kit passives as drawn), with the leaves dropped
 from the latter. The G_lf run uses a copy of tia with a voltage step in series with the OTA's INP; the noise runs
 use copies of the channels with an ammeter between the summing node and the mixer.
+
+The sensor channel is drawn, but the ammeter needs its schematic: the copies get the extracted capacitance of
+the summing node, the TIA inputs and the outputs, read from the extracted sens_channel in $SIGNOFF_NETLIST; a
+netlist without it fails. The signal is taken at the corner's own tank amplitude, common mode and frequency, from
+a run of osc_lc in a passive tank at this corner.
 """
 
 import os
@@ -17,39 +22,14 @@ from rovant.dout import window_mean  # noqa: E402
 from rovant.ngspice import MeasurementError, read_table, run_command  # noqa: E402
 
 LEVEL_NETLISTS = ("build/xschem/sens_channel.spice", "build/xschem/ref_channel.spice")
-F_EXC = 50e6
+DRAWN = "sens_channel"
+LOADED_NETS = ("S", "INP", "INN", "OAP", "OAN", "VOSP", "VOSN")
 HARMONICS = 39
-AMPLITUDE = 0.30
 FULL_SCALE_NH = 10.0
 STEP = 1e-3
 T1, T2, T3 = 1.5e-6, 2.7e-6, 3.9e-6
 WINDOW = 0.3e-6
-
-
-def join_continuations(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuits(text):
-    """{name: lines} of every .subckt in a netlist, names in lower case."""
-    found = {}
-    current = None
-    for line in join_continuations(text):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            current = words[1].lower()
-            found[current] = []
-        if current is not None:
-            found[current].append(line)
-            if words and words[0].lower() == ".ends":
-                current = None
-    return found
+OSC_FROM, OSC_STOP = 2e-6, 3e-6
 
 
 def read(path):
@@ -61,11 +41,12 @@ def read(path):
 
 
 def levels(netlist):
-    """Level subcircuits of the channels, without the leaves that signoff's netlist defines."""
-    leaves = set(subcircuits(read(netlist)))
+    """Level subcircuits of the channels, without the leaves that signoff's netlist defines; the drawn channel is
+    kept from the schematic even where that netlist holds its extraction (the decks use renamed copies only)."""
+    leaves = set(noise.subcircuits(read(netlist))) - {DRAWN}
     kept = {}
     for path in LEVEL_NETLISTS:
-        for name, lines in subcircuits(read(os.path.join(bench.ROOT, path))).items():
+        for name, lines in noise.subcircuits(read(os.path.join(bench.ROOT, path))).items():
             if name in leaves:
                 continue
             if name in kept and kept[name] != lines:
@@ -95,17 +76,17 @@ def renamed(lines, name, extra_ports=()):
     return [" ".join([words[0], name] + words[2:] + list(extra_ports))] + lines[1:]
 
 
-def with_offset(tia):
-    """tia with a step of STEP (from -STEP/2 at T1) in series with its OTA's INP pin (the ota's third pin)."""
+def with_offset(tia, at=T1):
+    """tia with a step of STEP (from -STEP/2 at `at`) in series with its OTA's INP pin (ota_core's third pin)."""
     out = renamed(tia, "tia_os", ())
-    index, words = instance(out, "ota")
+    index, words = instance(out, "ota_core")
     node = words[3]
     if "inp_os" in {word.lower() for line in out for word in line.split()}:
         raise MeasurementError("net inp_os already exists in tia")
     words[3] = "inp_os"
     half = STEP / 2
     out[index] = " ".join(words)
-    out.insert(index + 1, f"vos inp_os {node} pwl(0 {-half:g} {T1:g} {-half:g} {T1 + 1e-9:g} {half:g})")
+    out.insert(index + 1, f"vos inp_os {node} pwl(0 {-half:g} {at:.9g} {-half:g} {at + 1e-9:.9g} {half:g})")
     return out
 
 
@@ -128,8 +109,84 @@ def with_probe(channel, name):
     return out
 
 
+def helpers(kept):
+    """The kept subcircuits that the decks use by name: all but the channels, which they copy under new names."""
+    return "\n".join("\n".join(lines) for name, lines in kept.items() if name not in (DRAWN, "ref_channel"))
+
+
+def channel_loads(netlist, channel):
+    """Extracted capacitance of the drawn channel's summing, input and output nets, for its schematic copies."""
+    try:
+        return noise.extracted_loads(read(netlist), DRAWN, LOADED_NETS, noise.level_nets(channel))
+    except MeasurementError as error:
+        raise MeasurementError(f"{error} ({netlist}): this bench runs the schematic {DRAWN} with the capacitance "
+                               f"of {', '.join(LOADED_NETS)} from its extraction, and can't run without it") from None
+
+
+def with_loads(lines, loads):
+    """A subcircuit with capacitors added before its .ends: loads as [(net, other, farads)]."""
+    if not lines[-1].split() or lines[-1].split()[0].lower() != ".ends":
+        raise MeasurementError(f"{lines[0].split()[1]} does not end with .ends")
+    used = {line.split()[0].lower() for line in lines[1:] if line.split()}
+    added = [f"cpex{n} {a} {b} {farads:.6g}" for n, (a, b, farads) in enumerate(loads, 1)]
+    if any(line.split()[0] in used for line in added):
+        raise MeasurementError(f"an element named cpex* already exists in {lines[0].split()[1]}")
+    return lines[:-1] + added + lines[-1:]
+
+
+def listed(loads):
+    """The added capacitors as text, net by net in the order of LOADED_NETS, the largest first."""
+    rank = [net.lower() for net in LOADED_NETS]
+    ordered = sorted(loads, key=lambda load: (rank.index(load[0]), -load[2]))
+    return ", ".join(f"{a.upper()}-{b.upper()} {farads * 1e15:.2f} fF" for a, b, farads in ordered)
+
+
+def whole(t, period):
+    """t rounded to a whole number of periods."""
+    return round(t / period) * period
+
+
+def osc_deck():
+    return f"""* osc_lc in a passive tank, dL = 0: coils with their series resistance, C_T, MID capacitor; chip loads
+* on the tank nodes as in the oscillator's block decks
+vdd vdd 0 {{vdd}}
+ibo ibo 0 10u
+rbo ibo 0 10meg
+ven enx 0 pwl(0 0 100p {{vdd}})
+ren enx en 50
+lsen lsen ns 100n
+rsen ns mid 1.571
+lref mid nr 100n
+rref nr lref 1.571
+cmid mid 0 1n
+ct lsen lref 47p
+vag ag 0 0.44
+cls lsen ag 1.38p
+clr lref ag 1.38p
+ccomp lref ag 0.2p
+* a 10 mV start shortens the run; the settled tank does not remember it
+ikick lref lsen pwl(0 0 2n 0 2.01n 470u 3n 470u 3.01n 0)
+xosc vdd 0 lsen lref en ibo osc_lc
+
+.control
+save v(lsen) v(lref)
+tran 20p {OSC_STOP:g} {OSC_FROM:g} 20p
+wrdata osc.txt v(lsen) v(lref)
+.endc
+"""
+
+
+def oscillator(folder, netlist):
+    """The tank's frequency, differential amplitude and common mode at this corner."""
+    if "osc_lc" not in noise.subcircuits(read(netlist)):
+        raise MeasurementError("osc_lc is not in signoff's netlist: the bench's cell list must hold it")
+    run(folder, "Rovant noise: tank amplitude and frequency at this corner", osc_deck())
+    t, columns = read_table(os.path.join(folder, "osc.txt"), ("lsen", "lref"))
+    return noise.tank_state(t, columns["lsen"], columns["lref"])
+
+
 def ota_path(channel_instance, channel, tia):
-    return ".".join([channel_instance, instance(channel, "tia")[1][0], instance(tia, "ota")[1][0]])
+    return ".".join([channel_instance, instance(channel, "tia")[1][0], instance(tia, "ota_core")[1][0]])
 
 
 def supplies():
@@ -153,42 +210,48 @@ corn vorn 0 1p
 """
 
 
-def glf_deck(kept):
-    tia = with_offset(kept["tia"])
-    channel = with_tia(kept["sens_channel"], "sens_channel_os", "tia_os")
-    cells = "\n".join("\n".join(lines) for name, lines in kept.items() if name != "ref_channel")
-    return f"""{cells}
+def clocks(period):
+    """PH1 high while the reference current is positive (T/4 to 3T/4 of a sine from t = 0), PH2 high at t = 0;
+    100 ps edges crossing mid-swing 25 ps outside those instants, so the phases overlap by 50 ps."""
+    return (f"vph1 ph1s 0 pulse(0 {{vdd}} {period / 4 - 75e-12:.9g} 100p 100p {period / 2 - 50e-12:.9g} {period:.9g})\n"
+            f"vph2 ph2s 0 pulse({{vdd}} 0 {period / 4 - 25e-12:.9g} 100p 100p {period / 2 - 150e-12:.9g} {period:.9g})")
+
+
+def glf_deck(kept, loads, tank, times):
+    """Clocked sensor channel: the offset step at times[0], the full-scale signal from times[1] to times[2]."""
+    tia = with_offset(kept["tia"], times[0])
+    channel = with_loads(with_tia(kept[DRAWN], "sens_channel_os", "tia_os"), loads)
+    amplitude, cm, start = tank["amplitude"] / 2, tank["common_mode"], times[1]
+    return f"""{helpers(kept)}
 {chr(10).join(tia)}
 {chr(10).join(channel)}
 .option method=gear reltol=1e-4
 {supplies()}
 * coil nodes at rest, then from T2 at the sensor's full scale (dL = +10 nH): LSEN 1.1 A, LREF A, anti-phase
-vsen lsen0 0 sin(0.45 {AMPLITUDE * 1.1:g} {F_EXC:g} {T2:g} 0 0)
+vsen lsen0 0 sin({cm:.6g} {amplitude * 1.1:.6g} {tank["f_exc"]:.9g} {start:.9g} 0 0)
 rsen lsen0 lsen 1.571
-vref lref0 0 sin(0.45 {-AMPLITUDE:g} {F_EXC:g} {T2:g} 0 0)
+vref lref0 0 sin({cm:.6g} {-amplitude:.6g} {tank["f_exc"]:.9g} {start:.9g} 0 0)
 rref lref0 lref 1.571
 
-* PH1 high while the reference current is positive, PH2 high at t = 0; 100 ps edges, 50 ps overlap
-vph1 ph1s 0 pulse(0 {{vdd}} 4.925n 100p 100p 9.95n 20n)
-vph2 ph2s 0 pulse({{vdd}} 0 4.975n 100p 100p 9.85n 20n)
+{clocks(1 / tank["f_exc"])}
 rph1 ph1s ph1 100
 rph2 ph2s ph2 100
 
-xsen vdd 0 lsen lref ph1 ph2 t5 t4 t3 t2 t1 t0 vosp vosn vcm ibs sens_channel_os
+xsen vdd 0 lsen lref ph1 ph2 t5 t4 t3 t2 t1 t0 vosp vosn vosp vosn vcm ibs sens_channel_os
 
 .control
 save v(vosp) v(vosn)
-tran 50p {T3:g}
+tran 50p {times[2] + 2e-9:.9g}
 let vd = v(vosp) - v(vosn)
 wrdata glf.txt vd
 .endc
 """
 
 
-def noise_deck(kept, dl, reference):
-    sensor = with_probe(kept["sens_channel"], "sens_channel_pr")
+def noise_deck(kept, loads, tank, dl, reference):
+    f_exc = tank["f_exc"]
+    sensor = with_loads(with_probe(kept[DRAWN], "sens_channel_pr"), loads)
     ref = with_probe(kept["ref_channel"], "ref_channel_pr")
-    cells = "\n".join("\n".join(lines) for lines in kept.values())
     runs = [("sen", "vosp,vosn", "isw_s", "iinj_s", "iinj_r")]
     if reference:
         runs.append(("ref", "vorp,vorn", "isw_r", "iinj_r", "iinj_s"))
@@ -202,7 +265,7 @@ def noise_deck(kept, dl, reference):
                 f"noise v({output}) {source} dec 20 {noise.BAND[0]:g} 3k 1",
                 f"setplot noise{2 * analyses + 1}",
                 "set wr_vecnames", f"wrdata {name}_bb_{phase}.txt all", "unset wr_vecnames",
-                f"noise v({probe}) {source} lin {HARMONICS} {F_EXC:g} {HARMONICS * F_EXC:g}",
+                f"noise v({probe}) {source} lin {HARMONICS} {f_exc:.9g} {HARMONICS * f_exc:.9g}",
                 f"setplot noise{2 * analyses + 3}",
                 f"wrdata {name}_isw_{phase}.txt onoise_spectrum",
                 f"alter {source} ac = 1", f"alter {other} ac = 0",
@@ -212,7 +275,7 @@ def noise_deck(kept, dl, reference):
             ]
             analyses += 2
     control = "\n".join(control)
-    return f"""{cells}
+    return f"""{helpers(kept)}
 {chr(10).join(sensor)}
 {chr(10).join(ref)}
 {supplies()}
@@ -222,14 +285,14 @@ lsen lsen_l mid {100e-9 + dl:g}
 lref mid lref_l 100n
 rref lref_l lref 1.571
 ct lsen lref 47p
-vmid mid 0 0.45
+vmid mid 0 {tank["common_mode"]:.6g}
 
 * mixer held: each phase set below
 vph1 ph1 0 0
 vph2 ph2 0 0
 
-xsen vdd 0 lsen lref ph1 ph2 t5 t4 t3 t2 t1 t0 vosp vosn vcm ibs isw_s smix_s sens_channel_pr
-xref vdd 0 lref ph1 ph2 vorp vorn vcm ibr isw_r smix_r ref_channel_pr
+xsen vdd 0 lsen lref ph1 ph2 t5 t4 t3 t2 t1 t0 vosp vosn vosp vosn vcm ibs isw_s smix_s sens_channel_pr
+xref vdd 0 lref ph1 ph2 vorp vorn vorp vorn vcm ibr isw_r smix_r ref_channel_pr
 iinj_s 0 smix_s dc 0 ac 1
 iinj_r 0 smix_r dc 0 ac 1
 
@@ -247,7 +310,7 @@ def run(folder, title, body):
     bench.run(bench.compose(title, body, {}), folder)
 
 
-def channel_power(folder, name, path, gain_lf, phases=(1, 2)):
+def channel_power(folder, name, path, gain_lf, f_exc, phases=(1, 2)):
     """Clocked output noise power over the band, and its parts, for one channel from its held-phase runs."""
     whole, ota, folded, zt = [], [], [], []
     frequency = None
@@ -260,7 +323,7 @@ def channel_power(folder, name, path, gain_lf, phases=(1, 2)):
         whole.append(w)
         ota.append(o)
         fh, isw = read_table(os.path.join(folder, f"{name}_isw_{phase}.txt"), ("isw",))
-        folded.append(noise.fold(fh, isw["isw"] ** 2, F_EXC, HARMONICS))
+        folded.append(noise.fold(fh, isw["isw"] ** 2, f_exc, HARMONICS))
         _, z = read_table(os.path.join(folder, f"{name}_zt_{phase}.txt"), ("zt",))
         zt.append(float(z["zt"][0]))
     whole, ota = sum(whole) / len(phases), sum(ota) / len(phases)
@@ -277,28 +340,35 @@ def channel_power(folder, name, path, gain_lf, phases=(1, 2)):
 
 def main():
     folder = bench.setting("DIR")
-    kept = levels(bench.setting("NETLIST"))
+    netlist = bench.setting("NETLIST")
+    kept = levels(netlist)
+    loads, totals = channel_loads(netlist, kept[DRAWN])
 
-    run(os.path.join(folder, "glf"), "Rovant noise: G_lf and channel gain, clocked sensor channel", glf_deck(kept))
+    tank = oscillator(os.path.join(folder, "osc"), netlist)
+    period = 1 / tank["f_exc"]
+    t1, t2, t3, window = (whole(t, period) for t in (T1, T2, T3, WINDOW))
+
+    run(os.path.join(folder, "glf"), "Rovant noise: G_lf and channel gain, clocked sensor channel",
+        glf_deck(kept, loads, tank, (t1, t2, t3)))
     t, columns = read_table(os.path.join(folder, "glf", "glf.txt"), ("vd",))
     vd = columns["vd"]
-    gain_lf = noise.g_lf(t, vd, (T1 - WINDOW, T1), (T2 - WINDOW, T2), STEP)
-    before = window_mean(t, vd, T2 - WINDOW, T2)
-    gain = (window_mean(t, vd, T3 - WINDOW, T3) - before) / FULL_SCALE_NH
+    gain_lf = noise.g_lf(t, vd, (t1 - window, t1), (t2 - window, t2), STEP)
+    before = window_mean(t, vd, t2 - window, t2)
+    gain = (window_mean(t, vd, t3 - window, t3) - before) / FULL_SCALE_NH
     if not gain > 0:
         raise MeasurementError(f"sensor output {gain * 1e3:g} mV/nH: wrong sign or no signal")
 
-    path_s = ota_path("xsen", kept["sens_channel"], kept["tia"])
+    path_s = ota_path("xsen", kept[DRAWN], kept["tia"])
     path_r = ota_path("xref", kept["ref_channel"], kept["tia"])
     d0 = os.path.join(folder, "noise_d0")
-    run(d0, "Rovant noise: held phases, dL = 0", noise_deck(kept, 0.0, False))
+    run(d0, "Rovant noise: held phases, dL = 0", noise_deck(kept, loads, tank, 0.0, False))
     d1 = os.path.join(folder, "noise_d1")
-    run(d1, "Rovant noise: held phases, dL = 10 nH", noise_deck(kept, FULL_SCALE_NH * 1e-9, True))
+    run(d1, "Rovant noise: held phases, dL = 10 nH", noise_deck(kept, loads, tank, FULL_SCALE_NH * 1e-9, True))
 
     # the reference channel has the same TIA and summing-node capacitance, so the sensor's G_lf
-    sensor_0 = channel_power(d0, "sen", path_s, gain_lf)
-    sensor_1 = channel_power(d1, "sen", path_s, gain_lf)
-    ref_1 = channel_power(d1, "ref", path_r, gain_lf)
+    sensor_0 = channel_power(d0, "sen", path_s, gain_lf, tank["f_exc"])
+    sensor_1 = channel_power(d1, "sen", path_s, gain_lf, tank["f_exc"])
+    ref_1 = channel_power(d1, "ref", path_r, gain_lf, tank["f_exc"])
     cases = {
         "res_d0_ph": noise.resolution_ph(sensor_0["power"], gain),
         "res_d1_ph": noise.resolution_ph(sensor_1["power"] + ref_1["power"], gain),
@@ -306,13 +376,22 @@ def main():
     name, res = noise.worst(cases)
 
     print("noise: estimate from held-phase .noise, OTA baseband noise times G_lf, mixer current folded over "
-          f"odd harmonics to {HARMONICS}; tank passive; channel gain at {AMPLITUDE} V per coil node")
+          f"odd harmonics to {HARMONICS}; tank passive")
+    print(f"noise: channel gain at the tank's own fundamental, {tank['amplitude'] / 2:.4g} V per coil node, "
+          f"{tank['f_exc'] * 1e-6:.4g} MHz, common mode {tank['common_mode']:.4g} V (osc_lc at this corner, dL = 0)")
+    print(f"noise: schematic {DRAWN} with the capacitance of its extraction added (that to nets inside its cells "
+          f"taken to VSS): {listed(loads)}")
     print(f"noise: worst case {name}")
     print(f"res_ph = {res:.6g}")
     print(f"g_lf = {gain_lf:.6g}")
     for key, value in cases.items():
         print(f"{key} = {value:.6g}")
     print(f"gain_mv_per_nh = {gain * 1e3:.6g}")
+    print(f"amp_v = {tank['amplitude']:.6g}")
+    print(f"f_exc_mhz = {tank['f_exc'] * 1e-6:.6g}")
+    print(f"tank_cm_v = {tank['common_mode']:.6g}")
+    for net in LOADED_NETS:
+        print(f"pex_{net.lower()}_ff = {totals[net.lower()] * 1e15:.6g}")
     print(f"zt_kohm = {sensor_0['zt'] * 1e-3:.6g}")
     for part in ("held", "ota_extra", "folded"):
         print(f"sen_{part}_uv = {1e6 * sensor_0[part] ** 0.5:.6g}")

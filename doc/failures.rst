@@ -168,3 +168,101 @@ The startup bench first read the 10 mV kick with EN low from the tank's envelope
 The EN switch discharges C_T in a few nanoseconds, so at -40 C the window saw only 3.7 mV and the run was
 refused as if the kick had not reached the tank. The kick's peak and its residue 0.5 us later are now read from
 the tank voltage against its settled value before the kick.
+
+Stability operating point at -40 C
+----------------------------------
+
+The first stability deck reached its operating point at -40 C (tt and slow_cold) only through ngspice's
+transient fallback, after gmin and source stepping failed. With the real channels and the real comparator in one
+deck the fallback failed as well ("timestep too small"). Each part alone converges: the eight channel copies by
+dynamic gmin stepping, the comparator by source stepping. The comparator's operating point is hard because its
+duty loop is a negative feedback at DC through the gain stage, the non-overlap latch and the phase filters, so
+without a clock it holds the gain stage exactly at its threshold with a loop gain far over 10^5. With the
+mixer gates on PH1 and PH2 even source stepping failed at tt and -40 C, and without them it still failed at
+slow_cold and -40 C.
+
+The stability bench now runs the channels and the comparator as two decks (benches/stability.py) and takes the
+least phase margin of both. The comparator deck carries 10 kohm across PH1 and PH2, four stages behind the input
+stage, which lowers the duty loop's DC gain so that source stepping finds the point at every corner and
+temperature, and leaves out the mixer gates. The bench refuses a run whose log shows the transient fallback,
+and the decks refuse a pair whose output common mode is more than 30 mV from V_CM or whose outputs differ by more
+than 30 mV, and an input inverter outside a quarter to three quarters of VDD.
+
+Capacitor plate order
+---------------------
+
+The first LVS of the drawn channel failed on every unit capacitor: the layout puts the summing node and the trim
+bit nodes on the top plates, which see far less substrate than the metal5 bottom plates, while the schematic
+listed LSEN and LREF first, and LVS takes the top plate first. The schematic now lists S (and B5 to B0 in the trim
+array) first. The kit's MIM model is symmetric, so no schematic figure moved.
+
+The kit's generators in the layout
+----------------------------------
+
+The layout script met these while the kit's device generators drew the channel, and works round each:
+multi-finger transistors with their gates joined put the metal2 gate bar 0.105 um from the strip vias (M2.b), so
+the strip vias are drawn at 80% of their length; the 0.3/0.13, 0.45/0.25 and 0.9/0.25 um devices come with via and
+metal spacing errors, so the small trim devices are drawn without the generator's vias and rings, with their own
+taps; the generator's port labels short every net in a flattened extraction, so they are turned off; the
+capacitor generator clamps sizes to 2 to 30 um, so the limit is lifted for C_f (39.95 um) and the Miller
+capacitors (33 um); the 1.24 um capacitor gets no contact cut by default (MIM.h), so its contact is brought closer
+to the edge. The 1.775 um capacitor is drawn 1.78 um on Magic's 5 nm grid, 0.56% more area, inside LVS's 1%.
+
+Resolution at fast_hot
+----------------------
+
+The resolution row (2 pH) was missed at fast_hot: 2.30 pH in the whole run, with the channel gain taken at an
+assumed 0.30 V per coil node. The noise bench now takes the signal at the tank's own fundamental, from a run of
+osc_lc at the corner, and the oscillator gave less there: 0.277 V per node at fast_hot, 0.286 at tt and 0.288 at
+slow_cold. With that amplitude, and the sensor channel's old wire estimates added while its layout was not yet
+extracted (S 30 fF, INP and INN 20 fF, each output 30 fF), the bench read 2.46 pH at fast_hot, 1.98 at tt and
+1.72 at slow_cold (the bench's decks, run by hand on a copy that adds the estimates; schematic). The attempts
+below were measured the same way.
+
+Where the signal goes. A held-phase AC run at f_exc (sensor channel, 1 V on LSEN) passes 86.5% of the current
+through C_in into the switch, 6.5 degrees late, at fast_hot and at tt: the summing node S is no virtual ground
+at f_exc (it swings 0.135 V for each volt on LSEN), so a share returns through C_drr and the trim array to LREF.
+At fast_hot C_in is 0.904 pF and R_f 53.7 kohm (1.001 pF and 59.0 kohm at tt). The ideal gain
+(2/pi) w C_in A R_f dL/L at the corner's own A and f_exc is 37.0 mV/nH at fast_hot against 29.9 in the clocked
+run (81%; 40.6 against 33.0 at tt): about 14 points go to the share at S and 5 to the clocked node. The OTA's
+noise referred to the coil depends on A alone (dL = L v_n / A), so the amplitude was the lever taken. The
+share at S would need a lower mixer R_on, more C_s or a faster OTA, all inside the sensor channel, whose layout
+is drawn from today's sizes; none was changed.
+
+Attempt 1, a larger tail mirror (MT 110 to 160 um, 80:1). The tank amplitude rose to 0.75 V differential at
+fast_hot, 0.78 at tt and 0.73 at slow_cold, and the resolution to 1.82, 1.45 and 1.37 pH. But at slow_cold the
+tail is already in triode at the troughs, and the common mode at 4 f_exc there rose from 6.2 to 15.8 mV
+(osc_cm.sp; budget 4 mV per node), at tt to 4.0 mV. The first oscillator's 14 mV of it came with a transfer
+slope 3% low (see "Transfer slope at typical"), so the change was dropped.
+
+Attempt 2, a tail current that follows the headroom: 104 kohm from CMS (the PMOS loads' gates, which follow the
+tank's common mode through R1 || R2 = 26 kohm) to NB. The current drawn through R1 || R2 lifted the tank's
+common mode 0.1 V above CMS at fast_hot (0.95 V at VDD = 1.32 V), so the PMOS loads left saturation at the
+peaks: the amplitude rose only to 0.65 V at fast_hot, and its 2 f_exc common mode to 6.7 mV. Resolution 2.09
+(fast_hot), 1.69 (tt) and 1.68 (slow_cold) pH: missed at fast_hot.
+
+Attempt 3, kept: the headroom current is taken from the tank nodes themselves, through two rppd of 156 kohm
+from LSEN and LREF to NB, whose f_exc parts cancel there; the tail mirror is 52.5:1 (MT 105 um). The current
+follows the tank's common mode less the V_GS of NB: 0.43 V at fast_hot, 0.23 V at tt and 0.03 V at slow_cold.
+The tank amplitude is 0.75 V differential at fast_hot (+35%), 0.67 at tt (+18%) and 0.57 at slow_cold
+(unchanged); resolution 1.82 pH at fast_hot, 1.68 at tt and 1.73 at slow_cold on the copy with the estimates.
+Its side effects, each from the run named:
+
+- common mode at 2 and 4 f_exc (osc_cm.sp): 2.4 and 2.1 mV at fast_hot, 0.7 and 3.3 mV at tt (4 f_exc from
+  2.6), 3.6 and 6.1 mV at slow_cold; the 4 f_exc part at slow_cold stood over its 4 mV budget before
+  (6.2 mV at dL = 0) and is not made worse;
+- oscillator current +0.32 mA at fast_hot and +0.15 mA at tt (osc_cm.sp); tail with EN low 1.06, 0.86 and
+  0.59 mA (from 0.74, 0.72 and 0.59), g_m/2 against 3/R_p 0.88, 0.91 and 0.87 (from 0.71, 0.81 and 0.87), the
+  EN switch 150, 119 and 103 ohm (from 189, 133 and 103), and the kick decays at every corner (osc_enoff.sp);
+- start-up t90 (startup bench, extracted sensor channel): 0.43 and 0.64 us at fast_hot, 0.52 and 0.81 us at
+  tt, 0.69 and 1.14 us at slow_cold, at -40 and 85 C; the kick with EN low decays and both TIAs settle in every
+  run;
+- D_out at tt, dL = +5 nH (dout bench, extracted sensor channel): 0.4966 (-0.34 %FS), supply 3.66 mA, tank
+  0.695 V differential, f_exc 50.37 MHz, ripple 6.2 mV pp; against 0.507 before, on the schematic channel with
+  its estimates, so the oscillator's share of that shift is not separated from the extraction's.
+
+With the sensor channel's extraction in place of the estimates (the noise bench itself: S 115.7 fF, INP 286.2 fF,
+INN 298.3 fF, OAP 109.3 fF, OAN 106.1 fF, VOSP 38.8 fF, VOSN 42.6 fF, that to nets inside the channel's cells
+taken to VSS), the noise bench reads 1.83 pH at fast_hot, 1.69 at tt and 1.74 at slow_cold (g_lf 10.9, 12.8
+and 14.6; 30.8, 33.8 and 33.8 mV/nH). The 1 pH stretch is missed at every corner; the OTA's baseband noise
+times G_lf is still the largest part (39.6 uV of the sensor channel's output at fast_hot, against 16.1 folded).

@@ -4,6 +4,9 @@ ngspice has no periodic noise analysis, so the channel is analysed with its mixe
 clocked effects are put back here: the OTA's baseband noise is multiplied by the low-frequency noise gain G_lf
 measured in a clocked transient, and the noise current through the mixer near the odd harmonics of f_exc is folded
 to baseband with the weights of a +-1 square wave.
+
+Also read here: the running tank's frequency, amplitude and common mode, which set the signal, and the
+parasitic capacitance of an extracted cell, which the bench adds to its schematic copy of the drawn channel.
 """
 
 import math
@@ -12,7 +15,7 @@ import os
 import numpy as np
 
 from rovant.dout import window_mean
-from rovant.ngspice import MeasurementError, read_table
+from rovant.ngspice import MeasurementError, read_table, spice_number
 
 BAND = (10.0, 2e3)
 SUMMARIES = ("frequency", "onoise_spectrum", "inoise_spectrum")
@@ -191,3 +194,128 @@ def held_densities(columns, path):
     if not inside:
         raise MeasurementError(f"no noisy device under {path}")
     return whole, sum(np.asarray(columns[name], float) ** 2 for name in inside)
+
+
+def tank_state(t, vsen, vref, settle=0.005):
+    """Frequency, differential amplitude of the fundamental and mean common mode of a running tank.
+
+    Taken over the whole periods between the first and last rising zero crossings of V_LSEN - V_LREF; the two halves
+    of that window must agree within `settle` (relative) in amplitude, or the tank is still moving.
+    """
+    t = np.asarray(t, float)
+    vd = np.asarray(vsen, float) - np.asarray(vref, float)
+    cm = 0.5 * (np.asarray(vsen, float) + np.asarray(vref, float))
+    if len(t) != len(vd) or len(t) < 2 or not (np.all(np.isfinite(vd)) and np.all(np.isfinite(t))):
+        raise MeasurementError("tank voltages are missing or not finite")
+    x = vd - np.mean(vd)
+    rising = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    if len(rising) < 11:
+        raise MeasurementError(f"{len(rising)} rising crossings of the tank voltage: no steady oscillation to read")
+    crossings = t[rising] - x[rising] * (t[rising + 1] - t[rising]) / (x[rising + 1] - x[rising])
+    periods = len(crossings) - 1
+    periods -= periods % 2
+    start, stop = crossings[0], crossings[periods]
+    f = periods / (stop - start)
+
+    def fundamental(a, b):
+        grid = np.linspace(a, b, 64 * round((b - a) * f) + 1)
+        phasor = np.interp(grid, t, vd) * np.exp(-2j * math.pi * f * grid)
+        return 2 * abs(np.sum(0.5 * (phasor[1:] + phasor[:-1]) * np.diff(grid))) / (b - a)
+
+    middle = crossings[periods // 2]
+    first, second = fundamental(start, middle), fundamental(middle, stop)
+    if not abs(second - first) <= settle * max(first, second):
+        raise MeasurementError(f"tank amplitude moves from {first:.4g} to {second:.4g} V: not settled")
+    return {"f_exc": f, "amplitude": fundamental(start, stop), "common_mode": window_mean(t, cm, start, stop)}
+
+
+def join_continuations(text):
+    """Netlist lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """{name: lines} of every .subckt in a netlist, names in lower case."""
+    found = {}
+    current = None
+    for line in join_continuations(text):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = []
+        if current is not None:
+            found[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    return found
+
+
+def level_nets(lines):
+    """Nets of a subcircuit at its own level: its ports and the nodes of its elements, in lower case."""
+    nets = {word.lower() for word in lines[0].split()[2:]}
+    for line in lines[1:]:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        kind = words[0][0].lower()
+        if kind == "x":
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+        elif kind in "mq":
+            nodes = words[1:5]
+        else:
+            nodes = words[1:3]
+        nets.update(node.lower() for node in nodes)
+    return nets
+
+
+def extracted_loads(text, cell, nets, level, ground="vss"):
+    """The parasitic capacitors of an extracted, flat `cell` that touch `nets`, to be added to its schematic.
+
+    Returns ([(net, other, farads)], {net: total farads}). A capacitor to a net of the schematic level (`level`) keeps
+    that net; one to a net inside a child or to the substrate goes to `ground`. Capacitors between two of `nets`
+    appear once and count in both totals. A netlist without that cell, without parasitic capacitors (a schematic)
+    or without one of `nets` is an error.
+    """
+    found = subcircuits(text).get(cell.lower())
+    if found is None:
+        raise MeasurementError(f"no {cell} subcircuit in the netlist: its extracted layout is needed")
+    wanted = [net.lower() for net in nets]
+    level = {net.lower() for net in level}
+    summed = {}
+    count = 0
+    for line in found[1:]:
+        words = line.split()
+        if not words or words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise MeasurementError(f"capacitor without a value in {cell}: {line.strip()!r}")
+        a, b = words[1].lower(), words[2].lower()
+        value = words[3].split("=", 1)[-1]
+        try:
+            farads = spice_number(value)
+        except MeasurementError:
+            raise MeasurementError(f"capacitor value not read in {cell}: {line.strip()!r}") from None
+        if not (math.isfinite(farads) and farads >= 0):
+            raise MeasurementError(f"capacitor value {farads:g} in {cell} is not a capacitance: {line.strip()!r}")
+        count += 1
+        if a not in wanted and b not in wanted:
+            continue
+        if b in wanted and (a not in wanted or wanted.index(b) < wanted.index(a)):
+            a, b = b, a
+        if b not in wanted and b not in level:
+            b = ground
+        if a != b:
+            summed[a, b] = summed.get((a, b), 0.0) + farads
+    if count == 0:
+        raise MeasurementError(f"{cell} in the netlist holds no parasitic capacitor: it is not the extracted layout")
+    totals = {net: sum(farads for pair, farads in summed.items() if net in pair) for net in wanted}
+    missing = [net for net, farads in totals.items() if farads <= 0]
+    if missing:
+        raise MeasurementError(f"no extracted capacitance on net {missing[0]} of {cell}")
+    return [(a, b, farads) for (a, b), farads in summed.items()], totals

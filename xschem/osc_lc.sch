@@ -37,7 +37,7 @@ T {whose 4 f_exc common mode grows fast with amplitude; R3, R4 load the tank wit
 C {devices/lab_pin.sym} 340 -630 0 0 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 340 -570 0 0 {name=l18 lab=VSS}
 T {IB 10 uA out of the pin; 1:1 PMOS, then NMOS diode} -340 -680 0 0 0.15 0.15 {}
-T {tail 52.5:1 of 10 uA plus the headroom current of R3, R4: 0.69 mA at slow_cold, 0.88 at tt, 1.07 at fast_hot; 0.29, 0.34, 0.37 V peak per coil node} 140 -680 0 0 0.15 0.15 {}
+T {tail 52.5:1 of 10 uA plus the headroom current of R3, R4, oscillating: 0.69 mA at slow_cold, 0.88 at tt, 1.07 at fast_hot; 0.29, 0.34, 0.37 V peak per coil node} 140 -680 0 0 0.15 0.15 {}
 T {0.6 pF on the tail: 2.7 kohm at 2 f_exc, lowers the tail's swing there (not separated in runs)} 300 -660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -400 0 0 {name=MN1 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -430 0 0 {name=l19 lab=LSEN}
