@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 # leaf cells come from signoff (schematic, mismatch or extracted); the levels above them from levels.spice
 LEAVES := bias osc_lc comp_clk mixer ota_core ota_cmfb sens_channel
 
-.PHONY: all netlist sim check clean layout render extract
+.PHONY: all netlist sim check clean layout render extract crossings
 all: netlist
 
 netlist: $(NETLISTS) build/xschem/levels.spice
@@ -31,8 +31,9 @@ build/xschem/levels.spice: build/xschem/rovant_fe.spice Makefile benches/levels.
 sim: netlist
 	signoff sim signoff/rovant.toml dout --corner tt
 
-check: netlist
+check: netlist layout extract
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sens_channel.toml
 	signoff run signoff/rovant.toml
 
 # layout of the sensor channel: magic draws it from the kit's generators, klayout adds the
@@ -57,6 +58,11 @@ extract: build/layout/sens_channel.merged.spice
 build/layout/sens_channel.merged.spice: build/layout/sens_channel.gds build/xschem/sens_channel.spice layout/merge_fingers.py
 	signoff extract signoff/sens_channel.toml sens_channel
 	$(PYTHON) layout/merge_fingers.py build/extracted/sens_channel.spice $@
+
+# once, outside CI: every block's shortest deck and the noise estimate at the crossed corners (design failures,
+# "Crossed corners"); JOBS ngspice runs at once
+crossings: netlist build/layout/sens_channel.merged.spice
+	JOBS=$(or $(JOBS),3) benches/blocks/crossings.sh
 
 render: doc/sens_channel_layout.png
 

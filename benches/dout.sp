@@ -18,9 +18,14 @@ vdl dl_nh 0 {dl*1e9}
 vlmis lmis_nh 0 {lmis*1e9}
 vcode code 0 {code}
 
+* run cost (design failures, "Run cost"): trtol 20 widens the steps at the clock edges, the 0.2 ns maximum step
+* keeps 100 points a period of f_exc; together they move D_out by under 0.1% FS. this line follows signoff's
+* options and wins; klu is for transients only, never a .noise run
+.option method=gear reltol=1e-4 trtol=20 klu
+
 .control
 save v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.xsen.inp) v(xdut.xsen.inn) i(vdd) v(dl_nh) v(lmis_nh) v(code)
-tran 0.1n 10u 5.9u uic
+tran 0.1n 10u 5.9u 0.2n uic
 let idd = -i(vdd)
 wrdata dout.txt v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.xsen.inp) v(xdut.xsen.inn) idd v(dl_nh) v(lmis_nh) v(code)
 .endc

@@ -241,7 +241,7 @@ common mode 0.1 V above CMS at fast_hot (0.95 V at VDD = 1.32 V), so the PMOS lo
 peaks: the amplitude rose only to 0.65 V at fast_hot, and its 2 f_exc common mode to 6.7 mV. Resolution 2.09
 (fast_hot), 1.69 (tt) and 1.68 (slow_cold) pH: missed at fast_hot.
 
-Attempt 3, kept: the headroom current is taken from the tank nodes themselves, through two rppd of 156 kohm
+Attempt 3: the headroom current is taken from the tank nodes themselves, through two rppd of 156 kohm
 from LSEN and LREF to NB, whose f_exc parts cancel there; the tail mirror is 52.5:1 (MT 105 um). The current
 follows the tank's common mode less the V_GS of NB: 0.43 V at fast_hot, 0.23 V at tt and 0.03 V at slow_cold.
 The tank amplitude is 0.75 V differential at fast_hot (+35%), 0.67 at tt (+18%) and 0.57 at slow_cold
@@ -266,3 +266,218 @@ INN 298.3 fF, OAP 109.3 fF, OAN 106.1 fF, VOSP 38.8 fF, VOSN 42.6 fF, that to ne
 taken to VSS), the noise bench reads 1.83 pH at fast_hot, 1.69 at tt and 1.74 at slow_cold (g_lf 10.9, 12.8
 and 14.6; 30.8, 33.8 and 33.8 mV/nH). The 1 pH stretch is missed at every corner; the OTA's baseband noise
 times G_lf is still the largest part (39.6 uV of the sensor channel's output at fast_hot, against 16.1 folded).
+
+Attempt 3 was then taken back, because it broke the ratiometric goal at fast_hot. With the sensor channel
+extracted, D_out at dL = +5 nH read 0.4745 at fast_hot against 0.4973 at tt (dout bench), a ratio of 0.955
+against the goal's 0.98. The same deck on the schematic channel gave 0.4805 at fast_hot, so the larger amplitude,
+not the extraction, took the sensor channel's gain down by about 4% there; a 3.75 pF capacitor on NB, to hold the
+tail bias against the f_exc left by unequal coil amplitudes at dL = +5 nH, gave 0.4749 and did not help. With the
+oscillator as it was before the attempts, the extracted channel reads 0.4952 at fast_hot and 0.5017 at tt (ratio
+0.987). Which part of the channel loses gain at the larger amplitude was not found. The resolution row stands
+unmet at fast_hot with 2.47 pH (noise bench, old oscillator, extracted capacitance added; 1.99 pH at tt and
+1.73 at slow_cold), and attempt 3's 1.83 pH is the best figure reached by a change that
+was later taken back.
+
+Run cost
+--------
+
+One 10 us whole-circuit transient (the dout deck) is the unit of cost; the aim is at most 180 CPU-seconds at
+slow_cold on one thread. Every figure below is from a copy of the deck that signoff writes (`signoff sim
+signoff/rovant.toml dout --corner C --at dl=5n`), rerun by hand with one thread and timed with /usr/bin/time
+(user CPU seconds), D_out at dL = +5 nH from the dout bench's own measurement. The machine has 8 cores; three
+of these runs went side by side, and other work kept the load at 4 to 7 in the first study and at 10 to 13 in
+the second, so CPU seconds of one setting vary by about 15% between runs. The Newton iteration count does not,
+so it stands beside each time.
+
+Where the time goes. The baseline (gear, reltol 1e-4, `tran 0.1n 10u 5.9u uic`) takes 568 000 Newton
+iterations over 175 000 time points (147 000 accepted, 28 000 rejected), 3.9 a point. Device evaluation is 89%
+of the run (604 of 680 s, extracted sensor channel, slow_cold), factor and solve 7%, truncation error 2%. In the
+measurement window a 20 ns period holds 299 points: 178 at the maximum step, which the tstep of 0.1 ns sets,
+and 112 in four bursts of about 25 around the clock edges (PH1 and PH2 change state twice a period), the
+smallest step 4 ps. The start-up holds no more points per microsecond than the window. Setting itl4 to 5 or
+30 changed no count in a 3 us run, so steps are rejected by truncation error, not by Newton failures. The two levers are
+therefore the maximum step and the truncation tolerance at the clock edges.
+
+First study, schematic channel with its wire estimates (decks of the first cut; baseline D_out 0.508019 at
+slow_cold, 0.507458 at tt, 0.501336 at fast_hot; 633, 637 and 593 CPU-s):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 10 30
+
+   * - lever (others as the baseline)
+     - CPU-s (iterations)
+     - D_out
+     - shift %FS
+     - note
+   * - reltol 1e-3
+     - 375 (392 k)
+     - 0.508486
+     - +0.047
+     - slow_cold
+   * - reltol 1e-3, maximum step 0.2 ns
+     - 271 (278 k)
+     - 0.508515
+     - +0.050
+     - slow_cold; tt 315 s, +0.074; fast_hot 312 s, **+0.303**: missed
+   * - reltol 1e-3, maximum step 0.5 ns
+     - 237 (240 k)
+     - 0.506224
+     - **-0.179**
+     - the tank's numerical damping: amplitude -2.5%, f_exc -0.58%
+   * - reltol 1e-3, KLU, abstol 1e-10, vntol 1e-5, 0.2 ns
+     - 319 (271 k)
+     - 0.508530
+     - +0.051
+     - tt: timestep too small at 9.71 us
+   * - trap
+     - 465 (483 k)
+     - 0.507908
+     - -0.011
+     - slow_cold
+   * - trap, 0.2 ns
+     - 377 (371 k)
+     - 0.508038
+     - +0.002
+     - slow_cold
+   * - trap, trtol 20, 0.2 ns
+     - 281 (294 k)
+     - 0.508038
+     - +0.002
+     - slow_cold; cheapest within the limit, not taken (below)
+   * - trap, trtol 20, 0.3 ns
+     - 279 (261 k)
+     - 0.508437
+     - +0.042
+     - slow_cold
+   * - trap, trtol 20, 0.4 ns; trap 0.5 ns
+     - failed
+     -
+     -
+     - timestep too small at node lsen_l, 2.86 and 1.56 us
+   * - trap, trtol 50, 0.2 ns
+     - 269 (231 k)
+     - 0.507004
+     - **-0.101**
+     - missed
+   * - trap, reltol 1e-3, 0.2 ns
+     - 186 (205 k)
+     - 0.505074
+     - **-0.294**
+     - D_out of 0.5 us pieces of the window scatter from 0.4986 to 0.5077
+   * - trap, xmu 0.4 or 0.45, reltol 1e-3, 0.2 ns
+     - 235, 237
+     - 0.507053, 0.499563
+     - **-0.097, -0.846**
+     - damping the trapezoidal rule does not remove the scatter
+   * - trap, abstol 1e-10, vntol 1e-5, trtol 20, 0.2 ns
+     - 319 (279 k)
+     - 0.508047
+     - +0.003
+     - 5% fewer iterations
+   * - gear order 3, reltol 1e-3, 0.5 ns
+     - failed
+     -
+     -
+     - timestep too small at lsen_l, 1.41 us
+   * - trtol 20, 0.2 ns
+     - 387 (370 k)
+     - 0.508214
+     - +0.020
+     - slow_cold
+   * - reltol 1e-3, trtol 20, 0.2 ns
+     - 215 (207 k)
+     - 0.505009
+     - **-0.301**
+     - missed
+   * - chgtol 1e-13, 0.2 ns
+     - 322 (319 k)
+     - 0.508996
+     - +0.098
+     - at the limit
+   * - reltol 1e-3, chgtol 1e-13, 0.2 ns
+     - 213 (199 k)
+     - 0.507791
+     - -0.023
+     - clock edges take 4 points instead of 40; tt: timestep too small at 3.39 us (with KLU at 3.37 us)
+   * - reltol 1e-3, chgtol 1e-13, 0.3 ns
+     - 173 (173 k)
+     - 0.510672
+     - **+0.265**
+     - missed
+   * - two phases: reltol 1e-2, chgtol 1e-12 to 5.4 us, then reltol 1e-3, chgtol 1e-13; 0.2 ns
+     - 236 (181 k)
+     - 0.507992
+     - -0.003
+     - tt: timestep too small at 8.78 us
+
+The failures share one cause. A step that the looser tolerance lets run into the comparator's switching edge
+(at 3.391 us at tt the comparator's inverter chain, node Z3, fell from 1.20 to 0.86 V within one 0.2 ns step,
+with the latch Q1, Q2 still to flip) is rejected, and every smaller step is rejected again until the step is under 1e-21 s; the
+node named, lsen_l between the coil's inductance and resistance, is only the last to fail. Raising itl4 to 40 or
+100 gave the same failure at the same time. ngspice's truncation tolerance for a charge q is
+reltol x max(abs(q), chgtol) / step, and the gate charges of the comparator and clock drivers (tens of fC) sit
+near the floor, so a larger chgtol or reltol widens exactly the steps at these edges. The trapezoidal rule does
+not damp stiff modes such as the kit's MIM capacitors with 55 mohm in series, so an error that a loose Newton
+tolerance leaves is not forgotten, the likely cause of its scatter; it was kept out for that and for its
+failures at 0.4 and 0.5 ns, although it needs 22% fewer iterations than gear at trtol 20.
+
+Second study, the drawn sensor channel's extraction (today's deck; baseline D_out 0.499716 at slow_cold,
+0.496568 at tt, 0.474545 at fast_hot; 679, 680 and 654 CPU-s, 568, 564 and 561 k iterations):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - setting
+     - slow_cold: CPU-s (iterations), D_out, shift %FS
+     - tt
+     - fast_hot
+   * - trtol 20, 0.2 ns
+     - 525 (374 k), 0.499645, -0.007
+     - 517 (377 k), 0.496909, +0.034
+     - 566 (377 k), 0.475290, +0.075
+   * - trtol 20, 0.2 ns, KLU (kept)
+     - 503 (374 k), 0.499662, -0.005
+     - 457 (377 k), 0.496918, +0.035
+     - 442 (377 k), 0.475295, +0.075
+   * - trap, trtol 20, 0.2 ns
+     - 389 (294 k), 0.499755, +0.004
+     -
+     -
+   * - two phases: reltol 1e-3 to 5.4 us, then trtol 20; 0.2 ns
+     - 415 (318 k), 0.499663, -0.005
+     -
+     -
+
+Kept: gear, reltol 1e-4, trtol 20, KLU, a maximum step of 0.2 ns (`tran 0.1n 10u 5.9u 0.2n uic`), in the dout
+and startup decks' own `.option` line. It cuts the iterations by 34% (568 k to 374 k) and the step count to 171
+points a period, and moves D_out by -0.005, +0.035 and +0.075 %FS at slow_cold, tt and fast_hot; the 0.5 us
+pieces of the window agree within 0.0005, as in the baseline. KLU changes D_out by under 0.00002 and saves only
+part of the 7% spent in factor and solve. The startup deck at slow_cold and 85 C gives t90 = 1.1399 us against
+1.1383 us (199 against 291 CPU-s, 146 k against 230 k iterations), and at fast_hot and -40 C 0.4334 us
+against 0.4328 us (272 against 380 CPU-s, 193 k against 275 k); the kick decays and both TIAs settle in all
+four runs. The two-phase
+run (stop, `option`, `resume` on a `.tran` card) saves another 15% but its loose first phase is the kind of
+setting that failed above, and it is not kept.
+
+signoff writes its [spice] options at the top of a deck and the deck's own `.option` line after them, and
+ngspice takes the last value of each option, so the deck's line wins; the trim bench includes the dout deck's
+body and takes the same settings. [spice] is unchanged, since it reaches the .noise, AC and clock runs, where
+KLU breaks .noise and trtol was not measured.
+
+The aim is missed: the unit is 503 CPU-s at slow_cold under a load of 10 to 13 on 8 cores (about 420 s at the
+baseline's 1.12 ms an iteration on a quieter machine), 2.8 times 180. What remains is 88 points a period at the
+maximum step and 81 at the clock edges, 3.6 iterations each, 1.1 to 1.3 ms an iteration, 89% of it in device
+evaluation; no solver setting measured here holds D_out within 0.1% FS with fewer.
+
+CI time from the unit: today's sign-off holds about 30 units, 30 x 500 CPU-s = 15 000 CPU-s, 31 minutes on 8
+cores and 125 minutes on 2 (against 42 and 170 at the baseline's 680), before the builds, the noise,
+stability and clock benches and the extraction. The finished sign-off's 60 units would take 63 minutes on 8
+cores and 250 on 2, over the 120-minute CI limit on 2 cores.
+
+The benches' own time-outs: dout 40 minutes, startup 30, trim 120 (at least two whole-circuit runs in one
+command, three or four with the search). The slowest unit here took 11.4 minutes of wall time under a load of
+13 with the old settings and 8.4 with the kept ones, a start-up run 6.4 and 4.6; a 2-core runner at half this
+machine's speed doubles that.
+rovant/bench.py no longer times its own ngspice runs, so the configuration's minutes is the only time-out.

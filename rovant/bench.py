@@ -50,17 +50,16 @@ def compose(title, body, params):
             + (f".param {assignments}\n" if params else "") + ".end\n")
 
 
-def run(deck, folder, minutes=20):
-    """Run ngspice on a deck in its own folder; return the log. A failed or silent run raises."""
+def run(deck, folder):
+    """Run ngspice on a deck in its own folder; return the log. A failed or silent run raises.
+
+    No time-out here: the bench's `minutes` in signoff's configuration bounds the whole command.
+    """
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "run.sp")
     with open(path, "w") as handle:
         handle.write(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"ngspice timed out after {minutes} minutes in {folder}") from None
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "run.log"), "w") as handle:
         handle.write(log)

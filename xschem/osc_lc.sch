@@ -19,25 +19,16 @@ C {devices/lab_pin.sym} 40 -630 0 0 {name=l9 lab=NB}
 C {devices/lab_pin.sym} 0 -600 0 0 {name=l10 lab=NB}
 C {devices/lab_pin.sym} 40 -570 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 40 -600 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -600 0 0 {name=MT l=1u w=105u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -600 0 0 {name=MT l=1u w=110u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 -630 0 0 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 160 -600 0 0 {name=l14 lab=NB}
 C {devices/lab_pin.sym} 200 -570 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 200 -600 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 340 -600 0 0 {name=CT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 740 -600 0 0 {name=R3 w=0.5e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 740 -630 0 0 {name=l73 lab=LSEN}
-C {devices/lab_pin.sym} 740 -570 0 0 {name=l74 lab=NB}
-C {sg13g2_pr/rppd.sym} 820 -600 0 0 {name=R4 w=0.5e-6 l=300e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 820 -630 0 0 {name=l75 lab=LREF}
-C {devices/lab_pin.sym} 820 -570 0 0 {name=l76 lab=NB}
-T {headroom current: tank common mode less V_GS of NB through 2 x 156k (f_exc parts cancel at NB);} 700 -700 0 0 0.15 0.15 {}
-T {0.03 V at slow_cold, 0.23 at tt, 0.43 at fast_hot: amplitude +35% at fast_hot, +18% at tt, none at slow_cold,} 700 -685 0 0 0.15 0.15 {}
-T {whose 4 f_exc common mode grows fast with amplitude; R3, R4 load the tank with 0.3 Mohm (R_p 1.26k)} 700 -670 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 340 -630 0 0 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 340 -570 0 0 {name=l18 lab=VSS}
 T {IB 10 uA out of the pin; 1:1 PMOS, then NMOS diode} -340 -680 0 0 0.15 0.15 {}
-T {tail 52.5:1 of 10 uA plus the headroom current of R3, R4, oscillating: 0.69 mA at slow_cold, 0.88 at tt, 1.07 at fast_hot; 0.29, 0.34, 0.37 V peak per coil node} 140 -680 0 0 0.15 0.15 {}
+T {tail 55:1 of 10 uA, 0.6 to 0.75 mA over corners (its V_DS is below that of the diode): 0.27 to 0.29 V peak per coil node} 140 -680 0 0 0.15 0.15 {}
 T {0.6 pF on the tail: 2.7 kohm at 2 f_exc, lowers the tail's swing there (not separated in runs)} 300 -660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -400 0 0 {name=MN1 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -430 0 0 {name=l19 lab=LSEN}
