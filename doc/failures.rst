@@ -481,3 +481,32 @@ command, three or four with the search). The slowest unit here took 11.4 minutes
 13 with the old settings and 8.4 with the kept ones, a start-up run 6.4 and 4.6; a 2-core runner at half this
 machine's speed doubles that.
 rovant/bench.py no longer times its own ngspice runs, so the configuration's minutes is the only time-out.
+
+The extracted channel's own cost, at the old settings and in one session (the dout deck at slow_cold, dL = +5 nH,
+`signoff sim signoff/rovant.toml dout --corner slow_cold --at dl=5n`, three runs side by side under a load of 6
+to 12): the schematic channel 596 CPU-s; Magic's extraction finger by finger (425 MOS instances against the
+schematic's 65 devices) had not finished after 1782 CPU-s, when signoff stopped it at 30 minutes, so more than
+3.0 times the schematic's; the same extraction with its parallel fingers merged into 66 devices
+(layout/merge_fingers.py, `make extract`) 616 CPU-s, 1.03 times. Over 1.3 times is the plan's bound, so every
+whole-circuit run of rovant.toml simulates the merged netlist, which signoff checks against the schematic as the
+project's own extraction (`extracted` in the configuration). The drawn channel's own configuration simulates
+Magic's netlist as it is, in AC runs only.
+
+Transfer on the extracted channel
+---------------------------------
+
+With the sensor channel extracted, transfer_tt was missed at -10 nH. The dout bench at tt (a fresh-clone run of
+`.ci/run` at commit 59f6935, stopped once the dout runs had ended) read -3.99, -2.60, -1.17, +0.21 and +1.47 %FS
+at -10, -5, 0, +5 and +10 nH, against -1.26 to +1.17 %FS on the schematic channel with its wire estimates: the
+slope 2.7% high and D_out -1.17% FS at dL = 0 and code 32. Both parts are in the extracted coupling capacitances.
+
+- Slope. The summing node S couples 23.3 fF to LSEN and 23.0 fF to LREF, through the unit array's top-plate straps
+  and the row lines under them. That adds about 2.3% to both C_in and C_drr, which cancels in the stand-off but
+  raises the sensor channel's gain, on top of the tank-capacitance term of about 1.2% ("Transfer slope at
+  typical"). beta is C_ref over the sensor's whole C_in, so C_ref now has a sixth unit of 2.5 fF (the trim LSB's
+  1.24 um square, with its twin on LSEN), 102.5 fF against 0.1 x 1.023 pF. When the reference channel is drawn,
+  its own coupling from S to LREF adds to C_ref and this unit is to be sized again.
+- Offset. The trim bit 5 node, which the on switch joins to S at code 32, couples 2.13 fF to LREF and 0.67 fF to
+  LSEN; with S's own 0.37 fF the other way, C_drr is 1.09 fF larger than C_in, about -1.1% FS. Routing B5 with
+  equal coupling to both tank nodes is the fix; it is inside the transfer and offset limits and is not made
+  here.
