@@ -116,7 +116,8 @@ Second review
      - serious
      - A configuration of kind analog for sens_channel, with DRC, LVS and the stability row on its extracted
        netlist at every corner.
-     - not covered yet: the layout is not drawn (listed in signoff/pending)
+     - sens_channel.toml: DRC, LVS and the stability row on the extracted channel at every corner and at -40
+       and 85 C
    * - S3
      - The NMOS pair's grounded sources move the tank's common mode at 2 f_exc; C_in and C_drr add for common
        mode, and a clock duty error rectifies this current into offset beyond the ratiometric limit.

@@ -510,3 +510,27 @@ slope 2.7% high and D_out -1.17% FS at dL = 0 and code 32. Both parts are in the
   LSEN; with S's own 0.37 fF the other way, C_drr is 1.09 fF larger than C_in, about -1.1% FS. Routing B5 with
   equal coupling to both tank nodes is the fix; it is inside the transfer and offset limits and is not made
   here.
+
+Offset with the nominal-rule code on the extracted channel
+----------------------------------------------------------
+
+The trim bench takes the code of the nominal rule 32 + lmis / 0.25 nH until the model's search exists. On the
+extracted channel that code misses the offset rows: at tt, lmis = -6 nH and code 8, D_out is -2.42% FS, and two
+of the fixed-seed samples read -2.06 and -3.29% FS (fresh-clone run of `.ci/run`, commit 53883a7), against -0.87
+and -0.80 to -0.11% FS on the schematic channel. The summing node's coupling to the tank nodes (23 fF to each, see
+"Transfer on the extracted channel") adds to C_in and C_drr alike, so a 2.5 fF step of the array is 0.244 nH of
+coil mismatch instead of 0.25 nH, and 24 codes from 32 are 0.13 nH (1.3% FS) short of 6 nH; the bit 5 node's
+coupling and the die's own offsets come on top. A search picks the nearer code from transistor runs and is not
+held to the rule; the fix in the channel is one unit fewer in both C_in and C_drr, which gives back 0.25 nH a step
+and lets C_ref return to five units. Neither is made here, and the rows stand in signoff/pending with their
+figures.
+
+Planted Miller fault on the drawn channel
+-----------------------------------------
+
+The first planted Miller slip changed only ota_core's schematic. Once the sensor channel was drawn, its merged
+extraction no longer matched that schematic, so signoff refused every stability run of the fault instead of
+failing it, and the fault counted as not caught (fresh-clone run of `.ci/run`, commit 53883a7). The patch now
+draws the capacitors at a quarter of their area in the layout script as well, keeping their wiring, and its build
+remakes the layout and the extraction; the stability bench then reads -4.0 and +0.9 deg at tt, -40 and 85 C
+(`signoff sim signoff/rovant.toml stability --corner tt` on a patched copy).

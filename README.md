@@ -27,51 +27,81 @@ rebuilt at 1.2 V with a plain two-stage Miller OTA and a 6-bit cancellation arra
 
 ## Results
 
-All figures are from the schematic (xschem netlists with estimated wire loads, no layout yet), from one whole
-`signoff run signoff/rovant.toml` in a fresh clone (the run of `.ci/run`), bench and corner as named. Corners are
-tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res/cap wcs) and fast_hot (ff, 1.32 V, 85 C, res/cap bcs). The
-rows that are not met stand in `signoff/pending` with their reasons.
+All figures are from one fresh-clone run of `.ci/run` (commit 53883a7, `signoff run` whole on both
+configurations), bench and corner as named, unless a row names another run; the commits after it change the
+pending list, the planted Miller fault and the documents, not a circuit or a bench. In every whole-circuit run of
+`signoff/rovant.toml` the sensor channel is its layout's capacitance-only extraction with the parallel fingers
+merged (extracted); the oscillator, comparator, bias and reference channel are schematics with estimated wire
+loads (schematic). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res/cap wcs) and fast_hot (ff,
+1.32 V, 85 C, res/cap bcs). The rows that are not met stand in `signoff/pending` with their reasons.
 
-| row (limit) | figure | run | status |
-|---|---|---|---|
-| transfer_tt (within 3 %FS) | -1.26, -0.64, +0.02, +0.65, +1.17 %FS at -10, -5, 0, +5, +10 nH | dout, tt | met |
-| dout_p5_tt (0.45 to 0.55) | 0.507 | dout, tt | met |
-| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.507 (tt), 0.507 (slow_cold), 0.500 (fast_hot) | dout, every corner | met |
-| ratiometric stability (0.98 to 1.02 of tt) | 1.002 (slow_cold), 0.987 (fast_hot) | dout, every corner | met |
-| offset after trim (within 2 %FS) | -0.87 / +0.93 (tt), -1.15 / +0.94 (slow_cold), -0.28 / +0.18 (fast_hot) %FS at -6 / +6 nH | trim, every corner, lmis = -6 and +6 nH, code 8 and 56 from the nominal rule (the model search is not built) | met with the nominal-rule code |
-| offset over mismatch (within 2 %FS) | -0.80 to -0.11 %FS at -6 nH, +0.90 to +1.71 %FS at +6 nH | trim, tt, six fixed-seed samples, nominal-rule code | met with the nominal-rule code |
-| offset before trim (printed) | -60.8 / +60.8 (tt), -61.2 / +60.9 (slow_cold), -60.1 / +59.9 (fast_hot) %FS | trim, every corner | stretch, printed |
-| resolution (at most 2 pH; an estimate) | 1.89 (tt), 1.66 (slow_cold), 2.30 (fast_hot) pH | noise, every corner | not met at fast_hot |
-| resolution stretch (1 pH; an estimate) | as above | noise | stretch, not met |
-| stability (at least 55 deg) | 61.9 deg least, fast_hot at 85 C (TIA common-mode loop); comparator input stage 65 deg or more | stability, every corner, -40 and 85 C | met |
-| start-up t90 (at most 2 us) | 0.52 to 1.17 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C | met |
-| power (at most 10 mA) | 3.53 mA | dout, tt, dL = 0 | met |
-| clock duty (49.8 to 50.2 %, the project's own row) | 50.03 (tt), 50.07 (slow_cold), 49.98 (fast_hot) % | clock, every corner | met |
-| linearity, model agreement, logic bench, route, slack | not built | | pending |
+| row (limit) | figure | run | view | status |
+|---|---|---|---|---|
+| transfer_tt (within 3 %FS) | -1.48, -1.32, -1.14, -1.00, -0.97 %FS at -10, -5, 0, +5, +10 nH | dout, tt | extracted | met |
+| dout_p5_tt (0.45 to 0.55) | 0.4900 | dout, tt | extracted | met |
+| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.4900 (tt), 0.4889 (slow_cold), 0.4835 (fast_hot) | dout, every corner | extracted | met |
+| ratiometric stability (0.98 to 1.02 of tt) | 0.998 (slow_cold), 0.987 (fast_hot) | dout, every corner | extracted | met |
+| offset after trim (within 2 %FS) | -2.42 / +0.48 (tt), -2.41 / +0.48 (slow_cold), -2.07 / -0.39 (fast_hot) %FS at -6 / +6 nH | trim, every corner, code 8 and 56 from the nominal rule | extracted | not met at -6 nH |
+| offset over mismatch (within 2 %FS) | -3.75 to -2.06 %FS at -6 nH, -0.90 to +1.10 %FS at +6 nH | trim, tt, six fixed-seed samples, nominal-rule code | extracted | not met at -6 nH |
+| offset before trim (printed) | -61.4 / +59.0 (tt), -61.2 / +58.9 (slow_cold), -61.1 / +58.2 (fast_hot) %FS | trim, every corner | extracted | stretch, printed |
+| resolution (at most 2 pH; an estimate) | 1.99 (tt), 1.73 (slow_cold), 2.47 (fast_hot) pH | noise, every corner | schematic channel with its extracted capacitance | not met at fast_hot |
+| resolution stretch (1 pH; an estimate) | as above | noise | as above | stretch, not met |
+| stability (at least 55 deg) | 61.6 deg least (fast_hot, 85 C, a TIA common-mode loop); comparator input stage 65.2 deg least (slow_cold, -40 C); gain margin 8.4 dB least | stability, every corner, -40 and 85 C | extracted sensor channel, schematic reference channel and comparator | met |
+| stability of the drawn channel (at least 55 deg) | 59.8 deg least (fast_hot, 85 C), 67.1 deg most; gain margin 9.5 dB least | sens_channel.toml, stability, every corner, -40 and 85 C | extracted (Magic, finger by finger) | met |
+| start-up t90 (at most 2 us) | 0.52 to 1.19 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C | extracted | met |
+| power (at most 10 mA) | 3.53 mA | dout, tt, dL = 0 | extracted | met |
+| clock duty (49.8 to 50.2 %, the project's own row) | 50.03 (tt), 50.07 (slow_cold), 49.98 (fast_hot) % | clock, every corner | schematic | met |
+| DRC, LVS of sens_channel | zero errors; match | sens_channel.toml | layout | met |
+| linearity, model agreement, logic bench, route, slack | not built | | | pending |
 
-The offset rows are met with the code of the nominal rule 32 + lmis/0.25 nH, which the trim bench takes until the
-model and the trim search exist (it says so in its output); the search has to meet them again with the code that
-it picks, and stands in `signoff/pending` with that rule.
+The offset rows are judged with the code of the nominal rule 32 + lmis/0.25 nH, which the trim bench takes until
+the model and the trim search exist, and it says so in its output. On the extracted channel the summing node's
+coupling to both tank nodes makes a trim step 0.244 nH, so 24 steps fall 1.3% FS short and the rows are missed at
+-6 nH (design failures, "Offset with the nominal-rule code on the extracted channel"). On the schematic channel
+they were met with the same rule.
 
-Other figures of the same runs: the noise bench's clocked low-frequency noise gain g_lf is 12.0 (tt), 13.7
-(slow_cold) and 10.2 (fast_hot); the OTA's low-frequency gain a0_db is 76.8 to 85.9 dB over the corners and both
-temperatures (stability bench); the virtual-ground ripple at +10 nH is 8.1 mV pp differential at tt (dout bench),
-against the plan's 3 mV, mostly the mixer's charge injection at the clock edges; f_exc is 49.9 to 52.5 MHz and the
-tank amplitude 0.56 to 0.61 V differential peak over dL at tt. D_out's slope is about 1.2% high at tt: the tank
-nodes' capacitance C to ground raises V_LSEN / V_LREF - 1 by a factor 1 + w^2 L C / (1 - w^2 L C) (see the
-design failures, section "Transfer slope at typical").
+The stability figures come from the real cells. The TIA of each channel is split at the OTA outputs (OAP, OAN)
+from its feedback network (OUTP, OUTN), which the CMFB senses, and rovant_fe joins them. The comparator's input
+inverter has the pin pair YA, Y. The common-mode loops print their low-frequency gain (57 to 64 dB); under 20 dB a
+deck refuses the run.
 
-Run cost: one 10 us whole-circuit run at slow_cold took 635 CPU seconds on one thread (`signoff sim
-signoff/rovant.toml dout --corner slow_cold --at dl=5n`, timed with /usr/bin/time), against an aim of 3
-CPU-minutes; the whole `.ci/run` in a fresh clone took about 44 minutes of wall time on 8 cores (2607 s of it in
-the spec check), against an aim of 30. Both are measurements, not tests.
+Other figures of the same runs: the noise bench's clocked low-frequency noise gain g_lf is 12.8 (tt), 14.6
+(slow_cold) and 10.9 (fast_hot), with a channel gain of 28.8, 33.9 and 22.9 mV/nH at the tank's own amplitude of
+0.571, 0.575 and 0.555 V per coil node; the OTA's low-frequency loop gain a0_db is 76.5 to 85.9 dB over the corners
+and both temperatures (stability bench); the virtual-ground ripple at +10 nH is 6.3 mV pp differential at tt
+(dout bench), against the plan's 3 mV; f_exc is 49.8 to 52.3 MHz and the tank amplitude 0.55 to 0.61 V
+differential peak over dL at tt.
 
-Block budgets of the plan that the first cut misses, from the block decks in `benches/blocks/` (schematic):
-the OTA's GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator, now an
-NMOS pair on a current tail, needs V_SGp + V_GSn + V_dsat,tail = 1.16 V at slow_cold against 1.0 V, so its tail is
-in triode while EN is low, and its small-signal negative conductance g_m/2 is 0.71 to 0.87 of 3/R_p against 1
-(osc_enoff.sp); the comparator lags the quadrature of V_LREF by 0.9 ns at slow_cold and draws 0.92 mA at fast_hot
-against 0.6 mA (comp_clk.sp); the virtual-ground ripple is 6 to 11 mV pp against 3 mV (channels.sp).
+## The drawn sensor channel
+
+![layout of sens_channel](doc/sens_channel_layout.png)
+
+`layout/sens_channel.tcl` draws the whole sensor channel (C_in, C_drr, the trim array, the mixer and the TIA) in
+60 589 um2 with the kit's device generators, and `signoff/sens_channel.toml` signs it off with DRC, LVS and the
+stability row on its extracted netlist. The 103 unit capacitors form one common-centroid array with the trim units
+at its centre and a ring of dummies; the summing node is on the top plates. The OTA's input pair is two rows of
+interdigitated blocks with dummies at the ends, and each R_f is one straight rppd. Magic extracts 425 MOS fingers
+against the schematic's 65 devices; whole-circuit runs simulate the same extraction with the parallel fingers
+merged into 66 devices (`make extract`).
+
+## Run cost
+
+One 10 us whole-circuit run (the dout deck at slow_cold, dL = +5 nH) took 503 CPU-seconds on one thread with the
+kept settings (gear, reltol 1e-4, trtol 20, KLU, 0.2 ns maximum step) against 679 with the old ones, both on the
+merged extraction in one session under a load of 10 to 13 on 8 cores; the aim of 180 CPU-seconds is missed, and
+the levers tried, misses included, are in the design failures ("Run cost"). Timed earlier at the old settings,
+three runs side by side, the schematic channel took 596 CPU-seconds, the merged extraction 616 and Magic's
+extraction finger by finger more than 1782 (stopped at 30 minutes). The whole `.ci/run` in a fresh clone took
+3759 s (63 minutes) of wall time on 8 cores, about 3 of which were busy with other simulations beside it. These
+are measurements, not tests.
+
+Block budgets of the plan that the circuit misses, from the block decks in `benches/blocks/` (schematic): the OTA's
+GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator needs V_SGp + V_GSn
++ V_dsat,tail = 1.16 V at slow_cold against 1.0 V, so its tail is in triode while EN is low, its small-signal
+negative conductance g_m/2 is 0.71 to 0.87 of 3/R_p against 1 (osc_enoff.sp), and its 4 f_exc common mode is
+6.2 mV per node at slow_cold against 4 mV (osc_cm.sp); the comparator lags the quadrature of V_LREF by 0.9 ns at
+slow_cold and draws 0.92 mA at fast_hot against 0.6 mA (comp_clk.sp); the virtual-ground ripple is 6 to 11 mV pp
+against 3 mV (channels.sp).
 
 ## Use
 
@@ -87,16 +117,19 @@ Run the tests (measurement code):
 
     python3 -m pytest -q tests
 
-`make netlist` writes the xschem netlists into `build/xschem`, and `make check` runs `signoff run` whole, as CI
-does (`.ci/run`).
+`make netlist` writes the xschem netlists into `build/xschem`; `make layout` draws the sensor channel with Magic
+into `build/layout/sens_channel.gds`, `make extract` writes its extraction with parallel fingers merged, and
+`make render` the layout picture. `make check` runs `signoff run` whole on both configurations, as CI does
+(`.ci/run`). `make crossings` runs the block decks and the noise estimate at the crossed corners, outside CI.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `xschem/` | one schematic and symbol a block: bias, osc_lc, comp_clk, mixer, ota, trim_array (leaves); tia, sens_channel, ref_channel, rovant_fe (levels) |
-| `benches/` | signoff benches (dout, startup, stability decks; trim and noise commands) and block decks in `benches/blocks/` |
-| `rovant/` | Python measurement code: D_out, start-up, noise folding, reading ngspice output |
-| `tests/` | pytest tests of the measurement code |
-| `signoff/` | `rovant.toml`, the locked `rovant.limits.toml`, and `pending` |
-| `doc/` | design review, design failures |
+| `xschem/` | one schematic and symbol a block: bias, osc_lc, comp_clk, mixer, ota_core, ota_cmfb, trim_array (leaves); tia, sens_channel, ref_channel, rovant_fe (levels); ota joins the two OTA cells for the block decks |
+| `layout/` | `sens_channel.tcl` (Magic, the kit's device generators), the EXTBlock step, the finger merge and the picture |
+| `benches/` | signoff benches (dout and startup decks; trim, noise and stability commands with their decks) and block decks in `benches/blocks/` |
+| `rovant/` | Python measurement code: D_out, start-up, noise folding, stability figures, reading ngspice output |
+| `tests/` | pytest tests of the measurement code; `cases/` own inputs, `faults/` the planted faults |
+| `signoff/` | `rovant.toml` and `sens_channel.toml`, their locked limits files, and `pending` |
+| `doc/` | design review, design failures, the layout picture |
