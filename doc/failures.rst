@@ -534,3 +534,213 @@ failing it, and the fault counted as not caught (fresh-clone run of `.ci/run`, c
 draws the capacitors at a quarter of their area in the layout script as well, keeping their wiring, and its build
 remakes the layout and the extraction; the stability bench then reads -4.0 and +0.9 deg at tt, -40 and 85 C
 (`signoff sim signoff/rovant.toml stability --corner tt` on a patched copy).
+
+Crossed corners
+---------------
+
+`make crossings` (benches/blocks/crossings.sh, outside CI) runs every block's shortest deck and the noise
+bench's resolution estimate once at each crossing that the specification's ranges allow, each run in its own
+folder under build/blocks/crossings/. The block decks go through benches/blocks/run.sh, which now takes a
+process, a res/cap corner, a supply and a temperature; the noise bench gets a header written as signoff writes
+one for a corner, the leaf cells with the drawn sensor channel's merged extraction, and the crossing's
+variables. The comparator's deck is comp_clk.sp (the clock bench, the row's own deck) although comp_osc.sp is
+shorter; the OTA's is ota_gain.sp. ss with bcs passives runs at slow_cold's 1.08 V and -40 C and ff with wcs
+passives at fast_hot's 1.32 V and 85 C, so that each differs from a locked corner in its passives alone; sf and
+fs run with typical passives, since no passive corner goes with a mixed process. All runs are on the schematic
+netlists of commit 53883a7 (the oscillator as before the amplitude attempts, C_ref with its sixth unit); the
+noise bench simulates the sensor channel's schematic with its extracted capacitance, as it says. The locked
+corners' rows come from the same script, for comparison. Figures as printed; a budget is the plan's for the
+block, a row the locked limit.
+
+.. list-table::
+   :header-rows: 2
+
+   * - crossing
+     - bias_op: V_CM/VDD
+     - osc_enoff: headroom V / g_m/2 : 3/R_p / R_sw ohm / decay
+     - comp_clk: duty % / I mA / lag ps
+     - mixer: R_on ohm / gain
+     - ota_gain: A0 dB / A0 at swing dB / GBW MHz / I mA
+     - trim_array: DNL LSB / R_on C w
+     - tia_startup: settled
+     - channels: worst err %FS / ripple mV
+     - noise: res_ph pH / g_lf / tank V
+   * - budget or row
+     - 0.37
+     - <= 1.0 / >= 1 / <= 150 / 1
+     - 49.8 to 50.2 (row) / <= 0.6 / none
+     - none
+     - >= 76 / within 6 of A0 / >= 300 / <= 1.2
+     - <= 0.1 / <= 0.01
+     - 1
+     - <= 3 (row) / <= 3
+     - <= 2 (row) / none / none
+   * - tt typ 1.2 V 27 C
+     - 0.3700
+     - 1.115 / 0.81 / 133 / 1
+     - 50.03 / 0.35 / 209
+     - 162 / 0.989
+     - 82.9 / 80.4 / 192 / 1.18
+     - 0.004 / 0.0068
+     - 1
+     - 2.08 / 8.2
+     - 1.99 / 12.8 / 0.571
+   * - ss wcs 1.08 V -40 C
+     - 0.3700
+     - 1.157 / 0.87 / 103 / 1
+     - 50.07 / 0.09 / 977
+     - 229 / 0.979
+     - 84.5 / 82.9 / 201 / 1.07
+     - 0.011 / 0.0080
+     - 1
+     - 1.90 / 6.1
+     - 1.73 / 14.6 / 0.575
+   * - ff bcs 1.32 V 85 C
+     - 0.3700
+     - 1.043 / 0.71 / 189 / 1
+     - 49.98 / 0.92 / -134
+     - 146 / 0.991
+     - 76.5 / 74.2 / 195 / 1.31
+     - 0.022 / 0.0070
+     - 1
+     - 2.27 / 10.8
+     - 2.47 / 10.9 / 0.555
+   * - ss wcs 1.08 V 85 C
+     - 0.3699
+     - 1.155 / 0.61 / 173 / 1
+     - 50.09 / 0.16 / 840
+     - 276 / 0.970
+     - 75.6 / 68.7 / 142 / 1.12
+     - 0.011 / 0.0092
+     - 1
+     - 1.56 / 6.8
+     - 2.53 / 15.2 / 0.503
+   * - ff bcs 1.08 V 85 C
+     - 0.3700
+     - 1.006 / 0.68 / 172 / 1
+     - 50.05 / 0.43 / 22
+     - 197 / 0.984
+     - 72.1 / 64.4 / 183 / 1.20
+     - 0.023 / 0.0079
+     - 1
+     - 2.17 / 8.4
+     - 2.69 / 10.9 / 0.510
+   * - ff bcs 1.08 V -40 C
+     - 0.3701
+     - 1.018 / 1.01 / 96 / 1
+     - 50.03 / 0.29 / 2
+     - 147 / 0.991
+     - 83.8 / 81.1 / 257 / 1.14
+     - 0.020 / 0.0054
+     - 1
+     - 2.30 / 7.4
+     - 1.72 / 10.5 / 0.577
+   * - ss wcs 1.32 V -40 C
+     - 0.3700
+     - 1.216 / 1.02 / 104 / 1
+     - no operating point
+     - 130 / 0.993
+     - 86.5 / 85.8 / 213 / 1.19
+     - 0.011 / 0.0075
+     - 1
+     - 2.05 / 8.1
+     - 1.56 / 14.6 / 0.637
+   * - ss bcs 1.08 V -40 C
+     - 0.3701
+     - 1.157 / 0.87 / 103 / 1
+     - 50.08 / 0.09 / 571
+     - 229 / 0.979
+     - 83.8 / 82.4 / 246 / 1.09
+     - 0.020 / 0.0075
+     - 1
+     - 2.17 / 6.4
+     - 1.82 / 10.4 / 0.574
+   * - ff wcs 1.32 V 85 C
+     - 0.3699
+     - 1.043 / 0.71 / 189 / 1
+     - 49.98 / 0.82 / 354
+     - 146 / 0.991
+     - 71.9 / 70.0 / 160 / 1.30
+     - 0.011 / 0.0077
+     - 1
+     - 1.90 / 10.1
+     - 2.42 / 15.4 / 0.556
+   * - sf typ 1.08 V -40 C
+     - 0.3701
+     - 1.097 / 0.97 / 139 / 1
+     - 50.05 / 0.17 / 399
+     - 202 / 0.983
+     - 82.9 / 80.6 / 226 / 1.11
+     - 0.004 / 0.0081
+     - 1
+     - 2.07 / 6.4
+     - 1.67 / 12.5 / 0.585
+   * - sf typ 1.08 V 85 C
+     - 0.3700
+     - 1.086 / 0.65 / 230 / 1
+     - 50.06 / 0.27 / 378
+     - 251 / 0.975
+     - 68.1 / 59.0 / 159 / 1.16
+     - 0.004 / 0.0086
+     - 1
+     - 1.88 / 7.2
+     - 2.38 / 12.9 / 0.518
+   * - fs typ 1.08 V -40 C
+     - 0.3701
+     - 1.095 / 0.97 / 72 / 1
+     - 50.06 / 0.16 / 428
+     - 162 / 0.989
+     - 84.9 / 82.9 / 226 / 1.10
+     - 0.004 / 0.0139
+     - 1
+     - 2.12 / 7.0
+     - 1.76 / 12.5 / 0.568
+   * - fs typ 1.08 V 85 C
+     - 0.3700
+     - 1.086 / 0.66 / 131 / 1
+     - 50.09 / 0.25 / 408
+     - 212 / 0.982
+     - 76.2 / 70.2 / 160 / 1.15
+     - 0.004 / 0.0084
+     - 1
+     - 1.94 / 7.9
+     - 2.61 / 13.0 / 0.504
+
+The first three rows are the locked corners, tt, slow_cold and fast_hot, for comparison. Lag is the comparator's
+delay behind the quadrature of V_LREF; the channels column is the largest transfer error of the four
+displacements and the ripple at the summing node.
+
+What stops working or misses, by crossing:
+
+- Resolution row (at most 2 pH): missed at every crossing at 85 C, by 27% at ss, wcs, 1.08 V (2.53 pH), 35% at
+  ff, bcs, 1.08 V (2.69), 21% at ff, wcs, 1.32 V (2.42), 19% at sf, 1.08 V (2.38) and 31% at fs, 1.08 V (2.61);
+  on this design the locked fast_hot misses it too (2.47 pH) and tt is at the limit (1.99). Every crossing at
+  -40 C meets it (1.56 to 1.82). Hot, the tank swings 0.50 to 0.56 V against 0.57 to 0.64 V cold, and the OTA's
+  baseband noise times G_lf is the largest part (ff, bcs, 1.08 V, 85 C: 40.7 uV of the sensor output, against 13.3
+  folded and 4.9 held); wcs passives raise G_lf to 15.2 and 15.4.
+- Clock duty row (49.8 to 50.2%): met wherever the deck ran (49.98 to 50.09%). At ss, wcs, 1.32 V, -40 C the
+  deck's operating point does not converge (gmin stepping, source stepping and the transient operating point
+  fail, the nodes NaN), so it prints nothing; a scratch copy started from zero (`uic`) gives 50.06%, 0.29 mA and
+  a lag of 374 ps, so the comparator works and the deck fails.
+- OTA gain (A0 at least 76 dB, within 6 dB of it at full swing): 75.6 and 68.7 dB at ss, wcs, 1.08 V, 85 C; 72.1
+  and 64.4 at ff, bcs, 1.08 V, 85 C; 71.9 and 70.0 at ff, wcs, 1.32 V, 85 C; 68.1 and 59.0 at sf, 1.08 V, 85 C
+  (8 dB under the budget and 9 dB down at swing); fs, 1.08 V, 85 C is at the edge (76.2, 5.9 dB down). The
+  budget holds the TIA's loop gain A0/G_lf for a gain error under 0.3% and the INL; the linearity row is not built
+  yet. GBW is 142 to 257 MHz against 300 everywhere, as at the locked corners.
+- OTA current (at most 1.2 mA each): 1.30 mA at ff, wcs, 1.32 V, 85 C, as at fast_hot (1.31). Comparator current
+  (at most 0.6 mA): 0.82 mA at ff, wcs, 1.32 V, 85 C (fast_hot 0.92). Comparator lag: 840 ps at ss, wcs, 1.08 V,
+  85 C (slow_cold 977 ps).
+- Oscillator with EN low: the EN switch is over 150 ohm at every crossing at 85 C but fs (172 to 230 ohm; sf,
+  1.08 V: 230, +53%), and 189 ohm at fast_hot itself; the 10 mV kick decays at every crossing, which is what the 150 ohm is for.
+  Headroom (1.006 to 1.216 V against 1.0) and g_m/2 against 3/R_p (0.61 to 1.02 against 1) miss as at the
+  locked corners, most at 85 C (0.61 to 0.71).
+- Trim switches (R_on C_bit w at most 0.01): 0.0139 at fs, 1.08 V, -40 C (+39%); 0.0092 at most elsewhere.
+- Channels: the transfer error stays within 2.3% FS at every crossing; it is about 2% at the locked corners too,
+  because C_ref's sixth unit is sized for the extracted channel's coupling and channels.sp drives the schematic
+  channel. The ripple, 6.1 to 10.8 mV against 3, misses as at the locked corners.
+- Bias (V_CM/VDD 0.3699 to 0.3701), mixer gain (0.970 to 0.993), trim DNL (0.023 LSB at most) and the TIA's
+  start-up from VDD (settled everywhere) hold at every crossing.
+
+Mends are proposed, not made: the resolution and OTA gain misses are inside the sensor channel (ota_core and the
+channel's G_lf) or in the tank amplitude, which the oscillator's amplitude attempts above showed to trade against
+the ratiometric goal at fast_hot; the comparator's miss is its deck's start.
