@@ -72,6 +72,12 @@ and both temperatures (stability bench); the virtual-ground ripple at +10 nH is 
 (dout bench), against the plan's 3 mV; f_exc is 49.8 to 52.3 MHz and the tank amplitude 0.55 to 0.61 V
 differential peak over dL at tt.
 
+Crossed corners (`make crossings`, outside CI, commit 53883a7): every block's shortest deck and the noise
+estimate ran once at the ten crossings that the supply, temperature and process ranges allow. Resolution is
+missed at every crossing at 85 C (2.38 to 2.69 pH), the OTA's gain falls to 68 to 76 dB when hot at 1.08 V, and
+the clock deck finds no operating point at ss, 1.32 V, -40 C; these and the smaller budget misses stand in
+`signoff/pending`, and the table is in the design failures ("Crossed corners").
+
 ## The drawn sensor channel
 
 ![layout of sens_channel](doc/sens_channel_layout.png)
