@@ -533,7 +533,9 @@ extraction no longer matched that schematic, so signoff refused every stability 
 failing it, and the fault counted as not caught (fresh-clone run of `.ci/run`, commit 53883a7). The patch now
 draws the capacitors at a quarter of their area in the layout script as well, keeping their wiring, and its build
 remakes the layout and the extraction; the stability bench then reads -4.0 and +0.9 deg at tt, -40 and 85 C
-(`signoff sim signoff/rovant.toml stability --corner tt` on a patched copy).
+(`signoff sim signoff/rovant.toml stability --corner tt` on a patched copy), and signoff's own fault run
+(`signoff run signoff/rovant.toml --only faults` in a fresh clone, stopped once the fault's run had ended and
+before its clean comparison) read -8.1 to +5.0 deg at all six corners and temperatures.
 
 Crossed corners
 ---------------
