@@ -160,7 +160,7 @@ says. No limit was eased.
      - serious
      - tia places ota_core and ota_cmfb directly, and the CMFB senses OUTP and OUTN, the network side. The
        stability decks refuse a common-mode loop whose low-frequency gain is under 20 dB.
-     - stability bench of rovant.toml (loops 2, 4, 6 and 8 print their low-frequency gain, 57 to 64 dB) and of
+     - stability bench of rovant.toml (loops 2, 4, 6 and 8 print their low-frequency gain, 54 to 65 dB) and of
        sens_channel.toml (loops 2 and 4)
    * - R13
      - Extracted finger by finger, the sensor channel holds about three times the MOS instances of the schematic,

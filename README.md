@@ -19,7 +19,7 @@ rebuilt at 1.2 V with a plain two-stage Miller OTA and a 6-bit cancellation arra
   osc_lc   |  C_drr 0.92 pF + trim_array (TRIM[5:0])
   (EN, IB) +-- LREF ---||---+
            |
-   LREF ---+--||-- C_ref 0.10 pF -- S_ref --[mixer]--[ OTA ]-------------- VORP / VORN
+   LREF ---+--||-- C_ref 0.1025 pF - S_ref --[mixer]--[ OTA ]-------------- VORP / VORN
            |      (C_dummy 1.98 pF to VSS)
            +--||-- C_comp 0.2 pF -- comp_clk --> PH1, PH2 (both mixers)
    IBIAS (10 uA) -- bias --> tail, comparator and OTA currents; V_CM = 0.37 VDD
@@ -62,7 +62,7 @@ they were met with the same rule.
 
 The stability figures come from the real cells. The TIA of each channel is split at the OTA outputs (OAP, OAN)
 from its feedback network (OUTP, OUTN), which the CMFB senses, and rovant_fe joins them. The comparator's input
-inverter has the pin pair YA, Y. The common-mode loops print their low-frequency gain (57 to 64 dB); under 20 dB a
+inverter has the pin pair YA, Y. The common-mode loops print their low-frequency gain (54 to 65 dB); under 20 dB a
 deck refuses the run.
 
 Other figures of the same runs: the noise bench's clocked low-frequency noise gain g_lf is 12.8 (tt), 14.6
