@@ -723,7 +723,9 @@ What stops working or misses, by crossing:
 - Clock duty row (49.8 to 50.2%): met wherever the deck ran (49.98 to 50.09%). At ss, wcs, 1.32 V, -40 C the
   deck's operating point does not converge (gmin stepping, source stepping and the transient operating point
   fail, the nodes NaN), so it prints nothing; a scratch copy started from zero (`uic`) gives 50.06%, 0.29 mA and
-  a lag of 374 ps, so the comparator works and the deck fails.
+  a lag of 374 ps, so the comparator works and the deck fails. Mended: comp_clk.sp now starts from zero (`uic`);
+  at that crossing it gives 50.06%, 0.29 mA and 374 ps, and at tt, slow_cold and fast_hot 50.05, 50.07 and
+  49.98% (benches/blocks/run.sh on the deck, against 50.03, 50.07 and 49.98% started from the operating point).
 - OTA gain (A0 at least 76 dB, within 6 dB of it at full swing): 75.6 and 68.7 dB at ss, wcs, 1.08 V, 85 C; 72.1
   and 64.4 at ff, bcs, 1.08 V, 85 C; 71.9 and 70.0 at ff, wcs, 1.32 V, 85 C; 68.1 and 59.0 at sf, 1.08 V, 85 C
   (8 dB under the budget and 9 dB down at swing); fs, 1.08 V, 85 C is at the edge (76.2, 5.9 dB down). The
@@ -743,6 +745,6 @@ What stops working or misses, by crossing:
 - Bias (V_CM/VDD 0.3699 to 0.3701), mixer gain (0.970 to 0.993), trim DNL (0.023 LSB at most) and the TIA's
   start-up from VDD (settled everywhere) hold at every crossing.
 
-Mends are proposed, not made: the resolution and OTA gain misses are inside the sensor channel (ota_core and the
-channel's G_lf) or in the tank amplitude, which the oscillator's amplitude attempts above showed to trade against
-the ratiometric goal at fast_hot; the comparator's miss is its deck's start.
+The resolution and OTA gain misses are not mended: they are inside the sensor channel (ota_core and the channel's
+G_lf) or in the tank amplitude, which the oscillator's amplitude attempts above showed to trade against the
+ratiometric goal at fast_hot. The comparator's miss was its deck's start, mended as above.

@@ -202,7 +202,7 @@ proc label_on {name layer x y} {
 }
 
 # ---------------------------------------------------------------- unit capacitor array
-# 7 x 15 units of 3.6 um (20 fF) at pitch 5.2 um (bottom plates 4.8 um, 0.4 um apart),
+# 7 x 15 units of about 3.6 um (20 fF) at pitch 5.2 um (bottom plates 4.8 um, 0.4 um apart),
 # origin at unit (row 0, col 0), rows downwards, and one ring of dummy units around.
 # col 7, the centre, holds the trim units (rows 0,1,5,6: bit 5; 2,4: bit 4; 3: bit 3);
 # (3,0) and (3,14) are dummies joined to the ring; elsewhere C_in on (r+c) even and C_drr
@@ -218,6 +218,9 @@ proc unit_kind {r c} {
     }
     if {$r == 3 && ($c == 0 || $c == 14)} { return dummy }
     if {($r + $c) % 2 == 0} { return cin }
+    # the C_drr units of rows 1 and 5 and the pair (3,2), (3,12) are drawn 0.01 um shorter:
+    # 18 of 46, point-symmetric, balance code 32 finer than one size step can
+    if {$r == 1 || $r == 5 || ($r == 3 && ($c == 2 || $c == 12))} { return cdrs }
     return cdrr
 }
 
@@ -228,9 +231,17 @@ proc uy {r} { return [expr {$::ay - $r * $::cp}] }
 # bottom-plate lines on metal4 (per row: LSEN above, VSS middle, LREF below)
 proc draw_array {} {
     set P $::cp
-    set unit [list w 3.6 l 3.6 wmin 1 lmin 1 wmax 100 lmax 100]
+    # one pitch for all; the plates of C_in and C_drr are a little smaller than the trim
+    # units' 3.6 um, so that with S's strap coupling a trim step is 0.25 nH (schematic notes)
+    set lim [list wmin 1 lmin 1 wmax 100 lmax 100]
     for {set r -1} {$r <= 7} {incr r} {
         for {set c -1} {$c <= 15} {incr c} {
+            switch [unit_kind $r $c] {
+                cin { set unit [concat [list w 3.56 l 3.55] $lim] }
+                cdrr { set unit [concat [list w 3.55 l 3.55] $lim] }
+                cdrs { set unit [concat [list w 3.55 l 3.54] $lim] }
+                default { set unit [concat [list w 3.6 l 3.6] $lim] }
+            }
             put cap_cmim cu_${r}_$c [ux $c] [uy $r] $unit
         }
     }
@@ -278,7 +289,7 @@ proc draw_array {} {
         for {set c -1} {$c <= 15} {incr c} {
             switch [unit_kind $r $c] {
                 cin { via 4 [ux $c] [expr {$y + 1.5}] 4 1 }
-                cdrr - b5 - b4 - b3 { via 4 [ux $c] [expr {$y - 1.5}] 4 1 }
+                cdrr - cdrs - b5 - b4 - b3 { via 4 [ux $c] [expr {$y - 1.5}] 4 1 }
                 dummy { via 4 [ux $c] $y 4 1 }
             }
         }

@@ -18,7 +18,7 @@ C {devices/ipin.sym} -1400 -840 0 0 {name=p9 lab=IB}
 C {sg13g2_pr/cap_cmim.sym} -1200 -1200 0 0 {name=CREF1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1200 -1230 0 0 {name=l1 lab=LREF}
 C {devices/lab_pin.sym} -1200 -1170 0 0 {name=l2 lab=S}
-T {C_ref 0.1025 pF: 5 units of 20 fF and the 2.5 fF unit of the trim array, so C_ref = beta (C_in + 23 fF), the sensor array's S coupling 23 fF to LSEN} -1240 -1270 0 0 0.15 0.15 {}
+T {C_ref 0.10 pF: 5 units, so C_in/C_ref = 10 at every corner} -1240 -1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -1160 -1200 0 0 {name=CREF2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1160 -1230 0 0 {name=l3 lab=LREF}
 C {devices/lab_pin.sym} -1160 -1170 0 0 {name=l4 lab=S}
@@ -31,9 +31,6 @@ C {devices/lab_pin.sym} -1080 -1170 0 0 {name=l8 lab=S}
 C {sg13g2_pr/cap_cmim.sym} -1040 -1200 0 0 {name=CREF5 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1040 -1230 0 0 {name=l9 lab=LREF}
 C {devices/lab_pin.sym} -1040 -1170 0 0 {name=l10 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -1000 -1200 0 0 {name=CREF6 model=cap_cmim w=1.24e-6 l=1.24e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1000 -1230 0 0 {name=l41 lab=LREF}
-C {devices/lab_pin.sym} -1000 -1170 0 0 {name=l42 lab=S}
 C {sg13g2_pr/cap_cmim.sym} -900 -1200 0 0 {name=CDUM model=cap_cmim w=36.29e-6 l=36.29e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -900 -1230 0 0 {name=l11 lab=S}
 C {devices/lab_pin.sym} -900 -1170 0 0 {name=l12 lab=VSS}

@@ -70,7 +70,7 @@ T {twin of C_comp on LREF, same device} 700 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 720 -80 0 0 {name=CTCOMP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -110 0 0 {name=l46 lab=LSEN}
 C {devices/lab_pin.sym} 720 -50 0 0 {name=l47 lab=VSS}
-T {twin of C_ref: five 20 fF units and one of 2.5 fF} 840 -150 0 0 0.15 0.15 {}
+T {twin of C_ref: five 20 fF units} 840 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -80 0 0 {name=CTREF1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -110 0 0 {name=l48 lab=LSEN}
 C {devices/lab_pin.sym} 840 -50 0 0 {name=l49 lab=VSS}
@@ -86,9 +86,6 @@ C {devices/lab_pin.sym} 960 -50 0 0 {name=l55 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 -80 0 0 {name=CTREF5 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -110 0 0 {name=l56 lab=LSEN}
 C {devices/lab_pin.sym} 1000 -50 0 0 {name=l57 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1040 -80 0 0 {name=CTREF6 model=cap_cmim w=1.24e-6 l=1.24e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -110 0 0 {name=l80 lab=LSEN}
-C {devices/lab_pin.sym} 1040 -50 0 0 {name=l81 lab=VSS}
 T {77.5 fF dummy: the array's 1.0775 pF on LREF against C_in on LSEN} 700 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 720 80 0 0 {name=CDUM model=cap_cmim w=7.14e-6 l=7.14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 50 0 0 {name=l58 lab=LSEN}

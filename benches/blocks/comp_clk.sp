@@ -23,7 +23,9 @@ x1 vdd 0 in ib ph1 ph2 y y comp_clk
 
 .control
 save v(vdd) v(ph1) v(ph2) i(vmeas) i(vdd)
-tran 10p 3u 0 10p
+* from zero (uic): at ss, wcs passives, 1.32 V and -40 C no operating point is found through the duty
+* loop's high DC gain (design failures, "Crossed corners"); the loop settles from zero in the same 1.5 us
+tran 10p 3u 0 10p uic
 let h = v(vdd)[0]/2
 let ic = i(vmeas)
 let per = 20n
