@@ -505,7 +505,8 @@ slope 2.7% high and D_out -1.17% FS at dL = 0 and code 32. Both parts are in the
   raises the sensor channel's gain, on top of the tank-capacitance term of about 1.2% ("Transfer slope at
   typical"). beta is C_ref over the sensor's whole C_in, so C_ref now has a sixth unit of 2.5 fF (the trim LSB's
   1.24 um square, with its twin on LSEN), 102.5 fF against 0.1 x 1.023 pF. When the reference channel is drawn,
-  its own coupling from S to LREF adds to C_ref and this unit is to be sized again.
+  its own coupling from S to LREF adds to C_ref and this unit is to be sized again. (Superseded: C_in and C_drr
+  are now sized for the coupling and C_ref has its five units again; see the next section.)
 - Offset. The trim bit 5 node, which the on switch joins to S at code 32, couples 2.13 fF to LREF and 0.67 fF to
   LSEN; with S's own 0.37 fF the other way, C_drr is 1.09 fF larger than C_in, about -1.1% FS. Routing B5 with
   equal coupling to both tank nodes is the fix; it is inside the transfer and offset limits and is not made
@@ -522,8 +523,27 @@ and -0.80 to -0.11% FS on the schematic channel. The summing node's coupling to 
 coil mismatch instead of 0.25 nH, and 24 codes from 32 are 0.13 nH (1.3% FS) short of 6 nH; the bit 5 node's
 coupling and the die's own offsets come on top. A search picks the nearer code from transistor runs and is not
 held to the rule; the fix in the channel is one unit fewer in both C_in and C_drr, which gives back 0.25 nH a step
-and lets C_ref return to five units. Neither is made here, and the rows stand in signoff/pending with their
-figures.
+and lets C_ref return to five units.
+
+Fixed by the units' size rather than their number, since one unit fewer breaks the array's point symmetry.
+An AC run through the drawn channel with the mixer held (benches/blocks/trim_balance.sp, on the merged extraction
+at tt) split the miss: the array alone gave 0.248 nH a step and left code 32 balancing +0.106 nH, and the rest of
+the whole front end's 0.244 nH is the tank's own gain term, V = jw L I / (1 - w^2 L C), which makes the sensor
+coil's share grow about 1.6% faster than lmis. So C_in and C_drr are now drawn 2.5% smaller in area than the
+trim array's 3.6 um cell, which brings the whole C_in, S's 23 fF strap coupling included, back to 1.0 pF and the
+array's step to 0.254 nH (0.25 nH with the tank's term). The generator draws plates on a 0.01 um grid, and one
+grid step on all 46 C_drr units moves the balance by 0.25 nH, a whole LSB; so C_in is 50 units of
+3.56 x 3.55 um and C_drr 28 units of 3.55 x 3.55 um and 18 of 3.55 x 3.54 um (rows 1 and 5 and one pair of row 3,
+point-symmetric), which leaves code 32 balancing -0.043 nH in the AC run. C_ref is back to five units and its
+twin on LSEN with it. The bit 5 node's extra coupling to LREF is inside that balance and was not rerouted.
+
+After the change (`signoff sim signoff/rovant.toml trim --corner tt`, with its six fixed-seed samples; the same
+for slow_cold and fast_hot without samples; all on the merged extraction): at lmis = -6 and +6 nH with the
+nominal-rule codes 8 and 56, D_out is +0.56 and +0.48% FS at tt, +0.55 and +0.49% FS at slow_cold, and +0.92 and -0.37% FS at fast_hot; the samples read -1.23 to
++1.39% FS at -6 nH and -1.39 to +1.48% FS at +6 nH. The dout bench at tt reads -0.47, -0.08, +0.34, +0.73 and
++0.98% FS at -10, -5, 0, +5 and +10 nH (transfer_tt), and the noise bench at tt 1.96 pH, against 1.99 before:
+the smaller C_in lowers the channel gain by 0.6% to 28.6 mV/nH and G_lf by 2% to 12.5. D_out at +5 nH is
+0.5073 (tt), 0.5060 (slow_cold) and 0.5009 (fast_hot), ratios of 0.997 and 0.987 to typical, as before.
 
 Planted Miller fault on the drawn channel
 -----------------------------------------

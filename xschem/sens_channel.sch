@@ -25,7 +25,7 @@ C {devices/ipin.sym} -1400 -700 0 0 {name=p16 lab=IB}
 C {sg13g2_pr/cap_cmim.sym} -1200 -1200 0 0 {name=CIN1 model=cap_cmim w=3.56e-6 l=3.55e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1200 -1230 0 0 {name=l1 lab=S}
 C {devices/lab_pin.sym} -1200 -1170 0 0 {name=l2 lab=LSEN}
-T {C_in 0.976 pF: 50 units of 3.56 x 3.55 um (19.5 fF), 1.2% smaller in side than the trim array's 3.6 um cell: with the drawn S strap's 23 fF to LSEN the whole C_in is 1.0 pF, and with the tank's own gain term a 2.5 fF trim step is 0.25 nH of coil; S on the top plate, which has the least capacitance to substrate} -1240 -1270 0 0 0.15 0.15 {}
+T {C_in 0.976 pF: 50 units of 3.56 x 3.55 um (19.5 fF), 2.5% smaller in area than the trim array's 3.6 um cell: with the drawn S strap's 23 fF to LSEN the whole C_in is 1.0 pF, and with the tank's own gain term a 2.5 fF trim step is 0.25 nH of coil; S on the top plate, which has the least capacitance to substrate} -1240 -1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -1160 -1200 0 0 {name=CIN2 model=cap_cmim w=3.56e-6 l=3.55e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1160 -1230 0 0 {name=l3 lab=S}
 C {devices/lab_pin.sym} -1160 -1170 0 0 {name=l4 lab=LSEN}

@@ -13,13 +13,13 @@ Excitation" (V. Chaturvedi, M. R. Nabavi, J. Vogel, K. A. A. Makinwa, S. Nihtian
 rebuilt at 1.2 V with a plain two-stage Miller OTA and a 6-bit cancellation array.
 
 ```
-                 C_in 1.00 pF                               R_f 60k || C_f 2.4 pF
+             C_in 0.976 pF (1.00 with S's wiring)           R_f 60k || C_f 2.4 pF
    LSEN ---+-------||-------+ S_sen                        +---/\/\---||---+
            |                +--[mixer, crossed]--[ OTA ]---+--------------- VOSP / VOSN
-  osc_lc   |  C_drr 0.92 pF + trim_array (TRIM[5:0])
+  osc_lc   | C_drr 0.894 pF + trim_array (TRIM[5:0])
   (EN, IB) +-- LREF ---||---+
            |
-   LREF ---+--||-- C_ref 0.1025 pF - S_ref --[mixer]--[ OTA ]-------------- VORP / VORN
+   LREF ---+--||-- C_ref 0.10 pF --- S_ref --[mixer]--[ OTA ]-------------- VORP / VORN
            |      (C_dummy 1.98 pF to VSS)
            +--||-- C_comp 0.2 pF -- comp_clk --> PH1, PH2 (both mixers)
    IBIAS (10 uA) -- bias --> tail, comparator and OTA currents; V_CM = 0.37 VDD
