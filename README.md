@@ -74,9 +74,10 @@ differential peak over dL at tt.
 
 Crossed corners (`make crossings`, outside CI, commit 53883a7): every block's shortest deck and the noise
 estimate ran once at the ten crossings that the supply, temperature and process ranges allow. Resolution is
-missed at every crossing at 85 C (2.38 to 2.69 pH), the OTA's gain falls to 68 to 76 dB when hot at 1.08 V, and
-the clock deck finds no operating point at ss, 1.32 V, -40 C; these and the smaller budget misses stand in
-`signoff/pending`, and the table is in the design failures ("Crossed corners").
+missed at every crossing at 85 C (2.38 to 2.69 pH), and the OTA's gain falls to 68 to 76 dB when hot at 1.08 V;
+these and the smaller budget misses stand in `signoff/pending`, and the table is in the design failures
+("Crossed corners"). The clock deck found no operating point at ss, 1.32 V, -40 C; it now starts from zero and
+gives 50.06% there. The crossings were not run again after the sensor array's resize below.
 
 ## The drawn sensor channel
 
