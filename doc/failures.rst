@@ -543,7 +543,9 @@ nominal-rule codes 8 and 56, D_out is +0.56 and +0.48% FS at tt, +0.55 and +0.49
 +1.39% FS at -6 nH and -1.39 to +1.48% FS at +6 nH. The dout bench at tt reads -0.47, -0.08, +0.34, +0.73 and
 +0.98% FS at -10, -5, 0, +5 and +10 nH (transfer_tt), and the noise bench at tt 1.96 pH, against 1.99 before:
 the smaller C_in lowers the channel gain by 0.6% to 28.6 mV/nH and G_lf by 2% to 12.5. D_out at +5 nH is
-0.5073 (tt), 0.5060 (slow_cold) and 0.5009 (fast_hot), ratios of 0.997 and 0.987 to typical, as before.
+0.5073 (tt), 0.5060 (slow_cold) and 0.5009 (fast_hot), ratios of 0.997 and 0.987 to typical, as before. The
+fresh-clone run of `.ci/run` at commit 0bdc129 read the same offset, dout and tt noise figures, and 2.44 pH at
+fast_hot (2.47 before).
 
 Planted Miller fault on the drawn channel
 -----------------------------------------

@@ -27,47 +27,47 @@ rebuilt at 1.2 V with a plain two-stage Miller OTA and a 6-bit cancellation arra
 
 ## Results
 
-All figures are from one fresh-clone run of `.ci/run` (commit 53883a7, `signoff run` whole on both
-configurations), bench and corner as named, unless a row names another run; the commits after it change the
-pending list, the planted Miller fault and the documents, not a circuit or a bench. In every whole-circuit run of
-`signoff/rovant.toml` the sensor channel is its layout's capacitance-only extraction with the parallel fingers
-merged (extracted); the oscillator, comparator, bias and reference channel are schematics with estimated wire
-loads (schematic). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res/cap wcs) and fast_hot (ff,
-1.32 V, 85 C, res/cap bcs). The rows that are not met stand in `signoff/pending` with their reasons.
+All figures are from one fresh-clone run of `.ci/run` (commit 0bdc129, `signoff run` whole on both
+configurations, an empty HOME), bench and corner as named, unless a row names another run. In every whole-circuit
+run of `signoff/rovant.toml` the sensor channel is its layout's capacitance-only extraction with the parallel
+fingers merged (extracted); the oscillator, comparator, bias and reference channel are schematics with estimated
+wire loads (schematic). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res/cap wcs) and fast_hot
+(ff, 1.32 V, 85 C, res/cap bcs). The rows that are not met stand in `signoff/pending` with their reasons.
 
 | row (limit) | figure | run | view | status |
 |---|---|---|---|---|
-| transfer_tt (within 3 %FS) | -1.48, -1.32, -1.14, -1.00, -0.97 %FS at -10, -5, 0, +5, +10 nH | dout, tt | extracted | met |
-| dout_p5_tt (0.45 to 0.55) | 0.4900 | dout, tt | extracted | met |
-| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.4900 (tt), 0.4889 (slow_cold), 0.4835 (fast_hot) | dout, every corner | extracted | met |
-| ratiometric stability (0.98 to 1.02 of tt) | 0.998 (slow_cold), 0.987 (fast_hot) | dout, every corner | extracted | met |
-| offset after trim (within 2 %FS) | -2.42 / +0.48 (tt), -2.41 / +0.48 (slow_cold), -2.07 / -0.39 (fast_hot) %FS at -6 / +6 nH | trim, every corner, code 8 and 56 from the nominal rule | extracted | not met at -6 nH |
-| offset over mismatch (within 2 %FS) | -3.75 to -2.06 %FS at -6 nH, -0.90 to +1.10 %FS at +6 nH | trim, tt, six fixed-seed samples, nominal-rule code | extracted | not met at -6 nH |
-| offset before trim (printed) | -61.4 / +59.0 (tt), -61.2 / +58.9 (slow_cold), -61.1 / +58.2 (fast_hot) %FS | trim, every corner | extracted | stretch, printed |
-| resolution (at most 2 pH; an estimate) | 1.99 (tt), 1.73 (slow_cold), 2.47 (fast_hot) pH | noise, every corner | schematic channel with its extracted capacitance | not met at fast_hot |
+| transfer_tt (within 3 %FS) | -0.47, -0.08, +0.34, +0.73, +0.98 %FS at -10, -5, 0, +5, +10 nH | dout, tt | extracted | met |
+| dout_p5_tt (0.45 to 0.55) | 0.5073 | dout, tt | extracted | met |
+| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.5073 (tt), 0.5060 (slow_cold), 0.5009 (fast_hot) | dout, every corner | extracted | met |
+| ratiometric stability (0.98 to 1.02 of tt) | 0.997 (slow_cold), 0.987 (fast_hot) | dout, every corner | extracted | met |
+| offset after trim (within 2 %FS) | +0.56 / +0.48 (tt), +0.55 / +0.49 (slow_cold), +0.92 / -0.37 (fast_hot) %FS at -6 / +6 nH | trim, every corner, code 8 and 56 from the nominal rule | extracted | met |
+| offset over mismatch (within 2 %FS) | -1.23 to +1.39 %FS at -6 nH, -1.39 to +1.48 %FS at +6 nH | trim, tt, six fixed-seed samples, nominal-rule code | extracted | met |
+| offset before trim (printed) | -60.2 / +60.8 (tt), -60.0 / +60.7 (slow_cold), -59.9 / +60.0 (fast_hot) %FS | trim, every corner | extracted | stretch, printed |
+| resolution (at most 2 pH; an estimate) | 1.96 (tt), 1.71 (slow_cold), 2.44 (fast_hot) pH | noise, every corner | schematic channel with its extracted capacitance | not met at fast_hot |
 | resolution stretch (1 pH; an estimate) | as above | noise | as above | stretch, not met |
 | stability (at least 55 deg) | 61.6 deg least (fast_hot, 85 C, a TIA common-mode loop); comparator input stage 65.2 deg least (slow_cold, -40 C); gain margin 8.4 dB least | stability, every corner, -40 and 85 C | extracted sensor channel, schematic reference channel and comparator | met |
 | stability of the drawn channel (at least 55 deg) | 59.8 deg least (fast_hot, 85 C), 67.1 deg most; gain margin 9.5 dB least | sens_channel.toml, stability, every corner, -40 and 85 C | extracted (Magic, finger by finger) | met |
-| start-up t90 (at most 2 us) | 0.52 to 1.19 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C | extracted | met |
+| start-up t90 (at most 2 us) | 0.52 to 1.20 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C | extracted | met |
 | power (at most 10 mA) | 3.53 mA | dout, tt, dL = 0 | extracted | met |
-| clock duty (49.8 to 50.2 %, the project's own row) | 50.03 (tt), 50.07 (slow_cold), 49.98 (fast_hot) % | clock, every corner | schematic | met |
+| clock duty (49.8 to 50.2 %, the project's own row) | 50.05 (tt), 50.07 (slow_cold), 49.98 (fast_hot) % | clock, every corner | schematic | met |
 | DRC, LVS of sens_channel | zero errors; match | sens_channel.toml | layout | met |
+| planted faults | the Miller capacitors at a quarter of their area fail the stability row; a C_drr unit wired to LSEN fails LVS | faults of rovant.toml and sens_channel.toml | extracted; layout | caught |
 | linearity, model agreement, logic bench, route, slack | not built | | | pending |
 
 The offset rows are judged with the code of the nominal rule 32 + lmis/0.25 nH, which the trim bench takes until
-the model and the trim search exist, and it says so in its output. On the extracted channel the summing node's
-coupling to both tank nodes makes a trim step 0.244 nH, so 24 steps fall 1.3% FS short and the rows are missed at
--6 nH (design failures, "Offset with the nominal-rule code on the extracted channel"). On the schematic channel
-they were met with the same rule.
+the model and the trim search exist, and it says so in its output. On the drawn channel the summing node couples
+23 fF to each tank node, which made a trim step 0.244 nH and missed the rows at -6 nH; C_in and C_drr are now
+drawn 2.5% smaller in area than the trim units, so that the whole C_in is 1.0 pF again, and C_ref has its five
+units (design failures, "Offset with the nominal-rule code on the extracted channel").
 
 The stability figures come from the real cells. The TIA of each channel is split at the OTA outputs (OAP, OAN)
 from its feedback network (OUTP, OUTN), which the CMFB senses, and rovant_fe joins them. The comparator's input
 inverter has the pin pair YA, Y. The common-mode loops print their low-frequency gain (54 to 65 dB); under 20 dB a
 deck refuses the run.
 
-Other figures of the same runs: the noise bench's clocked low-frequency noise gain g_lf is 12.8 (tt), 14.6
-(slow_cold) and 10.9 (fast_hot), with a channel gain of 28.8, 33.9 and 22.9 mV/nH at the tank's own amplitude of
-0.571, 0.575 and 0.555 V per coil node; the OTA's low-frequency loop gain a0_db is 76.5 to 85.9 dB over the corners
+Other figures of the same runs: the noise bench's clocked low-frequency noise gain g_lf is 12.5 (tt), 14.3
+(slow_cold) and 10.7 (fast_hot), with a channel gain of 28.6, 33.8 and 22.8 mV/nH at the tank's own amplitude of
+0.571, 0.575 and 0.555 V differential; the OTA's low-frequency loop gain a0_db is 76.5 to 85.9 dB over the corners
 and both temperatures (stability bench); the virtual-ground ripple at +10 nH is 6.3 mV pp differential at tt
 (dout bench), against the plan's 3 mV; f_exc is 49.8 to 52.3 MHz and the tank amplitude 0.55 to 0.61 V
 differential peak over dL at tt.
@@ -77,7 +77,7 @@ estimate ran once at the ten crossings that the supply, temperature and process 
 missed at every crossing at 85 C (2.38 to 2.69 pH), and the OTA's gain falls to 68 to 76 dB when hot at 1.08 V;
 these and the smaller budget misses stand in `signoff/pending`, and the table is in the design failures
 ("Crossed corners"). The clock deck found no operating point at ss, 1.32 V, -40 C; it now starts from zero and
-gives 50.06% there. The crossings were not run again after the sensor array's resize below.
+gives 50.06% there. The crossings were not run again after the sensor array's resize.
 
 ## The drawn sensor channel
 
@@ -99,8 +99,9 @@ merged extraction in one session under a load of 10 to 13 on 8 cores; the aim of
 the levers tried, misses included, are in the design failures ("Run cost"). Timed earlier at the old settings,
 three runs side by side, the schematic channel took 596 CPU-seconds, the merged extraction 616 and Magic's
 extraction finger by finger more than 1782 (stopped at 30 minutes). The whole `.ci/run` in a fresh clone took
-3759 s (63 minutes) of wall time on 8 cores, about 3 of which were busy with other simulations beside it. These
-are measurements, not tests.
+2233 s (37 minutes) of wall time on 8 cores with no other simulation beside it (commit 0bdc129), 16 419 CPU-seconds of
+user time. From the unit, the finished sign-off's 60 or so whole-circuit runs would take about 63 minutes on 8
+cores and 250 on 2 (design failures, "Run cost"). These are measurements, not tests.
 
 Block budgets of the plan that the circuit misses, from the block decks in `benches/blocks/` (schematic): the OTA's
 GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator needs V_SGp + V_GSn
