@@ -18,7 +18,7 @@ C {devices/ipin.sym} -1400 -840 0 0 {name=p9 lab=IB}
 C {sg13g2_pr/cap_cmim.sym} -1200 -1200 0 0 {name=CREF1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1200 -1230 0 0 {name=l1 lab=LREF}
 C {devices/lab_pin.sym} -1200 -1170 0 0 {name=l2 lab=S}
-T {C_ref 0.10 pF: 5 units, so C_in/C_ref = 10 at every corner} -1240 -1270 0 0 0.15 0.15 {}
+T {C_ref 0.10 pF: 5 units of the trim array's 3.6 um cell, a tenth of the sensor's whole C_in (0.976 pF drawn and S's 23 fF of wiring to LSEN)} -1240 -1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -1160 -1200 0 0 {name=CREF2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1160 -1230 0 0 {name=l3 lab=LREF}
 C {devices/lab_pin.sym} -1160 -1170 0 0 {name=l4 lab=S}

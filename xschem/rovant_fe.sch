@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 960 -50 0 0 {name=l55 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1000 -80 0 0 {name=CTREF5 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -110 0 0 {name=l56 lab=LSEN}
 C {devices/lab_pin.sym} 1000 -50 0 0 {name=l57 lab=VSS}
-T {77.5 fF dummy: the array's 1.0775 pF on LREF against C_in on LSEN} 700 20 0 0 0.15 0.15 {}
+T {77.5 fF dummy: the array's 1.052 pF on LREF against C_in's 0.976 pF on LSEN (76 fF; the 1.5 fF over moves D_out about 0.015% FS)} 700 20 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 720 80 0 0 {name=CDUM model=cap_cmim w=7.14e-6 l=7.14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 50 0 0 {name=l58 lab=LSEN}
 C {devices/lab_pin.sym} 720 110 0 0 {name=l59 lab=DUM}
