@@ -528,8 +528,9 @@ and lets C_ref return to five units.
 Fixed by the units' size rather than their number, since one unit fewer breaks the array's point symmetry.
 An AC run through the drawn channel with the mixer held (benches/blocks/trim_balance.sp, on the merged extraction
 at tt) split the miss: the array alone gave 0.248 nH a step and left code 32 balancing +0.106 nH, and the rest of
-the whole front end's 0.244 nH is the tank's own gain term, V = jw L I / (1 - w^2 L C), which makes the sensor
-coil's share grow about 1.6% faster than lmis. So C_in and C_drr are now drawn 2.5% smaller in area than the
+the whole front end's 0.244 nH (1.6%) is, by analysis and not by a separate run, the tank's own gain term,
+V = jw L I / (1 - w^2 L C), which makes the sensor coil's voltage grow faster than lmis (w^2 L C is about 1.5%
+with the node's 1.5 pF). So C_in and C_drr are now drawn 2.5% smaller in area than the
 trim array's 3.6 um cell, which brings the whole C_in, S's 23 fF strap coupling included, back to 1.0 pF and the
 array's step to 0.254 nH (0.25 nH with the tank's term). The generator draws plates on a 0.01 um grid, and one
 grid step on all 46 C_drr units moves the balance by 0.25 nH, a whole LSB; so C_in is 50 units of
@@ -539,8 +540,8 @@ twin on LSEN with it. The bit 5 node's extra coupling to LREF is inside that bal
 
 After the change (`signoff sim signoff/rovant.toml trim --corner tt`, with its six fixed-seed samples; the same
 for slow_cold and fast_hot without samples; all on the merged extraction): at lmis = -6 and +6 nH with the
-nominal-rule codes 8 and 56, D_out is +0.56 and +0.48% FS at tt, +0.55 and +0.49% FS at slow_cold, and +0.92 and -0.37% FS at fast_hot; the samples read -1.23 to
-+1.39% FS at -6 nH and -1.39 to +1.48% FS at +6 nH. The dout bench at tt reads -0.47, -0.08, +0.34, +0.73 and
+nominal-rule codes 8 and 56, D_out is +0.56 and +0.48% FS at tt, +0.55 and +0.49% FS at slow_cold, and +0.92
+and -0.37% FS at fast_hot; the samples read -1.23 to +1.39% FS at -6 nH and -1.39 to +1.48% FS at +6 nH. The dout bench at tt reads -0.47, -0.08, +0.34, +0.73 and
 +0.98% FS at -10, -5, 0, +5 and +10 nH (transfer_tt), and the noise bench at tt 1.96 pH, against 1.99 before:
 the smaller C_in lowers the channel gain by 0.6% to 28.6 mV/nH and G_lf by 2% to 12.5. D_out at +5 nH is
 0.5073 (tt), 0.5060 (slow_cold) and 0.5009 (fast_hot), ratios of 0.997 and 0.987 to typical, as before. The
