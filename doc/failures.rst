@@ -476,8 +476,9 @@ cores and 125 minutes on 2 (against 42 and 170 at the baseline's 680), before th
 stability and clock benches and the extraction. The finished sign-off's 60 units would take 63 minutes on 8
 cores and 250 on 2, over the 120-minute CI limit on 2 cores. Timed again alone on a quiet machine, after C_in
 and C_drr were resized (`/usr/bin/time signoff sim signoff/rovant.toml dout --corner slow_cold --at dl=5n -j 1`,
-commit 7b6da84), the whole command took 356 CPU-seconds with the channel's LVS included: 2.0 times the aim, and
-about 45 minutes on 8 cores and 180 on 2 for 60 units. The load, not the array, makes the difference from 503.
+commit 133c0ee), the whole command took 356 CPU-seconds with the channel's LVS included: 2.0 times the aim, and
+about 45 minutes on 8 cores and 180 on 2 for 60 units. The old array was not timed alone, so the difference
+from 503 is not split between the load and the array, which changed only capacitor sizes.
 
 The benches' own time-outs: dout 40 minutes, startup 30, trim 120 (at least two whole-circuit runs in one
 command, three or four with the search). The slowest unit here took 11.4 minutes of wall time under a load of

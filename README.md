@@ -97,7 +97,7 @@ One 10 us whole-circuit run (the dout deck at slow_cold, dL = +5 nH) took 503 CP
 kept settings (gear, reltol 1e-4, trtol 20, KLU, 0.2 ns maximum step) against 679 with the old ones, both on the
 merged extraction in one session under a load of 10 to 13 on 8 cores. Timed again alone on a quiet machine with
 the resized array (`/usr/bin/time signoff sim signoff/rovant.toml dout --corner slow_cold --at dl=5n -j 1`,
-commit 7b6da84), the whole command, the channel's LVS included, took 356 CPU-seconds, so a finished sign-off of
+commit 133c0ee), the whole command, the channel's LVS included, took 356 CPU-seconds, so a finished sign-off of
 about 60 such runs would need about 45 minutes on 8 cores and 180 on 2. Either way the aim of 180 CPU-seconds is
 missed, and
 the levers tried, misses included, are in the design failures ("Run cost"). Timed earlier at the old settings,
