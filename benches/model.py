@@ -22,8 +22,9 @@ from rovant.ngspice import MeasurementError, read_table, run_command  # noqa: E4
 LREF = 100e-9
 RCOIL = 1.571
 CIN = 1.0e-12
-CREF = 0.100e-12
+CREF = 0.500e-12
 RF = 60e3
+RF_REF = RF / 5
 CF = 2.4e-12
 NOMINAL = 32
 
@@ -124,7 +125,7 @@ def parameters(folder):
 
     # the reference channel: the same mixer and TIA, so g_r takes g_s's phase; its own offset stays in |g_r|
     turn = g_sen / abs(g_sen)
-    g_ref = [model.expand(run["yref"], vlim) / (2 / math.pi * RF * (run["u_ref"] * turn).real) for run in runs]
+    g_ref = [model.expand(run["yref"], vlim) / (2 / math.pi * RF_REF * (run["u_ref"] * turn).real) for run in runs]
 
     cses, cser = tank_capacitance(os.path.join(folder, "tank_capacitance"), frequency)
 
@@ -140,7 +141,7 @@ def parameters(folder):
         "gs_re": g_sen.real, "gs_im": g_sen.imag, "gs_lin": gs_lin, "gs_quad": gs_quad,
         "gr_re": float(np.mean(g_ref)) * turn.real, "gr_im": float(np.mean(g_ref)) * turn.imag,
         "theta": float(np.mean([run["theta"] for run in runs])),
-        "rf": RF, "cf": CF, "vlim": vlim, "vdd": float(bench.setting("VDD")),
+        "rf": RF, "rfref": RF_REF, "cf": CF, "vlim": vlim, "vdd": float(bench.setting("VDD")),
     }
     for bit, weight in zip(range(5, -1, -1), rho_weights):
         params[f"rho{bit}_re"] = weight.real

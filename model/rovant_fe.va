@@ -25,7 +25,7 @@ module rovant_fe(dl, lmis, t5, t4, t3, t2, t1, t0, vos, vor);
 
   // input capacitors; rho is C_drr(code) / C_in as the sensor channel sees it, complex
   parameter real cin = 1.0e-12 from (0:inf);
-  parameter real cref = 0.1e-12 from (0:inf);
+  parameter real cref = 0.5e-12 from (0:inf);
   parameter real rho_re = 0.918042;
   parameter real rho_im = 5.76002e-05;
   parameter real rho5_re = 0.081506;
@@ -53,6 +53,7 @@ module rovant_fe(dl, lmis, t5, t4, t3, t2, t1, t0, vos, vor);
 
   // transimpedance, compression, offsets, settling
   parameter real rf = 60e3 from (0:inf);
+  parameter real rfref = 12e3 from (0:inf);  // the reference TIA: R_f / 5 beside five times C_ref
   parameter real cf = 2.4e-12 from (0:inf);
   parameter real vlim = 100 from (0:inf);
   parameter real vos_sen = 0.0;
@@ -150,16 +151,16 @@ module rovant_fe(dl, lmis, t5, t4, t3, t2, t1, t0, vos, vor);
 
     // demodulation: (2/pi) R_f Re(I e^-j(clock)); the sensor mixer's outputs are crossed
     xs = -2 / `M_PI * rf * (is_re * ck_re + is_im * ck_im);
-    xr = 2 / `M_PI * rf * (ir_re * ck_re + ir_im * ck_im);
+    xr = 2 / `M_PI * rfref * (ir_re * ck_re + ir_im * ck_im);
 
     // output compression and offset
     ys = vlim * tanh(xs / vlim) + vos_sen;
     yr = vlim * tanh(xr / vlim) + vos_ref;
 
-    // first-order settling, tau = R_f C_f
+    // first-order settling, tau = R_f C_f in each channel
     I(vos) <+ V(vos) - ys;
     I(vos) <+ ddt(rf * cf * V(vos));
     I(vor) <+ V(vor) - yr;
-    I(vor) <+ ddt(rf * cf * V(vor));
+    I(vor) <+ ddt(rfref * cf * V(vor));
   end
 endmodule

@@ -65,12 +65,12 @@ C {devices/lab_pin.sym} 460 -10 0 1 {name=l44 lab=VCM}
 C {devices/lab_pin.sym} 460 10 0 1 {name=l45 lab=IB_OTR}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l74 lab=VORP}
 C {devices/lab_pin.sym} 460 50 0 1 {name=l75 lab=VORN}
-T {LSEN twins: LSEN and LREF each carry 1.3775 pF} 700 -180 0 0 0.2 0.2 {}
+T {LSEN twins: LSEN and LREF each carry 1.7775 pF} 700 -180 0 0 0.2 0.2 {}
 T {twin of C_comp on LREF, same device} 700 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 720 -80 0 0 {name=CTCOMP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -110 0 0 {name=l46 lab=LSEN}
 C {devices/lab_pin.sym} 720 -50 0 0 {name=l47 lab=VSS}
-T {twin of C_ref: five 20 fF units} 840 -150 0 0 0.15 0.15 {}
+T {twin of C_ref: 25 units of 20 fF} 840 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -80 0 0 {name=CTREF1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -110 0 0 {name=l48 lab=LSEN}
 C {devices/lab_pin.sym} 840 -50 0 0 {name=l49 lab=VSS}
@@ -124,3 +124,63 @@ C {devices/opin.sym} -400 -560 0 0 {name=p13 lab=VOSP}
 C {devices/opin.sym} -400 -540 0 0 {name=p14 lab=VOSN}
 C {devices/opin.sym} -400 -520 0 0 {name=p15 lab=VORP}
 C {devices/opin.sym} -400 -500 0 0 {name=p16 lab=VORN}
+C {sg13g2_pr/cap_cmim.sym} 1100 160 0 0 {name=CTREF6 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 130 0 0 {name=l200 lab=LSEN}
+C {devices/lab_pin.sym} 1100 190 0 0 {name=l201 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1140 160 0 0 {name=CTREF7 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 130 0 0 {name=l202 lab=LSEN}
+C {devices/lab_pin.sym} 1140 190 0 0 {name=l203 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1180 160 0 0 {name=CTREF8 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 130 0 0 {name=l204 lab=LSEN}
+C {devices/lab_pin.sym} 1180 190 0 0 {name=l205 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1220 160 0 0 {name=CTREF9 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 130 0 0 {name=l206 lab=LSEN}
+C {devices/lab_pin.sym} 1220 190 0 0 {name=l207 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1260 160 0 0 {name=CTREF10 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 130 0 0 {name=l208 lab=LSEN}
+C {devices/lab_pin.sym} 1260 190 0 0 {name=l209 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1100 260 0 0 {name=CTREF11 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 230 0 0 {name=l210 lab=LSEN}
+C {devices/lab_pin.sym} 1100 290 0 0 {name=l211 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1140 260 0 0 {name=CTREF12 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 230 0 0 {name=l212 lab=LSEN}
+C {devices/lab_pin.sym} 1140 290 0 0 {name=l213 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1180 260 0 0 {name=CTREF13 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 230 0 0 {name=l214 lab=LSEN}
+C {devices/lab_pin.sym} 1180 290 0 0 {name=l215 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1220 260 0 0 {name=CTREF14 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l216 lab=LSEN}
+C {devices/lab_pin.sym} 1220 290 0 0 {name=l217 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1260 260 0 0 {name=CTREF15 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 230 0 0 {name=l218 lab=LSEN}
+C {devices/lab_pin.sym} 1260 290 0 0 {name=l219 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1100 360 0 0 {name=CTREF16 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 330 0 0 {name=l220 lab=LSEN}
+C {devices/lab_pin.sym} 1100 390 0 0 {name=l221 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1140 360 0 0 {name=CTREF17 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 330 0 0 {name=l222 lab=LSEN}
+C {devices/lab_pin.sym} 1140 390 0 0 {name=l223 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1180 360 0 0 {name=CTREF18 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 330 0 0 {name=l224 lab=LSEN}
+C {devices/lab_pin.sym} 1180 390 0 0 {name=l225 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1220 360 0 0 {name=CTREF19 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l226 lab=LSEN}
+C {devices/lab_pin.sym} 1220 390 0 0 {name=l227 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1260 360 0 0 {name=CTREF20 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 330 0 0 {name=l228 lab=LSEN}
+C {devices/lab_pin.sym} 1260 390 0 0 {name=l229 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1100 460 0 0 {name=CTREF21 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 430 0 0 {name=l230 lab=LSEN}
+C {devices/lab_pin.sym} 1100 490 0 0 {name=l231 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1140 460 0 0 {name=CTREF22 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 430 0 0 {name=l232 lab=LSEN}
+C {devices/lab_pin.sym} 1140 490 0 0 {name=l233 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1180 460 0 0 {name=CTREF23 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1180 430 0 0 {name=l234 lab=LSEN}
+C {devices/lab_pin.sym} 1180 490 0 0 {name=l235 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1220 460 0 0 {name=CTREF24 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l236 lab=LSEN}
+C {devices/lab_pin.sym} 1220 490 0 0 {name=l237 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1260 460 0 0 {name=CTREF25 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 430 0 0 {name=l238 lab=LSEN}
+C {devices/lab_pin.sym} 1260 490 0 0 {name=l239 lab=VSS}
