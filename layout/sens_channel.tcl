@@ -452,22 +452,19 @@ proc trim_slice {k xb y0 wS nfS wG} {
 }
 
 # ---------------------------------------------------------------- ota (core and cmfb)
-# rows: P1 vdd well (y 0), input pair in the tail well (four rows), P3 own wells,
+# rows: P1 vdd well (y 0), input pair in the tail well (two rows), P3 own wells,
 # N1 cascodes and cmfb mirrors, N2 long loads (two rows); the second stage stands right.
 # metal3 runs along rows (straps over the strips, gate lines), metal4 runs up and down,
 # metal5 carries the long runs between columns.
 
 proc draw_ota {} {
-    # row centres; the tail well sits 1.8 um of pwell from the vdd and cascode wells.
-    # the pair's four rows share their ring taps (11.18 um apart)
+    # row centres; the tail well sits 1.8 um of pwell from the vdd and cascode wells
     set ::yP1 0.0
     set ::yP2a -18.0
     set ::yP2b [expr {$::yP2a - 11.18}]
-    set ::yP2c [expr {$::yP2b - 11.18}]
-    set ::yP2d [expr {$::yP2c - 11.18}]
-    set ::yP3 -70.36
-    set ::yN1 -88.36
-    set ::yN2a -110.86
+    set ::yP3 -48.0
+    set ::yN1 -66.0
+    set ::yN2a -88.5
     set ::yN2b [expr {$::yN2a - 21.18}]
 
     # ---- P1: every pmos with its source and well on vdd, 10 um fingers in one row
@@ -492,25 +489,18 @@ proc draw_ota {} {
     }
     set ::P1 {xmq xmb2 xm9 xm9b xmb xm5b xm5 xm22 xm23 xm8 xm21 xm19 xm10a xm11a xm11b xm10b}
 
-    # ---- P2: input pair XM1, XM2 1600/1, 160 fingers each as 8 blocks of 20 in four rows
-    # (A B B A, B A A B, B A A B, A B B A: rows c, d mirror rows b, a, so both devices
-    # share one centre), shorted dummies at both ends of each row
-    set ::P2rows {
-        a {xdp1 xm1a xm2a xm2b xm1b xdp2}
-        b {xdp3 xm2c xm1c xm1d xm2d xdp4}
-        c {xdp5 xm2e xm1e xm1f xm2f xdp6}
-        d {xdp7 xm1g xm2g xm2h xm1h xdp8}
+    # ---- P2: input pair XM1, XM2 800/1, 80 fingers each as 4 blocks of 20 in two rows
+    # (A B B A over B A A B: one centroid for both), shorted dummies at both ends of each row
+    row p 0 $::yP2a {
+        {xdp1 10 1 2} {xm1a 10 1 20 -0.3} {xm2a 10 1 20 -0.3} {xm2b 10 1 20 -0.3}
+        {xm1b 10 1 20 -0.3} {xdp2 10 1 2 -0.3}
     }
-    foreach {r names} $::P2rows {
-        set items {}
-        foreach n $names {
-            set nf [expr {[string match xdp* $n] ? 2 : 20}]
-            set it [list $n 10 1 $nf]
-            if {[llength $items]} { lappend it -0.3 }
-            lappend items $it
-        }
-        row p 0 [set ::yP2$r] $items
+    row p 0 $::yP2b {
+        {xdp3 10 1 2} {xm2c 10 1 20 -0.3} {xm1c 10 1 20 -0.3} {xm1d 10 1 20 -0.3}
+        {xm2d 10 1 20 -0.3} {xdp4 10 1 2 -0.3}
     }
+    set ::P2a {xdp1 xm1a xm2a xm2b xm1b xdp2}
+    set ::P2b {xdp3 xm2c xm1c xm1d xm2d xdp4}
 
     # ---- P3: wells on their own nets (sources), 2.6 um apart
     set y $::yP3
@@ -613,86 +603,78 @@ proc route_ota {} {
     gate1 xm19 1 0
 
     # ================= P2 (input pair)
-    # per row: the outer side o (+1 up, -1 down) holds the tail strap and inn's gate bars,
-    # the other side the drain straps and inp's gate bars; rows c, d mirror rows b, a
-    array set side {a 1 b -1 c 1 d -1}
-    foreach {r names} $::P2rows {
-        set y [set ::yP2$r]
-        set o $side($r)
-        set yt [expr {$y + 2.5 * $o}]
-        set ::ytail($r) $yt
-        foreach n $names {
-            ring3 [ringx $n -1] $yt
-            ring3 [ringx $n 1] $yt
-        }
-        # tail: sources and dummies on the outer strap
-        foreach n $names { strap $n s $yt 0.5 }
-        set d1 [lindex $names 0]
-        set d2 [lindex $names end]
-        foreach n [list $d1 $d2] { strap $n d $yt 0.5 }
-        h3 $yt [ringx $d1 -1] [ringx $d2 1] 0.5
-        # dummy gates to their middle (tail) strip
-        foreach n [list $d1 $d2] {
-            set xs $::dev($n,sx,1)
-            set g [gy $n 1]
-            rect m2 [expr {$xs - 1.08}] [expr {$g - 0.5}] [expr {$xs + 1.08}] [expr {$g + 0.1}]
-            rect m2 [expr {$xs - 0.1}] [expr {$y + 3.5}] [expr {$xs + 0.1}] [expr {$g - 0.4}]
-        }
-        # drains: every block strapped; the inner blocks' device joined on its strap,
-        # the outer blocks' device on a line beyond it that crosses the inner blocks
-        lassign [lrange $names 1 4] b1 b2 b3 b4
-        set yd [expr {$y - 2.5 * $o}]
-        set yj [expr {$y - 3.7 * $o}]
-        foreach n [list $b1 $b2 $b3 $b4] { strap $n d $yd 0.5 }
-        h3 $yd [lindex [strips $b2 d] 0] [lindex [strips $b3 d] end] 0.5
-        foreach n [list $b1 $b4] { foreach sx [strips $n d] { via 2 $sx $yj } }
-        h3 $yj [lindex [strips $b1 d] 0] [lindex [strips $b4 d] end]
-        # d1 and d2 line of the row
-        set k [expr {[string match xm1* $b1] ? 1 : 2}]
-        set ::yD($k,$r) $yj
-        set ::yD([expr {3 - $k}],$r) $yd
-        # gates: inn (xm2) on the outer bars, inp (xm1) on the inner bars
-        foreach n [list $b1 $b2 $b3 $b4] {
-            set g [expr {[string match xm2* $n] ? $o : -$o}]
-            foreach dx {-7 0 7} { gatevia $n $g [expr {$::dev($n,x) + $dx}] }
-        }
+    foreach n [concat $::P2a $::P2b] {
+        ring3 [ringx $n -1] [expr {$::dev($n,y) + ($::dev($n,y) == $::yP2a ? 2.5 : -2.5)}]
+        ring3 [ringx $n 1] [expr {$::dev($n,y) + ($::dev($n,y) == $::yP2a ? 2.5 : -2.5)}]
     }
-    set xe [ringx xdp2 1]
-    # inn: the top bars of row a, the bottom bars of row d, one metal3 band between rows b
-    # and c; inp: one band between rows a and b, one between rows c and d
+    # tail: sources and dummies on the outer straps
+    set ya [expr {$::yP2a + 2.5}]
+    set yb [expr {$::yP2b - 2.5}]
+    foreach n $::P2a { strap $n s $ya 0.5 }
+    foreach n $::P2b { strap $n s $yb 0.5 }
+    foreach n {xdp1 xdp2} { strap $n d $ya 0.5 }
+    foreach n {xdp3 xdp4} { strap $n d $yb 0.5 }
+    h3 $ya [ringx xdp1 -1] [ringx xdp2 1] 0.5
+    h3 $yb [ringx xdp3 -1] [ringx xdp4 1] 0.5
+    # dummy gates to their middle (tail) strip
+    foreach n {xdp1 xdp2 xdp3 xdp4} {
+        set xs $::dev($n,sx,1)
+        set g [gy $n 1]
+        rect m2 [expr {$xs - 1.08}] [expr {$g - 0.5}] [expr {$xs + 1.08}] [expr {$g + 0.1}]
+        rect m2 [expr {$xs - 0.1}] [expr {$::dev($n,y) + 3.5}] [expr {$xs + 0.1}] [expr {$g - 0.4}]
+    }
+    # drains: d1 on blocks a (row a) and c,d (row b); d2 on the others
+    set yd1 [expr {$::yP2a - 2.5}]
+    set yj1 [expr {$::yP2a - 3.7}]
+    strap xm1a d $yd1 0.5
+    strap xm1b d $yd1 0.5
+    foreach n {xm1a xm1b} { foreach sx [strips $n d] { via 2 $sx $yj1 } }
+    h3 $yj1 [lindex [strips xm1a d] 0] [lindex [strips xm1b d] end]
+    strap xm2a d $yd1 0.5
+    strap xm2b d $yd1 0.5
+    h3 $yd1 [lindex [strips xm2a d] 0] [lindex [strips xm2b d] end] 0.5
+    set yd2 [expr {$::yP2b + 2.5}]
+    set yj2 [expr {$::yP2b + 3.7}]
+    strap xm1c d $yd2 0.5
+    strap xm1d d $yd2 0.5
+    h3 $yd2 [lindex [strips xm1c d] 0] [lindex [strips xm1d d] end] 0.5
+    strap xm2c d $yd2 0.5
+    strap xm2d d $yd2 0.5
+    foreach n {xm2c xm2d} { foreach sx [strips $n d] { via 2 $sx $yj2 } }
+    h3 $yj2 [lindex [strips xm2c d] 0] [lindex [strips xm2d d] end]
+    # gates: inn on the outer bars, inp on the inner bars (one metal3 band)
     set yinn1 [gy xm2a 1]
-    set yinn3 [gy xm2g -1]
-    h3 $yinn1 -1.8 $xe
-    h3 $yinn3 -1.8 $xe
-    set yb [gy xm2c -1]
-    set yc [gy xm2e 1]
-    rect m3 -1.8 [expr {$yc - 0.15}] $xe [expr {$yb + 0.15}]
-    set yinn2 [expr {($yb + $yc) / 2.0}]
-    v4 -1.8 $yinn1 $yinn3
-    foreach yy [list $yinn1 $yinn2 $yinn3] { via 3 -1.8 $yy }
-    set ::yinp {}
-    foreach {u l} {xm1a xm1c xm1e xm1g} {
-        set yu [gy $u -1]
-        set yl [gy $l 1]
-        rect m3 -1.8 [expr {$yl - 0.15}] $xe [expr {$yu + 0.15}]
-        lappend ::yinp [expr {($yu + $yl) / 2.0}]
-    }
+    set yinn2 [gy xm2c -1]
+    h3 $yinn1 -1.8 [ringx xdp2 1]
+    h3 $yinn2 -1.8 [ringx xdp4 1]
+    foreach n {xm2a xm2b} { foreach dx {-7 0 7} { gatevia $n 1 [expr {$::dev($n,x) + $dx}] } }
+    foreach n {xm2c xm2d} { foreach dx {-7 0 7} { gatevia $n -1 [expr {$::dev($n,x) + $dx}] } }
+    v4 -1.8 $yinn1 $yinn2
+    via 3 -1.8 $yinn1
+    via 3 -1.8 $yinn2
+    set yia [gy xm1a -1]
+    set yib [gy xm1c 1]
+    rect m3 -1.8 [expr {$yib - 0.15}] [ringx xdp2 1] [expr {$yia + 0.15}]
+    foreach n {xm1a xm1b} { foreach dx {-7 0 7} { gatevia $n -1 [expr {$::dev($n,x) + $dx}] } }
+    foreach n {xm1c xm1d} { foreach dx {-7 0 7} { gatevia $n 1 [expr {$::dev($n,x) + $dx}] } }
+    set ::yinp [expr {($yia + $yib) / 2.0}]
+    set ::yinn1 $yinn1
     set ::yinn2 $yinn2
 
-    # tail from xm5 down through the four rows
+    # tail from xm5 down through both rows
     foreach x {48.5 58.5 74.0 82.0} {
-        v4 $x -2.5 $::ytail(d)
+        v4 $x -2.5 $yb
         via 3 $x -2.5
-        foreach r {a b c d} { via 3 $x $::ytail($r) }
+        via 3 $x $ya
+        via 3 $x $yb
     }
     # d1, d2 down to the cascodes
     set ::yP3s [expr {$::yP3 + 2.5}]
     set ::yP3d [expr {$::yP3 - 2.5}]
-    foreach {k x} {1 54.0 2 64.0} {
-        v4 $x $::yD($k,a) $::yP3s
-        foreach r {a b c d} { via 3 $x $::yD($k,$r) }
-        via 3 $x $::yP3s
-    }
+    v4 54.0 $yj1 $::yP3s
+    foreach yy [list $yj1 $yd2 $::yP3s] { via 3 54.0 $yy }
+    v4 64.0 $yd1 $::yP3s
+    foreach yy [list $yd1 $yj2 $::yP3s] { via 3 64.0 $yy }
 
     # ================= P3
     set ys $::yP3s
@@ -775,8 +757,8 @@ proc route_ota2 {} {
     h5 $::y5nr 93.5 106.0
 
     # ================= cascode drains x1, x2 on metal5 under the pair
-    set ::y5x1 -59.36
-    set ::y5x2 -60.86
+    set ::y5x1 -37.0
+    set ::y5x2 -38.5
     set xx1 [lindex [strips xm22 d] 0]
     set xx2 [lindex [strips xm23 d] 0]
     v4 $xx1 -2.5 $::y5x1
@@ -917,7 +899,7 @@ proc route_ota2 {} {
     svia2 $xd $yb
     h3 $yb $xd 1.6
     via 3 1.6 $yb
-    set ::y5vpc -77.86
+    set ::y5vpc -55.5
     v4 1.6 $yb $::y5vpc
     via 4 1.6 $::y5vpc
     set xd [lindex [strips xmn2 d] 0]
@@ -938,7 +920,7 @@ proc route_ota2 {} {
     h5 $::y5vpc 1.6 50.5
 
     # ================= vnc (channel p3-n1): xm9, cascode gates, xmnc gate, rnc
-    set ::y5vnc -79.86
+    set ::y5vnc -57.5
     set xv 15.3
     v4 $xv -2.5 $::y5vnc
     via 3 $xv -2.5
@@ -1048,7 +1030,7 @@ proc draw_passives {} {
     set yb [head xrs1d bot 4]
     head xrs2d bot 4
     wire m3 0.39 $::dev(xrs1d,x) $yb $::dev(xrs2d,x) $yb
-    set ::y5cms -78.86
+    set ::y5cms -56.5
     set ::y5cmsb -119.5
     set xc -27.6
     v4 $xc $::y5cmsb $::y5cms
@@ -1086,11 +1068,9 @@ proc draw_passives {} {
     }
     # to the pair: inp band, inn join
     down 7 -3.2 $y1
-    v4 -3.2 $y1 [lindex $::yinp end]
-    foreach yy $::yinp {
-        via 3 -3.2 $yy
-        h3 $yy -3.2 -1.8 1.0
-    }
+    v4 -3.2 $y1 $::yinp
+    via 3 -3.2 $::yinp
+    h3 $::yinp -3.2 -1.8 1.0
     down 7 -1.8 $y2
     v4 -1.8 $y2 $::yinn2
 
@@ -1133,7 +1113,7 @@ proc draw_passives {} {
     via 4 -45.0 $::y5vss
 
     # ---- rnc: vnc at the top, vb at the bottom to xmvb's drain
-    res xrnc -6.0 -89.96 48
+    res xrnc -6.0 -67.6 48
     set yt [head xrnc top 4]
     v4 -6.0 $::y5vnc $yt
     via 3 -6.0 $yt
@@ -1150,25 +1130,20 @@ proc draw_passives {} {
     set xz 146.0
     res xrz1 $xz -30.0 1.5
     res xrz2 $xz -48.0 1.5
-    # x1, x2 over from the second stage's gate lines at the resistors' height
-    set yx1 -37.0
-    set yx2 -38.5
-    via 4 $::dev(xm6a,x) $yx1
-    via 4 141.0 $yx2
     # x1 to rz1's lower head, z1 from its upper head to cc1's top plate
     set yb [head xrz1 bot 4]
-    h5 $yx1 $::dev(xm6a,x) $xz
-    v4 $xz $yx1 $yb
-    via 4 $xz $yx1
+    h5 $::y5x1 $::dev(xm6a,x) $xz
+    v4 $xz $::y5x1 $yb
+    via 4 $xz $::y5x1
     via 3 $xz $yb
     set yt [head xrz1 top 5]
     tv1 $xz $yt
     wire m6 1.64 $xz $yt 150.0 $yt
     # x2 to rz2's upper head, z2 from its lower head to cc2's top plate
     set yt [head xrz2 top 4]
-    h5 $yx2 141.0 [expr {$xz + 1.2}]
-    v4 [expr {$xz + 1.2}] $yx2 $yt
-    via 4 [expr {$xz + 1.2}] $yx2
+    h5 $::y5x2 141.0 [expr {$xz + 1.2}]
+    v4 [expr {$xz + 1.2}] $::y5x2 $yt
+    via 4 [expr {$xz + 1.2}] $::y5x2
     h3 $yt $xz [expr {$xz + 1.2}] 0.39
     via 3 [expr {$xz + 1.2}] $yt
     set yb [head xrz2 bot 5]
@@ -1215,7 +1190,7 @@ proc draw_supplies {} {
 }
 
 proc draw_tia {} {
-    set ::y5vss -148.86
+    set ::y5vss -126.5
     draw_ota
     draw_passives
     draw_supplies
@@ -1235,8 +1210,6 @@ set ::tx 218.0
 set ::ty 4.0
 getcell tia child 0 0 parent [g5 $::tx]um [g5 $::ty]um
 identify xtia
-# the vss rail along the bottom, the tia's own
-set yvss [expr {$::ty + $::y5vss}]
 
 # unit array, origin at unit (0,0)
 set ::ax 0.0
@@ -1247,7 +1220,7 @@ draw_array
 set ::xlsen -9.0
 set ::xlref -10.5
 set ::xavss -12.0
-foreach {x dy y2} [list $::xlsen 1.5 -33.0 $::xlref -1.5 -47.0 $::xavss 0 $yvss] {
+foreach {x dy y2} [list $::xlsen 1.5 -33.0 $::xlref -1.5 -47.0 $::xavss 0 -122.5] {
     wire m3 1.0 $x 2.0 $x $y2
     for {set r 0} {$r <= 6} {incr r} { via 3 $x [expr {[uy $r] + $dy}] 2 2 }
 }
@@ -1267,7 +1240,7 @@ set ::ybank_bot $y
 rect nwell [expr {$::xb - 0.6}] 3.5 [expr {$::xb + 2.3}] [expr {$::ybank_bot + 0.5}]
 # vdd and vss buses of the bank (metal3 on the taps)
 wire m3 0.6 $::xb 12.0 $::xb [expr {$::y0(0)}]
-wire m3 0.6 [expr {$::xb + 4.8}] [expr {$::y0(5)}] [expr {$::xb + 4.8}] $yvss
+wire m3 0.6 [expr {$::xb + 4.8}] [expr {$::y0(5)}] [expr {$::xb + 4.8}] -122.5
 
 # bit nodes of the array's trim units: topmetal2 rows down to metal4 columns
 set ::xB(5) -15.5
@@ -1340,8 +1313,8 @@ foreach {n ym} [list xmix1 $ym1 xmix2 $ym2] {
     h3 $ym 87.0 [ringx $n -1] 0.39
     via 3 87.0 $ym
 }
-v4 87.0 $ym1 $yvss
-via 4 87.0 $yvss
+v4 87.0 $ym1 -122.5
+via 4 87.0 -122.5
 # p (inn) from xmix1, n (inp) from xmix2, up to the tia's topmetal2 lines
 set yinp [expr {$::ty - 21.0}]
 set yinn [expr {$::ty - 63.65}]
@@ -1365,6 +1338,7 @@ h3 $g2 [expr {$::xmix - 0.8}] [expr {$::xmix + 2.5}]
 
 # ---------------------------------------------------------------- supplies
 set yvdd [expr {$::ty + 8.0}]
+set yvss [expr {$::ty - 126.5}]
 wire m5 1.0 [expr {$::xb - 1.0}] $yvdd [expr {$::tx + 188.5}] $yvdd
 wire m5 1.0 [expr {$::xb - 1.0}] $yvss [expr {$::tx + 188.5}] $yvss
 via 3 $::xb $yvdd
@@ -1396,7 +1370,7 @@ tport OAP m4 150.0 -7.0
 tport OAN m4 152.0 -7.0
 tport VOSP m5 -60.0 -121.5
 tport VOSN m5 -60.0 -123.5
-tport VCM m3 30.0 [expr {$::yP3 + 5.22}]
+tport VCM m3 30.0 [expr {-48.0 + 5.22}]
 tport IB m3 30.0 5.22
 
 gds write $::out

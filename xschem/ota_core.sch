@@ -14,14 +14,14 @@ C {devices/ipin.sym} -800 -480 0 0 {name=p7 lab=VCM}
 C {devices/ipin.sym} -800 -460 0 0 {name=p8 lab=IB}
 C {devices/ipin.sym} -800 -440 0 0 {name=p9 lab=PD}
 C {devices/ipin.sym} -800 -420 0 0 {name=p10 lab=NR}
-T {input pair: 1/f by gate area, width doubled at the same current to stay in weak inversion} -460 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=M1 l=1u w=1600u ng=160 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair: 1/f, weak inversion} -460 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -300 0 0 {name=M1 l=1u w=800u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -380 -330 0 0 {name=l1 lab=TAIL}
 C {devices/lab_pin.sym} -420 -300 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} -380 -270 0 0 {name=l3 lab=D1}
 C {devices/lab_pin.sym} -380 -300 0 0 {name=l4 lab=TAIL}
 T {input pair} -200 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 -300 0 0 {name=M2 l=1u w=1600u ng=160 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -300 0 0 {name=M2 l=1u w=800u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -120 -330 0 0 {name=l5 lab=TAIL}
 C {devices/lab_pin.sym} -160 -300 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} -120 -270 0 0 {name=l7 lab=D2}
