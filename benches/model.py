@@ -22,9 +22,9 @@ from rovant.ngspice import MeasurementError, read_table, run_command  # noqa: E4
 LREF = 100e-9
 RCOIL = 1.571
 CIN = 1.0e-12
-CREF = 0.500e-12
+CREF = 0.300e-12
 RF = 60e3
-RF_REF = RF / 5
+RF_REF = RF / 3
 CF = 2.4e-12
 NOMINAL = 32
 

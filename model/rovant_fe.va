@@ -25,7 +25,7 @@ module rovant_fe(dl, lmis, t5, t4, t3, t2, t1, t0, vos, vor);
 
   // input capacitors; rho is C_drr(code) / C_in as the sensor channel sees it, complex
   parameter real cin = 1.0e-12 from (0:inf);
-  parameter real cref = 0.5e-12 from (0:inf);
+  parameter real cref = 0.3e-12 from (0:inf);
   parameter real rho_re = 0.918042;
   parameter real rho_im = 5.76002e-05;
   parameter real rho5_re = 0.081506;
@@ -53,7 +53,7 @@ module rovant_fe(dl, lmis, t5, t4, t3, t2, t1, t0, vos, vor);
 
   // transimpedance, compression, offsets, settling
   parameter real rf = 60e3 from (0:inf);
-  parameter real rfref = 12e3 from (0:inf);  // the reference TIA: R_f / 5 beside five times C_ref
+  parameter real rfref = 20e3 from (0:inf);  // the reference TIA: R_f / 3 beside three times C_ref
   parameter real cf = 2.4e-12 from (0:inf);
   parameter real vlim = 100 from (0:inf);
   parameter real vos_sen = 0.0;

@@ -18,7 +18,7 @@ C {devices/ipin.sym} -1400 -840 0 0 {name=p9 lab=IB}
 C {sg13g2_pr/cap_cmim.sym} -1200 -1200 0 0 {name=CREF1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1200 -1230 0 0 {name=l1 lab=LREF}
 C {devices/lab_pin.sym} -1200 -1170 0 0 {name=l2 lab=S}
-T {C_ref 0.50 pF: 25 units of the trim array's 3.6 um cell, five times a tenth of the sensor's whole C_in (0.976 pF drawn and S's 23 fF of wiring to LSEN); five times C_ref with R_f / 5 cuts G_lf and the channel's noise at the same Vo,ref} -1240 -1270 0 0 0.15 0.15 {}
+T {C_ref 0.30 pF: 15 units of the trim array's 3.6 um cell, three times a tenth of the sensor's whole C_in (0.976 pF drawn and S's 23 fF of wiring to LSEN); three times C_ref with R_f / 3 cuts G_lf and the channel's noise at the same Vo,ref} -1240 -1270 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -1160 -1200 0 0 {name=CREF2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1160 -1230 0 0 {name=l3 lab=LREF}
 C {devices/lab_pin.sym} -1160 -1170 0 0 {name=l4 lab=S}
@@ -31,10 +31,10 @@ C {devices/lab_pin.sym} -1080 -1170 0 0 {name=l8 lab=S}
 C {sg13g2_pr/cap_cmim.sym} -1040 -1200 0 0 {name=CREF5 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1040 -1230 0 0 {name=l9 lab=LREF}
 C {devices/lab_pin.sym} -1040 -1170 0 0 {name=l10 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -900 -1200 0 0 {name=CDUM model=cap_cmim w=32.41e-6 l=32.41e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -900 -1200 0 0 {name=CDUM model=cap_cmim w=34.40e-6 l=34.40e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -900 -1230 0 0 {name=l11 lab=S}
 C {devices/lab_pin.sym} -900 -1170 0 0 {name=l12 lab=VSS}
-T {C_dummy 1.58 pF, one device: with C_ref the summing node keeps the sensor's 2.0 pF at code 32 with its trim switches} -940 -1270 0 0 0.15 0.15 {}
+T {C_dummy 1.78 pF, one device: with C_ref the summing node keeps the sensor's 2.0 pF at code 32 with its trim switches} -940 -1270 0 0 0.15 0.15 {}
 C {mixer.sym} -600 -300 0 0 {name=x2}
 C {devices/lab_pin.sym} -660 -340 0 0 {name=l13 lab=S}
 C {devices/lab_pin.sym} -540 -340 0 0 {name=l14 lab=INP}
@@ -65,19 +65,19 @@ T {wire estimate 20 fF} 260 -370 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -300 0 0 {name=cw_inp model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -330 0 0 {name=l33 lab=INP}
 C {devices/lab_pin.sym} 400 -270 0 0 {name=l34 lab=VSS}
-T {wire estimate 20 fF} 360 -370 0 0 0.15 0.15 {}
+T {wire estimate 0.54 pF: the drawn sensor channel's extracted INP (the same tia)} 360 -390 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -300 0 0 {name=cw_inn model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -330 0 0 {name=l35 lab=INN}
 C {devices/lab_pin.sym} 500 -270 0 0 {name=l36 lab=VSS}
-T {wire estimate 20 fF} 460 -370 0 0 0.15 0.15 {}
+T {wire estimate 0.54 pF: as INP} 460 -370 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=cw_outp model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l37 lab=VORP}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l38 lab=VSS}
-T {wire estimate 30 fF} 560 -370 0 0 0.15 0.15 {}
+T {wire estimate 41 fF: the drawn channel's extracted outputs} 560 -390 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 700 -300 0 0 {name=cw_outn model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -330 0 0 {name=l39 lab=VORN}
 C {devices/lab_pin.sym} 700 -270 0 0 {name=l40 lab=VSS}
-T {wire estimate 30 fF} 660 -370 0 0 0.15 0.15 {}
+T {wire estimate 41 fF} 660 -370 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -1200 -1120 0 0 {name=CREF6 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1200 -1150 0 0 {name=l41 lab=LREF}
 C {devices/lab_pin.sym} -1200 -1090 0 0 {name=l42 lab=S}
@@ -108,36 +108,6 @@ C {devices/lab_pin.sym} -1080 -1010 0 0 {name=l58 lab=S}
 C {sg13g2_pr/cap_cmim.sym} -1040 -1040 0 0 {name=CREF15 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -1040 -1070 0 0 {name=l59 lab=LREF}
 C {devices/lab_pin.sym} -1040 -1010 0 0 {name=l60 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -1200 -960 0 0 {name=CREF16 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1200 -990 0 0 {name=l61 lab=LREF}
-C {devices/lab_pin.sym} -1200 -930 0 0 {name=l62 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -1160 -960 0 0 {name=CREF17 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1160 -990 0 0 {name=l63 lab=LREF}
-C {devices/lab_pin.sym} -1160 -930 0 0 {name=l64 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -1120 -960 0 0 {name=CREF18 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1120 -990 0 0 {name=l65 lab=LREF}
-C {devices/lab_pin.sym} -1120 -930 0 0 {name=l66 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -1080 -960 0 0 {name=CREF19 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1080 -990 0 0 {name=l67 lab=LREF}
-C {devices/lab_pin.sym} -1080 -930 0 0 {name=l68 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -1040 -960 0 0 {name=CREF20 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1040 -990 0 0 {name=l69 lab=LREF}
-C {devices/lab_pin.sym} -1040 -930 0 0 {name=l70 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -1200 -880 0 0 {name=CREF21 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1200 -910 0 0 {name=l71 lab=LREF}
-C {devices/lab_pin.sym} -1200 -850 0 0 {name=l72 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -1160 -880 0 0 {name=CREF22 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1160 -910 0 0 {name=l73 lab=LREF}
-C {devices/lab_pin.sym} -1160 -850 0 0 {name=l74 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -1120 -880 0 0 {name=CREF23 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1120 -910 0 0 {name=l75 lab=LREF}
-C {devices/lab_pin.sym} -1120 -850 0 0 {name=l76 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -1080 -880 0 0 {name=CREF24 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1080 -910 0 0 {name=l77 lab=LREF}
-C {devices/lab_pin.sym} -1080 -850 0 0 {name=l78 lab=S}
-C {sg13g2_pr/cap_cmim.sym} -1040 -880 0 0 {name=CREF25 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} -1040 -910 0 0 {name=l79 lab=LREF}
-C {devices/lab_pin.sym} -1040 -850 0 0 {name=l80 lab=S}
 C {sg13g2_pr/rppd.sym} -200 -600 0 0 {name=RF1a w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -200 -630 0 0 {name=l81 lab=INP}
 C {devices/lab_pin.sym} -200 -570 0 0 {name=l82 lab=VORN}
@@ -150,16 +120,4 @@ C {devices/lab_pin.sym} -140 -570 0 0 {name=l86 lab=VORN}
 C {sg13g2_pr/rppd.sym} 160 -600 0 0 {name=RF2b w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 160 -630 0 0 {name=l87 lab=INN}
 C {devices/lab_pin.sym} 160 -570 0 0 {name=l88 lab=VORP}
-C {sg13g2_pr/rppd.sym} -80 -600 0 0 {name=RF1c w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -80 -630 0 0 {name=l89 lab=INP}
-C {devices/lab_pin.sym} -80 -570 0 0 {name=l90 lab=VORN}
-C {sg13g2_pr/rppd.sym} 220 -600 0 0 {name=RF2c w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 220 -630 0 0 {name=l91 lab=INN}
-C {devices/lab_pin.sym} 220 -570 0 0 {name=l92 lab=VORP}
-C {sg13g2_pr/rppd.sym} -20 -600 0 0 {name=RF1d w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} -20 -630 0 0 {name=l93 lab=INP}
-C {devices/lab_pin.sym} -20 -570 0 0 {name=l94 lab=VORN}
-C {sg13g2_pr/rppd.sym} 280 -600 0 0 {name=RF2d w=0.5e-6 l=116.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 280 -630 0 0 {name=l95 lab=INN}
-C {devices/lab_pin.sym} 280 -570 0 0 {name=l96 lab=VORP}
-T {R_f,ref = R_f / 5: four more of tia's 116.5 um R_f units beside each R_f, so Vo,ref keeps the sensor's scale with 5 C_ref and tracks R_f over corners} -240 -680 0 0 0.15 0.15 {}
+T {R_f,ref = R_f / 3: two more of tia's 116.5 um R_f units beside each R_f, so Vo,ref keeps the sensor's scale with 3 C_ref and tracks R_f over corners} -240 -680 0 0 0.15 0.15 {}

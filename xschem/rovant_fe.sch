@@ -65,12 +65,12 @@ C {devices/lab_pin.sym} 460 -10 0 1 {name=l44 lab=VCM}
 C {devices/lab_pin.sym} 460 10 0 1 {name=l45 lab=IB_OTR}
 C {devices/lab_pin.sym} 460 30 0 1 {name=l74 lab=VORP}
 C {devices/lab_pin.sym} 460 50 0 1 {name=l75 lab=VORN}
-T {LSEN twins: LSEN and LREF each carry 1.7775 pF} 700 -180 0 0 0.2 0.2 {}
+T {LSEN twins: LSEN and LREF each carry 1.5775 pF} 700 -180 0 0 0.2 0.2 {}
 T {twin of C_comp on LREF, same device} 700 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 720 -80 0 0 {name=CTCOMP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -110 0 0 {name=l46 lab=LSEN}
 C {devices/lab_pin.sym} 720 -50 0 0 {name=l47 lab=VSS}
-T {twin of C_ref: 25 units of 20 fF} 840 -150 0 0 0.15 0.15 {}
+T {twin of C_ref: 15 units of 20 fF} 840 -150 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 840 -80 0 0 {name=CTREF1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 -110 0 0 {name=l48 lab=LSEN}
 C {devices/lab_pin.sym} 840 -50 0 0 {name=l49 lab=VSS}
@@ -154,33 +154,3 @@ C {devices/lab_pin.sym} 1220 290 0 0 {name=l217 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1260 260 0 0 {name=CTREF15 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 230 0 0 {name=l218 lab=LSEN}
 C {devices/lab_pin.sym} 1260 290 0 0 {name=l219 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 360 0 0 {name=CTREF16 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 330 0 0 {name=l220 lab=LSEN}
-C {devices/lab_pin.sym} 1100 390 0 0 {name=l221 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1140 360 0 0 {name=CTREF17 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 330 0 0 {name=l222 lab=LSEN}
-C {devices/lab_pin.sym} 1140 390 0 0 {name=l223 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1180 360 0 0 {name=CTREF18 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 330 0 0 {name=l224 lab=LSEN}
-C {devices/lab_pin.sym} 1180 390 0 0 {name=l225 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1220 360 0 0 {name=CTREF19 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 330 0 0 {name=l226 lab=LSEN}
-C {devices/lab_pin.sym} 1220 390 0 0 {name=l227 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1260 360 0 0 {name=CTREF20 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 330 0 0 {name=l228 lab=LSEN}
-C {devices/lab_pin.sym} 1260 390 0 0 {name=l229 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 460 0 0 {name=CTREF21 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 430 0 0 {name=l230 lab=LSEN}
-C {devices/lab_pin.sym} 1100 490 0 0 {name=l231 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1140 460 0 0 {name=CTREF22 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1140 430 0 0 {name=l232 lab=LSEN}
-C {devices/lab_pin.sym} 1140 490 0 0 {name=l233 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1180 460 0 0 {name=CTREF23 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1180 430 0 0 {name=l234 lab=LSEN}
-C {devices/lab_pin.sym} 1180 490 0 0 {name=l235 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1220 460 0 0 {name=CTREF24 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l236 lab=LSEN}
-C {devices/lab_pin.sym} 1220 490 0 0 {name=l237 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1260 460 0 0 {name=CTREF25 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 430 0 0 {name=l238 lab=LSEN}
-C {devices/lab_pin.sym} 1260 490 0 0 {name=l239 lab=VSS}
