@@ -2,9 +2,11 @@
 
 usage: model.py inl | check
 
-inl: the model over dL = -10..+10 nH in 41 points, INL against the end-point line (inl_pct).
+inl: the model over dL = -10..+10 nH in 41 points at code 32, INL against the end-point line (inl_pct); its
+channel run holds the four segments at code 32 alone, since g_s's slope over codes does not act there.
 check: the model against the transistors on D_out at dL = +5 nH and code 32 (err_pct); the model's V_os comes
-from a separate transistor run at dL = 0 and code 32.
+from a separate transistor run at dL = 0 and code 32. Its channel run holds all six segments, so it also gives
+g_s's slope over codes.
 """
 
 import cmath
@@ -32,6 +34,8 @@ NOMINAL = 32
 # Codes 8 and 56 sit at the ends so that the array moves by 24 codes at a time
 SEGMENTS = [(8, 0.1, 0.0), (32, 0.1, 0.0), (32, 0.05, 0.0), (32, 0.0, 0.1), (32, -0.1, 0.0), (56, 0.1, 0.0)]
 SEGMENT_ENDS = [4.5e-6, 6.5e-6, 8.5e-6, 10.5e-6, 12.5e-6, 14.5e-6]
+# the INL's run: the code-32 segments in the same order, the first from power-up, and the run ends after them
+CENTRE_SEGMENTS = [segment for segment in SEGMENTS if segment[0] == NOMINAL]
 WINDOW = 0.5e-6
 CHANNEL_COLUMNS = ("vosp", "vosn", "vorp", "vorn", "lsen", "lref", "ph1", "ph2", "isen", "iref")
 
@@ -77,11 +81,15 @@ def channels(folder, drives, frequency, amplitude):
     drives: (code, sensor in-phase amplitude, sensor quadrature amplitude) a segment; the reference coil node
     swings at amplitude throughout.
     """
+    if not 0 < len(drives) <= len(SEGMENT_ENDS):
+        raise MeasurementError(f"{len(drives)} drives for a deck of {len(SEGMENT_ENDS)} segments")
     params = {"fexc": f"{frequency:.6e}", "aref": f"{amplitude:.6e}"}
     for index, (code, asen, aquad) in enumerate(drives):
         params.update({f"code{index}": code, f"as{index}": f"{asen:.6e}", f"aq{index}": f"{aquad:.6e}"})
-    bench.run(bench.compose("Rovant model runs: channels", bench.deck_body("benches/model_channels.sp"), params),
-              folder)
+    body = bench.deck_body("benches/model_channels.sp")
+    if len(drives) < len(SEGMENT_ENDS):
+        body = model.cut_transient(body, SEGMENT_ENDS[len(drives) - 1])
+    bench.run(bench.compose("Rovant model runs: channels", body, params), folder)
     t, c = read_table(os.path.join(folder, "channels.txt"), CHANNEL_COLUMNS)
     segments = []
     for (code, _, _), stop in zip(drives, SEGMENT_ENDS):
@@ -100,15 +108,19 @@ def channels(folder, drives, frequency, amplitude):
     return segments
 
 
-def parameters(folder):
-    """Every model parameter at this corner, from the tank, array and channel runs and the netlist's capacitors."""
+def parameters(folder, segments):
+    """The model's parameters at this corner, from the tank, array and channel runs and the netlist's capacitors.
+
+    segments: those of the channel run; g_s's slope over codes (gs_lin, gs_quad) needs codes 8 and 56 among them,
+    and is left at the model's default without them.
+    """
     amplitude, frequency = oscillation(os.path.join(folder, "tank"))
     omega = 2 * math.pi * frequency
     rho = model.array(os.path.join(folder, "array"))
     rho_base, rho_weights, rho_miss = model.rho_bits(rho)
 
     coil = amplitude / 2
-    drives = [(code, coil * (rho[code].real + step), coil * quad) for code, step, quad in SEGMENTS]
+    drives = [(code, coil * (rho[code].real + step), coil * quad) for code, step, quad in segments]
     runs = channels(os.path.join(folder, "channels"), drives, frequency, coil)
     for run in runs:
         clock = run["clock"] / abs(run["clock"])
@@ -120,7 +132,6 @@ def parameters(folder):
     g_sen, vlim, offset, residual = model.fit_sensor(centre, RF)
     scales = {run["code"]: model.code_scale(run["u"], run["ysen"], g_sen, vlim, offset, RF)
               for run in runs if run["code"] != NOMINAL}
-    gs_lin, gs_quad = model.code_polynomial(scales[8], scales[56])
 
     # the reference channel: the same mixer and TIA, so g_r takes g_s's phase; its own offset stays in |g_r|
     turn = g_sen / abs(g_sen)
@@ -137,11 +148,13 @@ def parameters(folder):
         "lref": LREF, "rcoil": RCOIL, "fexc": frequency, "amp": amplitude, "cses": cses, "cser": cser,
         "ycm_re": ycm.real, "ycm_im": ycm.imag, "cin": CIN, "cref": CREF,
         "rho_re": rho_base.real, "rho_im": rho_base.imag,
-        "gs_re": g_sen.real, "gs_im": g_sen.imag, "gs_lin": gs_lin, "gs_quad": gs_quad,
+        "gs_re": g_sen.real, "gs_im": g_sen.imag,
         "gr_re": float(np.mean(g_ref)) * turn.real, "gr_im": float(np.mean(g_ref)) * turn.imag,
         "theta": float(np.mean([run["theta"] for run in runs])),
         "rf": RF, "cf": CF, "vlim": vlim, "vdd": float(bench.setting("VDD")),
     }
+    if scales:
+        params["gs_lin"], params["gs_quad"] = model.code_polynomial(scales[8], scales[56])
     for bit, weight in zip(range(5, -1, -1), rho_weights):
         params[f"rho{bit}_re"] = weight.real
         params[f"rho{bit}_im"] = weight.imag
@@ -169,7 +182,7 @@ def main():
     if mode not in ("inl", "check"):
         raise MeasurementError("usage: model.py inl | check")
     folder = bench.setting("DIR")
-    params, notes = parameters(folder)
+    params, notes = parameters(folder, CENTRE_SEGMENTS if mode == "inl" else SEGMENTS)
     report(params, notes)
 
     if mode == "inl":

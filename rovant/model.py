@@ -11,7 +11,7 @@ import re
 import numpy as np
 
 from rovant import bench
-from rovant.ngspice import MeasurementError
+from rovant.ngspice import MeasurementError, spice_number
 
 CODES = 64
 BITS = 6
@@ -207,6 +207,25 @@ def points(log, count):
 def run(folder, params, sweep, code=32, lmis_nh=0.0):
     """(dl_nh, Vo,sen, Vo,ref) arrays of the model at the points of sweep (dl in nH)."""
     return points(bench.run(deck(params, sweep, code, lmis_nh), folder), len(sweep))
+
+
+_TRAN = re.compile(r"^(\s*tran\s+\S+\s+)(\S+)(\s.*)?$", re.IGNORECASE)
+
+
+def cut_transient(body, stop):
+    """A deck body with its one transient ending at stop (s), so that the segments after it are not simulated.
+
+    A body with no transient or more than one, or a stop after the deck's own, is an error.
+    """
+    lines = body.splitlines()
+    found = [index for index, line in enumerate(lines) if _TRAN.match(line)]
+    if len(found) != 1:
+        raise MeasurementError(f"the deck has {len(found)} transient lines, not one")
+    head, own, tail = _TRAN.match(lines[found[0]]).groups()
+    if not 0 < stop <= spice_number(own) * (1 + 1e-9):
+        raise MeasurementError(f"a stop at {stop:g} s lies outside the deck's transient, which ends at {own}")
+    lines[found[0]] = f"{head}{stop:.6g}{tail or ''}"
+    return "\n".join(lines) + "\n"
 
 
 def array(folder):

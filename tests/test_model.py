@@ -191,3 +191,21 @@ def test_fit_sensor_needs_a_quadrature_run():
     runs += [(runs[0][0] * 2, runs[0][1] * 2), (runs[0][0] * 3, runs[0][1] * 3)]
     with pytest.raises(MeasurementError):
         model.fit_sensor(runs, 60e3)
+
+
+def test_cut_transient_ends_the_one_run_early_and_keeps_its_other_fields():
+    body = "vdd vdd 0 1.2\n.control\nsave v(a)\ntran 0.1n 14.5u 3.9u 0.2n uic\nwrdata a.txt v(a)\n.endc\n"
+    cut = model.cut_transient(body, 10.5e-6)
+    assert "tran 0.1n 1.05e-05 3.9u 0.2n uic\n" in cut
+    assert cut.replace("1.05e-05", "14.5u") == body
+    assert "tran 0.1n 5.25e-06 " in model.cut_transient(body, 5.25e-6)
+
+
+def test_cut_transient_refuses_a_longer_run_and_a_deck_without_one_transient():
+    body = "tran 0.1n 14.5u 3.9u 0.2n uic\n"
+    with pytest.raises(MeasurementError):
+        model.cut_transient(body, 29e-6)
+    with pytest.raises(MeasurementError):
+        model.cut_transient("op\n", 10.5e-6)
+    with pytest.raises(MeasurementError):
+        model.cut_transient(body + body, 10.5e-6)
