@@ -1,16 +1,17 @@
-"""Resolution estimate: G_lf from a clocked transient, .noise with the mixer held in each phase, folded in Python.
+"""Resolution estimate at D_out = 0 and 1, source by source; the decks are benches/noise_*.sp.
 
-The channels are built in the decks from the leaf cells in $SIGNOFF_NETLIST and the level subcircuits of the
-schematics' netlists (sens_channel, ref_channel, tia: the same kit passives as drawn), with the leaves dropped
-from the latter. The G_lf run uses a copy of tia with a voltage step in series with the OTA's INP; the noise runs
-use copies of the channels with an ammeter between the summing node and the mixer.
+Each case (dL = 0 and +10 nH) takes its tank and outputs from a short run of the whole front end at that dL, G_lf
+and D_out's sensitivity to the tank's amplitude from a clocked run of both channels on that run's coil
+fundamentals, and its noise from .noise with the mixers held in each phase, folded in rovant.noise by where each
+source enters. The oscillator's amplitude noise comes from a .noise of its tail current.
 
-The sensor channel is drawn, but the ammeter needs its schematic: the copies get the extracted capacitance of
-the summing node, the TIA inputs and the outputs, read from the extracted sens_channel in $SIGNOFF_NETLIST; a
-netlist without it fails. The signal is taken at the corner's own tank amplitude, common mode and frequency, from
-a run of osc_lc in a passive tank at this corner.
+The held-phase and clocked decks take the channels as netlisted without their mixer, which sits in the deck:
+ref_channel from the levels' netlist, and the drawn sens_channel as its schematic with the extracted capacitance
+of its summing node, tia inputs and outputs added, read from the extracted sens_channel in $SIGNOFF_NETLIST; a
+netlist without it fails.
 """
 
+import math
 import os
 import shutil
 import sys
@@ -18,18 +19,35 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from rovant import bench, noise  # noqa: E402
-from rovant.dout import window_mean  # noqa: E402
-from rovant.ngspice import MeasurementError, read_table, run_command  # noqa: E402
+from rovant.dout import ratio, window_mean  # noqa: E402
+from rovant.ngspice import MeasurementError, read_figures, read_table, require, run_command  # noqa: E402
 
-LEVEL_NETLISTS = ("build/xschem/sens_channel.spice", "build/xschem/ref_channel.spice")
+LEVELS = "build/xschem/levels.spice"
+SCHEMATIC = "build/xschem/sens_channel.spice"
 DRAWN = "sens_channel"
+CELLS = ("bias", "osc_lc", "comp_clk", "mixer", "ota_core", "ota_cmfb", DRAWN)
 LOADED_NETS = ("S", "INP", "INN", "OAP", "OAN", "VOSP", "VOSN")
+
+# pins in the order that the decks wire them
+SENSOR_PINS = ("VDD", "VSS", "LSEN", "LREF", "PH1", "PH2", "TRIM5", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0",
+               "OAP", "OAN", "VOSP", "VOSN", "VCM", "IB")
+REFERENCE_PINS = ("VDD", "VSS", "LREF", "PH1", "PH2", "OAP", "OAN", "VORP", "VORN", "VCM", "IB")
+MIXER_PINS = ("S", "P", "N", "PH1", "PH2", "VSS")
+# each channel's instance, its copy and its OTA's bias resistor in the decks
+CHANNELS = {"sen": ("xsen", "sens_channel_split", "rbs"), "ref": ("xref", "ref_channel_split", "rbr")}
+TITLES = {"sen": "sensor", "ref": "reference"}
+
+CASES = (("d0", 0.0), ("d1", 10.0))
 HARMONICS = 39
-FULL_SCALE_NH = 10.0
+SWEEP_GRID = 1e4
 STEP = 1e-3
+AMPLITUDE_STEP = 1.04
 T1, T2, T3 = 1.5e-6, 2.7e-6, 3.9e-6
 WINDOW = 0.3e-6
-OSC_FROM, OSC_STOP = 2e-6, 3e-6
+OUTPUT_WINDOW = 1e-6
+SETTLE = 0.005
+LISTED = 5
+TANK_COLUMNS = ("lsen", "lref", "vosp", "vosn", "vorp", "vorn", "tail", "dl_nh")
 
 
 def read(path):
@@ -40,82 +58,20 @@ def read(path):
         raise MeasurementError(f"can't read {path}: {error.strerror} (netlist the schematics first)") from None
 
 
-def levels(netlist):
-    """Level subcircuits of the channels, without the leaves that signoff's netlist defines; the drawn channel is
-    kept from the schematic even where that netlist holds its extraction (the decks use renamed copies only)."""
-    leaves = set(noise.subcircuits(read(netlist))) - {DRAWN}
-    kept = {}
-    for path in LEVEL_NETLISTS:
-        for name, lines in noise.subcircuits(read(os.path.join(bench.ROOT, path))).items():
-            if name in leaves:
-                continue
-            if name in kept and kept[name] != lines:
-                raise MeasurementError(f"two different definitions of {name} in {', '.join(LEVEL_NETLISTS)}")
-            kept[name] = lines
-    for name in ("sens_channel", "ref_channel", "tia"):
-        if name not in kept:
-            raise MeasurementError(f"{name} is not a level here: the bench needs its own copy of it")
-    return kept
-
-
-def instance(lines, cell):
-    """Index and words of the one line in a subcircuit that instantiates `cell`."""
-    hits = [(i, line.split()) for i, line in enumerate(lines)
-            if line.split() and line.split()[0][0].lower() == "x" and line.split()[-1].lower() == cell]
-    if len(hits) != 1:
-        raise MeasurementError(f"{len(hits)} instances of {cell} in {lines[0].split()[1]}")
-    return hits[0]
-
-
-def renamed(lines, name, extra_ports=()):
-    words = lines[0].split()
-    used = {word.lower() for line in lines for word in line.split()}
-    for port in extra_ports:
-        if port.lower() in used:
-            raise MeasurementError(f"net {port} already exists in {words[1]}")
-    return [" ".join([words[0], name] + words[2:] + list(extra_ports))] + lines[1:]
-
-
-def with_offset(tia, at=T1):
-    """tia with a step of STEP (from -STEP/2 at `at`) in series with its OTA's INP pin (ota_core's third pin)."""
-    out = renamed(tia, "tia_os", ())
-    index, words = instance(out, "ota_core")
-    node = words[3]
-    if "inp_os" in {word.lower() for line in out for word in line.split()}:
-        raise MeasurementError("net inp_os already exists in tia")
-    words[3] = "inp_os"
-    half = STEP / 2
-    out[index] = " ".join(words)
-    out.insert(index + 1, f"vos inp_os {node} pwl(0 {-half:g} {at:.9g} {-half:g} {at + 1e-9:.9g} {half:g})")
-    return out
-
-
-def with_tia(channel, name, tia_name):
-    out = renamed(channel, name)
-    index, words = instance(out, "tia")
-    words[-1] = tia_name
-    out[index] = " ".join(words)
-    return out
-
-
-def with_probe(channel, name):
-    """A channel with an ammeter between its summing node and the mixer: ports ISW (1 V per A) and SMIX."""
-    out = renamed(channel, name, ("ISW", "SMIX"))
-    index, words = instance(out, "mixer")
-    node = words[1]
-    words[1] = "SMIX"
-    out[index] = " ".join(words)
-    out[index + 1:index + 1] = [f"vamm {node} SMIX 0", "hamm ISW 0 vamm 1"]
-    return out
-
-
-def helpers(kept):
-    """The kept subcircuits that the decks use by name: all but the channels, which they copy under new names."""
-    return "\n".join("\n".join(lines) for name, lines in kept.items() if name not in (DRAWN, "ref_channel"))
+def cells(netlist):
+    """The leaf cells in signoff's netlist; the decks need every one of CELLS."""
+    found = noise.subcircuits(read(netlist))
+    missing = [cell for cell in CELLS if cell not in found]
+    if missing:
+        raise MeasurementError(f"{missing[0]} is not in signoff's netlist: the bench's cell list must hold it")
+    ports = [port.upper() for port in found["mixer"][0].split()[2:]]
+    if tuple(ports) != MIXER_PINS:
+        raise MeasurementError(f"the mixer's pins are {' '.join(ports)}: the decks wire {' '.join(MIXER_PINS)}")
+    return found
 
 
 def channel_loads(netlist, channel):
-    """Extracted capacitance of the drawn channel's summing, input and output nets, for its schematic copies."""
+    """Extracted capacitance of the drawn channel's summing, input and output nets, for its schematic copy."""
     try:
         return noise.extracted_loads(read(netlist), DRAWN, LOADED_NETS, noise.level_nets(channel))
     except MeasurementError as error:
@@ -146,255 +102,254 @@ def whole(t, period):
     return round(t / period) * period
 
 
-def osc_deck():
-    return f"""* osc_lc in a passive tank, dL = 0: coils with their series resistance, C_T, MID capacitor; chip loads
-* on the tank nodes as in the oscillator's block decks
-vdd vdd 0 {{vdd}}
-ibo ibo 0 10u
-rbo ibo 0 10meg
-ven enx 0 pwl(0 0 100p {{vdd}})
-ren enx en 50
-lsen lsen ns 100n
-rsen ns mid 1.571
-lref mid nr 100n
-rref nr lref 1.571
-cmid mid 0 1n
-ct lsen lref 47p
-vag ag 0 0.44
-cls lsen ag 1.38p
-clr lref ag 1.38p
-ccomp lref ag 0.2p
-* a 10 mV start shortens the run; the settled tank does not remember it
-ikick lref lsen pwl(0 0 2n 0 2.01n 470u 3n 470u 3.01n 0)
-xosc vdd 0 lsen lref en ibo osc_lc
-
-.control
-save v(lsen) v(lref)
-tran 20p {OSC_STOP:g} {OSC_FROM:g} 20p
-wrdata osc.txt v(lsen) v(lref)
-.endc
-"""
+def pins_of(lines, expected):
+    ports = tuple(word.upper() for word in lines[0].split()[2:] if "=" not in word)
+    if ports != expected:
+        raise MeasurementError(f"{lines[0].split()[1]} has the pins {' '.join(ports)}; the decks wire "
+                               f"{' '.join(expected)}")
 
 
-def oscillator(folder, netlist):
-    """The tank's frequency, differential amplitude and common mode at this corner."""
-    if "osc_lc" not in noise.subcircuits(read(netlist)):
-        raise MeasurementError("osc_lc is not in signoff's netlist: the bench's cell list must hold it")
-    run(folder, "Rovant noise: tank amplitude and frequency at this corner", osc_deck())
-    t, columns = read_table(os.path.join(folder, "osc.txt"), ("lsen", "lref"))
-    return noise.tank_state(t, columns["lsen"], columns["lref"])
+def channels(netlist):
+    """The channel copies for the decks, each channel's mixer sign and the paths after its mixer and of its OTA.
+
+    The levels' trim_array and tia must be the schematic sens_channel's own.
+    """
+    levels = noise.subcircuits(read(os.path.join(bench.ROOT, LEVELS)))
+    schematic = noise.subcircuits(read(os.path.join(bench.ROOT, SCHEMATIC)))
+    for name in ("ref_channel", "tia", "trim_array"):
+        if name not in levels:
+            raise MeasurementError(f"{name} is not in {LEVELS}")
+    if DRAWN not in schematic:
+        raise MeasurementError(f"{DRAWN} is not in {SCHEMATIC}")
+    for name in ("tia", "trim_array"):
+        if name in schematic and schematic[name] != levels[name]:
+            raise MeasurementError(f"{name} differs between {SCHEMATIC} and {LEVELS}: netlist again")
+    pins_of(schematic[DRAWN], SENSOR_PINS)
+    pins_of(levels["ref_channel"], REFERENCE_PINS)
+    loads, totals = channel_loads(netlist, schematic[DRAWN])
+    tia_ports = [port for port in levels["tia"][0].split()[2:] if "=" not in port]
+    found = {}
+    for name, source in (("sen", with_loads(schematic[DRAWN], loads)), ("ref", levels["ref_channel"])):
+        instance, copy, bias_resistor = CHANNELS[name]
+        lines, sign = noise.split_channel(source, copy, tia_ports)
+        after = noise.after_mixer(lines, instance)
+        ota = noise.ota_paths(after[0], levels["tia"])
+        found[name] = {"lines": lines, "sign": sign, "after": after + [bias_resistor], "ota": ota}
+    text = "\n".join("\n".join(found[name]["lines"]) for name in CHANNELS) + "\n"
+    return text, found, loads, totals
 
 
-def ota_path(channel_instance, channel, tia):
-    return ".".join([channel_instance, instance(channel, "tia")[1][0], instance(tia, "ota_core")[1][0]])
-
-
-def supplies():
-    return """vdd vdd 0 {vdd}
-vvcm vcm 0 {0.37*vdd}
-ibs ibs 0 10u
-rbs vdd ibs 10meg
-ibr ibr 0 10u
-rbr vdd ibr 10meg
-* code 32
-vt5 t5 0 {vdd}
-vt4 t4 0 0
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-cosp vosp 0 1p
-cosn vosn 0 1p
-corp vorp 0 1p
-corn vorn 0 1p
-"""
-
-
-def clocks(period):
-    """PH1 high while the reference current is positive (T/4 to 3T/4 of a sine from t = 0), PH2 high at t = 0;
-    100 ps edges crossing mid-swing 25 ps outside those instants, so the phases overlap by 50 ps."""
-    return (f"vph1 ph1s 0 pulse(0 {{vdd}} {period / 4 - 75e-12:.9g} 100p 100p {period / 2 - 50e-12:.9g} {period:.9g})\n"
-            f"vph2 ph2s 0 pulse({{vdd}} 0 {period / 4 - 25e-12:.9g} 100p 100p {period / 2 - 150e-12:.9g} {period:.9g})")
-
-
-def glf_deck(kept, loads, tank, times):
-    """Clocked sensor channel: the offset step at times[0], the full-scale signal from times[1] to times[2]."""
-    tia = with_offset(kept["tia"], times[0])
-    channel = with_loads(with_tia(kept[DRAWN], "sens_channel_os", "tia_os"), loads)
-    amplitude, cm, start = tank["amplitude"] / 2, tank["common_mode"], times[1]
-    return f"""{helpers(kept)}
-{chr(10).join(tia)}
-{chr(10).join(channel)}
-.option method=gear reltol=1e-4
-{supplies()}
-* coil nodes at rest, then from T2 at the sensor's full scale (dL = +10 nH): LSEN 1.1 A, LREF A, anti-phase
-vsen lsen0 0 sin({cm:.6g} {amplitude * 1.1:.6g} {tank["f_exc"]:.9g} {start:.9g} 0 0)
-rsen lsen0 lsen 1.571
-vref lref0 0 sin({cm:.6g} {-amplitude:.6g} {tank["f_exc"]:.9g} {start:.9g} 0 0)
-rref lref0 lref 1.571
-
-{clocks(1 / tank["f_exc"])}
-rph1 ph1s ph1 100
-rph2 ph2s ph2 100
-
-xsen vdd 0 lsen lref ph1 ph2 t5 t4 t3 t2 t1 t0 vosp vosn vosp vosn vcm ibs sens_channel_os
-
-.control
-save v(vosp) v(vosn)
-tran 50p {times[2] + 2e-9:.9g}
-let vd = v(vosp) - v(vosn)
-wrdata glf.txt vd
-.endc
-"""
-
-
-def noise_deck(kept, loads, tank, dl, reference):
-    f_exc = tank["f_exc"]
-    sensor = with_loads(with_probe(kept[DRAWN], "sens_channel_pr"), loads)
-    ref = with_probe(kept["ref_channel"], "ref_channel_pr")
-    runs = [("sen", "vosp,vosn", "isw_s", "iinj_s", "iinj_r")]
-    if reference:
-        runs.append(("ref", "vorp,vorn", "isw_r", "iinj_r", "iinj_s"))
-    # each noise analysis leaves its densities in plot noise(2k-1) and its totals, made current, in noise(2k)
-    control = ["let hi = @vdd[dc]"]
-    analyses = 0
-    for phase, (on, off) in enumerate((("vph1", "vph2"), ("vph2", "vph1")), 1):
-        control += [f"alter {on} dc = hi", f"alter {off} dc = 0"]
-        for name, output, probe, source, other in runs:
-            control += [
-                f"noise v({output}) {source} dec 20 {noise.BAND[0]:g} 3k 1",
-                f"setplot noise{2 * analyses + 1}",
-                "set wr_vecnames", f"wrdata {name}_bb_{phase}.txt all", "unset wr_vecnames",
-                f"noise v({probe}) {source} lin {HARMONICS} {f_exc:.9g} {HARMONICS * f_exc:.9g}",
-                f"setplot noise{2 * analyses + 3}",
-                f"wrdata {name}_isw_{phase}.txt onoise_spectrum",
-                f"alter {source} ac = 1", f"alter {other} ac = 0",
-                f"ac dec 2 {noise.BAND[0]:g} 100",
-                f"let zt = abs(v({output.split(',')[0]}) - v({output.split(',')[1]}))",
-                f"wrdata {name}_zt_{phase}.txt zt",
-            ]
-            analyses += 2
-    control = "\n".join(control)
-    return f"""{helpers(kept)}
-{chr(10).join(sensor)}
-{chr(10).join(ref)}
-{supplies()}
-* passive tank: coils with their series resistance, C_T; MID held at the oscillator's common mode (AC ground)
-rsen lsen lsen_l 1.571
-lsen lsen_l mid {100e-9 + dl:g}
-lref mid lref_l 100n
-rref lref_l lref 1.571
-ct lsen lref 47p
-vmid mid 0 {tank["common_mode"]:.6g}
-
-* mixer held: each phase set below
-vph1 ph1 0 0
-vph2 ph2 0 0
-
-xsen vdd 0 lsen lref ph1 ph2 t5 t4 t3 t2 t1 t0 vosp vosn vosp vosn vcm ibs isw_s smix_s sens_channel_pr
-xref vdd 0 lref ph1 ph2 vorp vorn vorp vorn vcm ibr isw_r smix_r ref_channel_pr
-iinj_s 0 smix_s dc 0 ac 1
-iinj_r 0 smix_r dc 0 ac 1
-
-.control
-{control}
-.endc
-"""
-
-
-def run(folder, title, body):
+def run(folder, title, deck, params, cells_text=""):
     os.makedirs(folder, exist_ok=True)
     init = os.path.join(bench.setting("DIR"), ".spiceinit")
     if os.path.exists(init) and os.path.dirname(os.path.abspath(init)) != os.path.abspath(folder):
         shutil.copy(init, folder)
-    bench.run(bench.compose(title, body, {}), folder)
+    return bench.run(bench.compose(title, cells_text + bench.deck_body(deck), params), folder)
 
 
-def channel_power(folder, name, path, gain_lf, f_exc, phases=(1, 2)):
-    """Clocked output noise power over the band, and its parts, for one channel from its held-phase runs."""
-    whole, ota, folded, zt = [], [], [], []
-    frequency = None
-    for phase in phases:
-        f, columns = noise.read_named_table(os.path.join(folder, f"{name}_bb_{phase}.txt"))
-        if frequency is not None and (len(f) != len(frequency) or not all(abs(f - frequency) <= 1e-9 * f)):
-            raise MeasurementError("the phases' noise sweeps differ")
-        frequency = f
-        w, o = noise.held_densities(columns, path)
-        whole.append(w)
-        ota.append(o)
-        fh, isw = read_table(os.path.join(folder, f"{name}_isw_{phase}.txt"), ("isw",))
-        folded.append(noise.fold(fh, isw["isw"] ** 2, f_exc, HARMONICS))
+def case_state(t, columns, dl_nh):
+    """The tank's state and the outputs' means of a whole-circuit run at dl_nh, over its settled end; Vo,ref must
+    agree between the two halves of that window."""
+    if abs(float(columns["dl_nh"][-1]) - dl_nh) > 1e-6:
+        raise MeasurementError(f"the run took dL = {columns['dl_nh'][-1]:g} nH, not {dl_nh:g} nH")
+    state = noise.tank_state(t, columns["lsen"], columns["lref"])
+    period = 1 / state["f_exc"]
+    stop = state["stop"]
+    start = stop - round(OUTPUT_WINDOW / period) * period
+    middle = stop - round(OUTPUT_WINDOW / period / 2) * period
+    vs, vr = columns["vosp"] - columns["vosn"], columns["vorp"] - columns["vorn"]
+    halves = [window_mean(t, vr, start, middle), window_mean(t, vr, middle, stop)]
+    if not abs(halves[1] - halves[0]) <= SETTLE * abs(halves[1]):
+        raise MeasurementError(f"Vo,ref moves from {halves[0] * 1e3:.4g} to {halves[1] * 1e3:.4g} mV at dL = "
+                               f"{dl_nh:g} nH: not settled")
+    state["vo_sen"] = window_mean(t, vs, start, stop)
+    state["vo_ref"] = window_mean(t, vr, start, stop)
+    state["dout"] = ratio(state["vo_sen"], state["vo_ref"])
+    state["tail"] = window_mean(t, columns["tail"], start, stop)
+    return state
+
+
+def whole_circuit(folder, dl_nh):
+    """case_state of a run of the whole front end at dl_nh."""
+    run(folder, f"Rovant noise: whole front end at dL = {dl_nh:g} nH", "benches/noise_tank.sp",
+        {"dl": f"{dl_nh * 1e-9:.6e}"})
+    t, columns = read_table(os.path.join(folder, "tank.txt"), TANK_COLUMNS)
+    return case_state(t, columns, dl_nh)
+
+
+def clocked_times(f_exc):
+    """The clocked deck's step instants and window, on whole periods."""
+    period = 1 / f_exc
+    return tuple(whole(t, period) for t in (T1, T2, T3, WINDOW))
+
+
+def clocked_figures(t, vs, vr, times, signs):
+    """G_lf of each channel from the step windows, and D_out per ln A between the first and the last window."""
+    t1, t2, t3, window = times
+    first, second, third = (t1 - window, t1), (t2 - window, t2), (t3 - window, t3)
+    outputs = {"sen": vs, "ref": vr}
+    gains = {name: noise.g_lf(t, outputs[name], first, second, STEP, signs[name]) for name in CHANNELS}
+
+    def dout(span):
+        return ratio(window_mean(t, vs, *span), window_mean(t, vr, *span))
+
+    low, high = dout(first), dout(third)
+    return {"g_lf": gains, "dout": low, "sensitivity": noise.amplitude_sensitivity(low, high, AMPLITUDE_STEP)}
+
+
+def clocked(folder, text, found, state):
+    """clocked_figures of the clocked deck on this case's coil fundamentals."""
+    times = clocked_times(state["f_exc"])
+    params = {"fexc": f"{state['f_exc']:.9e}", "vstep": f"{STEP:g}", "ka": f"{AMPLITUDE_STEP:g}",
+              **{name: f"{value:.9e}" for name, value in zip(("t1", "t2", "t3"), times)},
+              **{name: f"{value:.6e}" for name, value in noise.drive(state).items()}}
+    run(folder, "Rovant noise: both channels clocked on driven coil nodes", "benches/noise_clocked.sp", params, text)
+    t, columns = read_table(os.path.join(folder, "clocked.txt"), ("vs", "vr"))
+    return clocked_figures(t, columns["vs"], columns["vr"], times, {name: found[name]["sign"] for name in CHANNELS})
+
+
+def sweep_frequency(f_exc):
+    """The held-phase sweep's f_exc: ngspice passes six digits into a control command, so a grid that it keeps."""
+    return round(f_exc / SWEEP_GRID) * SWEEP_GRID
+
+
+def channel_noise(folder, name, f_sweep, gain_lf, after, ota):
+    """One channel's sources, parts and mean transimpedance from the held-phase deck's files."""
+    baseband, mixer, zt = [], [], []
+    for phase in (1, 2):
+        baseband.append(noise.read_named_table(os.path.join(folder, f"{name}_bb_{phase}.txt")))
+        mixer.append(noise.read_named_table(os.path.join(folder, f"{name}_isw_{phase}.txt")))
         _, z = read_table(os.path.join(folder, f"{name}_zt_{phase}.txt"), ("zt",))
         zt.append(float(z["zt"][0]))
-    whole, ota = sum(whole) / len(phases), sum(ota) / len(phases)
-    folded, zt = sum(folded) / len(phases), sum(zt) / len(phases)
-    density = noise.output_density(whole, ota, gain_lf, zt, folded)
-    return {
-        "power": noise.integrate(frequency, density),
-        "held": noise.integrate(frequency, whole),
-        "ota_extra": noise.integrate(frequency, (gain_lf ** 2 - 1) * ota),
-        "folded": (zt ** 2) * folded * (noise.BAND[1] - noise.BAND[0]),
-        "zt": zt,
-    }
+    if not (len(baseband[0][0]) == len(baseband[1][0]) and all(
+            abs(a - b) <= 1e-9 * a for a, b in zip(baseband[0][0], baseband[1][0]))):
+        raise MeasurementError("the phases' noise sweeps differ")
+    sources = noise.channel_sources(baseband, mixer, zt, f_sweep, HARMONICS, gain_lf, after, ota)
+    return {"sources": sources, "zt": sum(zt) / len(zt), **noise.parts(sources)}
+
+
+def held(folder, text, found, state, dl_nh, gains):
+    """Every channel's channel_noise from the held-phase deck at this case."""
+    f_sweep = sweep_frequency(state["f_exc"])
+    run(folder, f"Rovant noise: held phases, dL = {dl_nh:g} nH", "benches/noise_held.sp",
+        {"dl": f"{dl_nh * 1e-9:.6e}", "cm": f"{state['common_mode']:.6e}", "fsweep": f"{f_sweep:.6e}"}, text)
+    return {name: channel_noise(folder, name, f_sweep, gains[name], found[name]["after"], found[name]["ota"])
+            for name in CHANNELS}
+
+
+def tail_figures(log, path):
+    """osc_lc's tail current, its relative noise over the band, and its drain voltage, from the tail deck's log
+    and noise table."""
+    itail, iref, vtail, margin = require(read_figures(log), "itail_dc", "iref_dc", "vtail", "vds_margin")
+    if not abs(itail) > 1e-6 or not 0 < abs(iref) < 0.1 * abs(itail):
+        raise MeasurementError(f"tail current {itail * 1e6:g} uA with {iref * 1e6:g} uA in its mirror's reference: "
+                               "the oscillator is off or its bias is not a mirror")
+    f, columns = noise.read_named_table(path)
+    if "onoise_spectrum" not in columns:
+        raise MeasurementError("no onoise_spectrum in the tail current's noise output")
+    power = noise.integrate(f, columns["onoise_spectrum"] ** 2)
+    return {"current": abs(itail), "relative": math.sqrt(power) / abs(itail), "reference": abs(iref) / abs(itail),
+            "vtail": vtail, "margin": margin}
+
+
+def tail_noise(folder, state):
+    """tail_figures of the tail deck at the running tank's tail bias of this case."""
+    log = run(folder, "Rovant noise: oscillator tail current noise", "benches/noise_osc.sp",
+              {"cm": f"{state['common_mode']:.6e}", "asen": f"{state['amp_sen']:.6e}",
+               "aref": f"{state['amp_ref']:.6e}"})
+    return tail_figures(log, os.path.join(folder, "tail.txt"))
+
+
+def source_lines(name, case, sources):
+    out = [f"noise: {TITLES[name]} channel, {case}: the {LISTED} largest of {len(sources)} sources, uV rms at the "
+           "output over 10 Hz-2 kHz (estimate)"]
+    for source in noise.rank(sources, LISTED):
+        folded = f"folded {1e6 * math.sqrt(source['folded']):.3g}"
+        if source["where"] == "after":
+            raised = " with G_lf" if source["extra"] > 0 else ""
+            parts = f"baseband {1e6 * math.sqrt(source['held'] + source['extra']):.4g}{raised}, {folded}"
+        else:
+            parts = folded
+        out.append(f"noise:   {1e6 * math.sqrt(source['power']):8.4g} uV  {source['path']}  {source['kind']}  "
+                   f"{source['where']} the mixer ({parts})")
+    return out
 
 
 def main():
     folder = bench.setting("DIR")
     netlist = bench.setting("NETLIST")
-    kept = levels(netlist)
-    loads, totals = channel_loads(netlist, kept[DRAWN])
+    cells(netlist)
+    text, found, loads, totals = channels(netlist)
 
-    tank = oscillator(os.path.join(folder, "osc"), netlist)
-    period = 1 / tank["f_exc"]
-    t1, t2, t3, window = (whole(t, period) for t in (T1, T2, T3, WINDOW))
+    states = {case: whole_circuit(os.path.join(folder, f"tank_{case}"), dl) for case, dl in CASES}
+    slope = noise.ratio_slope(states["d0"]["dout"], states["d1"]["dout"], CASES[1][1] - CASES[0][1])
+    runs = {case: clocked(os.path.join(folder, f"clocked_{case}"), text, found, states[case]) for case, _ in CASES}
+    noises = {case: held(os.path.join(folder, f"held_{case}"), text, found, states[case], dl, runs[case]["g_lf"])
+              for case, dl in CASES}
+    tail = tail_noise(os.path.join(folder, "osc"), states["d0"])
 
-    run(os.path.join(folder, "glf"), "Rovant noise: G_lf and channel gain, clocked sensor channel",
-        glf_deck(kept, loads, tank, (t1, t2, t3)))
-    t, columns = read_table(os.path.join(folder, "glf", "glf.txt"), ("vd",))
-    vd = columns["vd"]
-    gain_lf = noise.g_lf(t, vd, (t1 - window, t1), (t2 - window, t2), STEP)
-    before = window_mean(t, vd, t2 - window, t2)
-    gain = (window_mean(t, vd, t3 - window, t3) - before) / FULL_SCALE_NH
-    if not gain > 0:
-        raise MeasurementError(f"sensor output {gain * 1e3:g} mV/nH: wrong sign or no signal")
+    res, am, entered = {}, {}, {}
+    for case, _ in CASES:
+        state, parts = states[case], noises[case]
+        channel_only = noise.case_resolution_ph(parts["sen"]["power"], parts["ref"]["power"], state["dout"],
+                                                state["vo_ref"], slope)
+        am[case] = noise.amplitude_noise_ph(runs[case]["sensitivity"], tail["relative"], slope)
+        res[f"res_{case}_ph"], entered[case] = noise.with_amplitude_noise(channel_only, am[case])
+    name, worst = noise.worst(res)
 
-    path_s = ota_path("xsen", kept[DRAWN], kept["tia"])
-    path_r = ota_path("xref", kept["ref_channel"], kept["tia"])
-    d0 = os.path.join(folder, "noise_d0")
-    run(d0, "Rovant noise: held phases, dL = 0", noise_deck(kept, loads, tank, 0.0, False))
-    d1 = os.path.join(folder, "noise_d1")
-    run(d1, "Rovant noise: held phases, dL = 10 nH", noise_deck(kept, loads, tank, FULL_SCALE_NH * 1e-9, True))
-
-    # the reference channel has the same TIA and summing-node capacitance, so the sensor's G_lf
-    sensor_0 = channel_power(d0, "sen", path_s, gain_lf, tank["f_exc"])
-    sensor_1 = channel_power(d1, "sen", path_s, gain_lf, tank["f_exc"])
-    ref_1 = channel_power(d1, "ref", path_r, gain_lf, tank["f_exc"])
-    cases = {
-        "res_d0_ph": noise.resolution_ph(sensor_0["power"], gain),
-        "res_d1_ph": noise.resolution_ph(sensor_1["power"] + ref_1["power"], gain),
-    }
-    name, res = noise.worst(cases)
-
-    print("noise: estimate from held-phase .noise, OTA baseband noise times G_lf, mixer current folded over "
-          f"odd harmonics to {HARMONICS}; tank passive")
-    print(f"noise: channel gain at the tank's own fundamental, {tank['amplitude'] / 2:.4g} V per coil node, "
-          f"{tank['f_exc'] * 1e-6:.4g} MHz, common mode {tank['common_mode']:.4g} V (osc_lc at this corner, dL = 0)")
-    print(f"noise: schematic {DRAWN} with the capacitance of its extraction added (that to nets inside its cells "
-          f"taken to VSS): {listed(loads)}")
+    print("noise: an estimate. Held-phase .noise of both channels, each source folded by where it enters: after the "
+          "mixer (the tia) at baseband, the OTA's (ota_core, ota_cmfb) raised to G_lf; before it (the summing node, "
+          "the mixer, the tank) only through the current into the mixer at the odd harmonics of f_exc, to the "
+          f"{HARMONICS}th. G_lf and D_out against amplitude from a clocked run of both channels with ideal clocks on "
+          "each case's coil fundamentals; signal and gain from a run of the whole front end at each case's dL "
+          f"(schematic oscillator, comparator, bias and reference channel; extracted {DRAWN})")
+    print(f"noise: the held-phase and clocked runs use the schematic {DRAWN} with the capacitance of its extraction "
+          f"added (that to nets inside its cells taken to VSS): {listed(loads)}")
+    for case, dl in CASES:
+        s, r = states[case], runs[case]
+        print(f"noise: {case}, dL = {dl:g} nH: tank {s['amplitude']:.4g} V differential peak (LSEN {s['amp_sen']:.4g}, "
+              f"LREF {s['amp_ref']:.4g} V), {s['f_exc'] * 1e-6:.5g} MHz, common mode {s['common_mode']:.4g} V; "
+              f"Vo,sen {s['vo_sen'] * 1e3:.4g} mV, Vo,ref {s['vo_ref'] * 1e3:.4g} mV, D_out {s['dout']:.5g} (whole "
+              f"circuit), {r['dout']:.5g} (clocked channels); G_lf {r['g_lf']['sen']:.4g} (sensor), "
+              f"{r['g_lf']['ref']:.4g} (reference); D_out per ln A {r['sensitivity']:+.4g}")
+    for case, _ in CASES:
+        for channel in CHANNELS:
+            for line in source_lines(channel, case, noises[case][channel]["sources"]):
+                print(line)
+    print(f"noise: oscillator tail {tail['current'] * 1e6:.4g} uA with {tail['relative'] * 1e6:.4g} ppm rms over the "
+          f"band (osc_lc's VSS pin, {100 * tail['reference']:.3g}% of it the mirror's reference, at the running tank's "
+          f"tail bias: drain {tail['vtail']:.4g} V here, "
+          f"{states['d0']['tail']:.4g} V mean in the d0 run, {tail['margin']:.3g} V over V_dsat); the amplitude "
+          "taken to follow the tail current in proportion")
+    for case, _ in CASES:
+        print(f"noise: oscillator amplitude noise at {case}: {am[case]:.3g} pH, "
+              + ("more than a tenth of the channels' estimate: added" if entered[case]
+                 else "under a tenth of the channels' estimate: not added"))
     print(f"noise: worst case {name}")
-    print(f"res_ph = {res:.6g}")
-    print(f"g_lf = {gain_lf:.6g}")
-    for key, value in cases.items():
-        print(f"{key} = {value:.6g}")
-    print(f"gain_mv_per_nh = {gain * 1e3:.6g}")
-    print(f"amp_v = {tank['amplitude']:.6g}")
-    print(f"f_exc_mhz = {tank['f_exc'] * 1e-6:.6g}")
-    print(f"tank_cm_v = {tank['common_mode']:.6g}")
+
+    d0, s0 = states["d0"], noises["d0"]["sen"]
+    figures = {"res_ph": worst, "g_lf": runs["d0"]["g_lf"]["sen"], **res,
+               "g_lf_d1": runs["d1"]["g_lf"]["sen"], "g_lf_ref": runs["d0"]["g_lf"]["ref"],
+               "g_lf_ref_d1": runs["d1"]["g_lf"]["ref"],
+               "gain_mv_per_nh": 1e3 * abs(d0["vo_ref"]) * slope,
+               "gain_d1_mv_per_nh": 1e3 * abs(states["d1"]["vo_ref"]) * slope,
+               "dout_slope_per_nh": slope}
+    for case, _ in CASES:
+        s = states[case]
+        figures.update({f"amp_{case}_v": s["amplitude"], f"amp_sen_{case}_v": s["amp_sen"],
+                        f"amp_ref_{case}_v": s["amp_ref"], f"f_exc_{case}_mhz": s["f_exc"] * 1e-6,
+                        f"tank_cm_{case}_v": s["common_mode"], f"dout_{case}": s["dout"],
+                        f"dout_per_amp_{case}": runs[case]["sensitivity"], f"osc_am_{case}_ph": am[case]})
+        for channel in CHANNELS:
+            figures[f"{channel}_{case}_uv"] = 1e6 * math.sqrt(noises[case][channel]["power"])
+    figures.update({"osc_am_ph": max(am.values()), "osc_tail_ua": tail["current"] * 1e6,
+                    "osc_am_ppm": tail["relative"] * 1e6, "zt_kohm": s0["zt"] * 1e-3,
+                    "sen_held_uv": 1e6 * math.sqrt(s0["held"]), "sen_ota_extra_uv": 1e6 * math.sqrt(s0["extra"]),
+                    "sen_folded_uv": 1e6 * math.sqrt(s0["folded"])})
     for net in LOADED_NETS:
-        print(f"pex_{net.lower()}_ff = {totals[net.lower()] * 1e15:.6g}")
-    print(f"zt_kohm = {sensor_0['zt'] * 1e-3:.6g}")
-    for part in ("held", "ota_extra", "folded"):
-        print(f"sen_{part}_uv = {1e6 * sensor_0[part] ** 0.5:.6g}")
+        figures[f"pex_{net.lower()}_ff"] = totals[net.lower()] * 1e15
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
 
 
 if __name__ == "__main__":
