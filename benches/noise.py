@@ -131,6 +131,7 @@ def channels(netlist):
     found = {}
     for name, source in (("sen", with_loads(schematic[DRAWN], loads)), ("ref", levels["ref_channel"])):
         instance, copy, bias_resistor = CHANNELS[name]
+        # copies without their mixer: the decks put an ammeter and a step beside it, which no pin reaches
         lines, sign = noise.split_channel(source, copy, tia_ports)
         after = noise.after_mixer(lines, instance)
         ota = noise.ota_paths(after[0], levels["tia"])
@@ -297,7 +298,8 @@ def main():
         res[f"res_{case}_ph"], entered[case] = noise.with_amplitude_noise(channel_only, am[case])
     name, worst = noise.worst(res)
 
-    print("noise: an estimate. Held-phase .noise of both channels, each source folded by where it enters: after the "
+    print("noise: an estimate. Held-phase .noise of both channels on a passive tank, each source folded by where it "
+          "enters: after the "
           "mixer (the tia) at baseband, the OTA's (ota_core, ota_cmfb) raised to G_lf; before it (the summing node, "
           "the mixer, the tank) only through the current into the mixer at the odd harmonics of f_exc, to the "
           f"{HARMONICS}th. G_lf and D_out against amplitude from a clocked run of both channels with ideal clocks on "
