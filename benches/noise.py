@@ -2,8 +2,9 @@
 
 Each case (dL = 0 and +10 nH) takes its tank and outputs from a short run of the whole front end at that dL, G_lf
 and D_out's sensitivity to the tank's amplitude from a clocked run of both channels on that run's coil
-fundamentals, and its noise from .noise with the mixers held in each phase, folded in rovant.noise by where each
-source enters. The oscillator's amplitude noise comes from a .noise of its tail current.
+fundamentals, and its noise from .noise with the mixers open at baseband and held in each phase through the
+mixers, folded in rovant.noise by where each source enters. The oscillator's amplitude noise comes from a .noise
+of its tail current.
 
 The held-phase and clocked decks take the channels as netlisted without their mixer, which sits in the deck:
 ref_channel from the levels' netlist, and the drawn sens_channel as its schematic with the extracted capacitance
@@ -215,17 +216,15 @@ def sweep_frequency(f_exc):
 
 
 def channel_noise(folder, name, f_sweep, gain_lf, after, ota):
-    """One channel's sources, parts and mean transimpedance from the held-phase deck's files."""
-    baseband, mixer, zt = [], [], []
+    """One channel's sources, parts and mean transimpedance from the held-phase deck's files: one baseband run
+    with the mixer open, serving both phases, and each phase's run through the mixer."""
+    baseband = noise.read_named_table(os.path.join(folder, f"{name}_bb.txt"))
+    mixer, zt = [], []
     for phase in (1, 2):
-        baseband.append(noise.read_named_table(os.path.join(folder, f"{name}_bb_{phase}.txt")))
         mixer.append(noise.read_named_table(os.path.join(folder, f"{name}_isw_{phase}.txt")))
         _, z = read_table(os.path.join(folder, f"{name}_zt_{phase}.txt"), ("zt",))
         zt.append(float(z["zt"][0]))
-    if not (len(baseband[0][0]) == len(baseband[1][0]) and all(
-            abs(a - b) <= 1e-9 * a for a, b in zip(baseband[0][0], baseband[1][0]))):
-        raise MeasurementError("the phases' noise sweeps differ")
-    sources = noise.channel_sources(baseband, mixer, zt, f_sweep, HARMONICS, gain_lf, after, ota)
+    sources = noise.channel_sources([baseband, baseband], mixer, zt, f_sweep, HARMONICS, gain_lf, after, ota)
     return {"sources": sources, "zt": sum(zt) / len(zt), **noise.parts(sources)}
 
 

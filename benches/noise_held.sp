@@ -54,22 +54,31 @@ hamr isw_r 0 vamr 1
 xmxr sm_r p_r n_r ph1 ph2 0 mixer
 iinj_r 0 sm_r dc 0 ac 1
 
-* each noise analysis leaves its densities in plot noise(2k-1) and its totals in noise(2k); the sweep through
-* the mixer holds the first 39 harmonics of f_exc
+* the baseband runs have both mixers open: held, the off trim switches' leakage conductance from S to VSS (about
+* 2 Mohm at fast_hot) would sit on one tia input and turn the output common mode's noise differential, which the
+* clocked mixer moves to f_exc. the runs through the mixers hold each phase. each noise analysis leaves its
+* densities in plot noise(2k-1) and its totals in noise(2k); the sweep through the mixer holds the first 39
+* harmonics of f_exc
 .control
 set num_threads=1
 let f1 = fsweep
 let f39 = 39*fsweep
 let hi = @vdd[dc]
 
-alter vph1 dc = hi
-alter vph2 dc = 0
 noise v(vosp,vosn) iinj_s dec 20 10 3k 1
 setplot noise1
 set wr_vecnames
-wrdata sen_bb_1.txt all
-noise v(isw_s) iinj_s lin 39 $&f1 $&f39 1
+wrdata sen_bb.txt all
+noise v(vorp,vorn) iinj_r dec 20 10 3k 1
 setplot noise3
+wrdata ref_bb.txt all
+unset wr_vecnames
+
+alter vph1 dc = hi
+alter vph2 dc = 0
+noise v(isw_s) iinj_s lin 39 $&f1 $&f39 1
+setplot noise5
+set wr_vecnames
 wrdata sen_isw_1.txt all
 unset wr_vecnames
 alter iinj_s ac = 1
@@ -77,28 +86,22 @@ alter iinj_r ac = 0
 ac dec 2 10 100
 let zt = abs(v(vosp) - v(vosn))
 wrdata sen_zt_1.txt zt
-noise v(vorp,vorn) iinj_r dec 20 10 3k 1
-setplot noise5
-set wr_vecnames
-wrdata ref_bb_1.txt all
 noise v(isw_r) iinj_r lin 39 $&f1 $&f39 1
 setplot noise7
+set wr_vecnames
 wrdata ref_isw_1.txt all
 unset wr_vecnames
-alter iinj_s ac = 0
 alter iinj_r ac = 1
+alter iinj_s ac = 0
 ac dec 2 10 100
 let zt = abs(v(vorp) - v(vorn))
 wrdata ref_zt_1.txt zt
 
-alter vph1 dc = 0
 alter vph2 dc = hi
-noise v(vosp,vosn) iinj_s dec 20 10 3k 1
+alter vph1 dc = 0
+noise v(isw_s) iinj_s lin 39 $&f1 $&f39 1
 setplot noise9
 set wr_vecnames
-wrdata sen_bb_2.txt all
-noise v(isw_s) iinj_s lin 39 $&f1 $&f39 1
-setplot noise11
 wrdata sen_isw_2.txt all
 unset wr_vecnames
 alter iinj_s ac = 1
@@ -106,16 +109,13 @@ alter iinj_r ac = 0
 ac dec 2 10 100
 let zt = abs(v(vosp) - v(vosn))
 wrdata sen_zt_2.txt zt
-noise v(vorp,vorn) iinj_r dec 20 10 3k 1
-setplot noise13
-set wr_vecnames
-wrdata ref_bb_2.txt all
 noise v(isw_r) iinj_r lin 39 $&f1 $&f39 1
-setplot noise15
+setplot noise11
+set wr_vecnames
 wrdata ref_isw_2.txt all
 unset wr_vecnames
-alter iinj_s ac = 0
 alter iinj_r ac = 1
+alter iinj_s ac = 0
 ac dec 2 10 100
 let zt = abs(v(vorp) - v(vorn))
 wrdata ref_zt_2.txt zt

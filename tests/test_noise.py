@@ -306,8 +306,8 @@ def test_missing_or_garbled_noise_output_fails(tmp_path):
 
 def channel_folder(folder, zt=60e3, f_exc=F):
     baseband, mixer = held_runs(isw_rf=1e-12, f_exc=f_exc)
+    write_named(folder / "sen_bb.txt", baseband[0], baseband[1])
     for phase in (1, 2):
-        write_named(folder / f"sen_bb_{phase}.txt", baseband[0], baseband[1])
         write_named(folder / f"sen_isw_{phase}.txt", mixer[0], mixer[1])
         with open(folder / f"sen_zt_{phase}.txt", "w") as handle:
             for fz in (10, 31.6, 100):
@@ -332,6 +332,10 @@ def test_bench_fails_on_a_missing_phase_or_another_frequency(tmp_path):
     with pytest.raises(MeasurementError, match="no noise point"):
         bench.channel_noise(str(tmp_path), "sen", F, 13.0, AFTER, OTA_PATHS)
     os.remove(tmp_path / "sen_isw_2.txt")
+    with pytest.raises(MeasurementError, match="no simulation output"):
+        bench.channel_noise(str(tmp_path), "sen", 51.3e6, 13.0, AFTER, OTA_PATHS)
+    channel_folder(tmp_path, f_exc=51.3e6)
+    os.remove(tmp_path / "sen_bb.txt")
     with pytest.raises(MeasurementError, match="no simulation output"):
         bench.channel_noise(str(tmp_path), "sen", 51.3e6, 13.0, AFTER, OTA_PATHS)
 

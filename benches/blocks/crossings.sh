@@ -45,7 +45,7 @@ noise_inputs() {
     echo ".temp $temp"
     echo ".param vdd=$vdd"
   } > "$dir/header.spice"
-  cat build/xschem/{bias,osc_lc,mixer,ota_core,ota_cmfb}.spice build/layout/sens_channel.merged.spice \
+  cat build/xschem/{bias,osc_lc,comp_clk,mixer,ota_core,ota_cmfb}.spice build/layout/sens_channel.merged.spice \
     > "$dir/cells.spice"
   {
     echo "set num_threads=1"
