@@ -297,8 +297,8 @@ def main():
         res[f"res_{case}_ph"], entered[case] = noise.with_amplitude_noise(channel_only, am[case])
     name, worst = noise.worst(res)
 
-    print("noise: an estimate. Held-phase .noise of both channels on a passive tank, each source folded by where it "
-          "enters: after the "
+    print("noise: an estimate. .noise of both channels on a passive tank, at baseband with the mixers open and "
+          "through the mixers with each phase held, each source folded by where it enters: after the "
           "mixer (the tia) at baseband, the OTA's (ota_core, ota_cmfb) raised to G_lf; before it (the summing node, "
           "the mixer, the tank) only through the current into the mixer at the odd harmonics of f_exc, to the "
           f"{HARMONICS}th. G_lf and D_out against amplitude from a clocked run of both channels with ideal clocks on "

@@ -29,8 +29,8 @@ Block diagram
      osc_lc   | C_drr 0.894 pF + trim_array (TRIM[5:0], 2.5 fF a step)
      (EN, IB) +-- LREF ---||---+
               |
-      LREF ---+--||-- C_ref 0.10 pF --+ S_ref --[mixer]--[ OTA ]------------------------- VORP / VORN
-              |                      C_dummy 1.98 pF to VSS
+      LREF ---+--||-- C_ref 0.30 pF --+ S_ref --[mixer]--[ OTA ]------------------------- VORP / VORN
+              |                      C_dummy 1.78 pF to VSS      R_f / 3 = 20k || C_f 2.4 pF
               +--||-- C_comp 0.2 pF -- comp_clk --> PH1, PH2 (both mixers)
 
       IBIAS (10 uA) -- bias --> oscillator tail, comparator and OTA currents; V_CM = 0.37 VDD
@@ -40,7 +40,9 @@ The blocks are bias, osc_lc (NMOS cross-coupled pair on a current tail with comm
 NMOS tank switch for EN), comp_clk (C_comp into a self-biased inverter TIA, gain stages, a cross-coupled NOR for
 the two phases and a duty loop), mixer (two NMOS switches), tia (ota_core and ota_cmfb with R_f, C_f and C_s) and
 trim_array. The sensor channel (C_in, C_drr, trim_array, mixer and tia) and the reference channel (C_ref, C_dummy,
-mixer and tia) use the same mixer and TIA, and each summing node carries 2.0 pF at code 32. The sensor mixer's
+mixer and tia) use the same mixer and TIA, and each summing node carries 2.0 pF at code 32. The reference channel
+takes three times a tenth of C_in as C_ref and two more R_f units beside each of its tia's R_f, so Vo,ref keeps the
+sensor's scale while its G_lf, and with it its noise, falls (see "Resolution estimate"). The sensor mixer's
 outputs are crossed so that D_out has the sign of dL.
 
 Pins

@@ -201,6 +201,113 @@ says. No limit was eased.
        the extracted netlist, to its schematic channel and prints what it added.
      - noise bench (prints the added capacitances beside g_lf)
 
+Fourth review
+-------------
+
+The drawn channel as built, the datasheet and the run budget were reviewed after the first sign-off with the
+channel drawn, from its reports and netlists. Each finding below names the run that now covers it, or says that it
+is open and with which later work it comes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - The linearity row is met on a model that holds g_s, g_r, the clock angle and the tank's common-mode load
+       constant, so it cannot bow, while the transistors' own transfer bows by 0.57% FS at fast_hot.
+     - serious
+     - Find the bow's mechanism by runs, mend it in the circuit, and give the model the mechanism with
+       parameters from more than one amplitude; compare shapes within 0.1% FS.
+     - open: comes with the model's next revision (``make transfer`` at every corner, model_inl, model_check)
+   * - R18
+     - The noise bench took the tank amplitude from osc_lc alone with estimated loads, which inverted the order
+       of the corners against the whole circuit and drove D_out = 1 at the amplitude of D_out = 0.
+     - serious
+     - Each case's amplitude, frequency and outputs come from a short run of the whole front end at its dL
+       (benches/noise_tank.sp).
+     - noise bench (amp_d0_v, amp_d1_v, f_exc of each case)
+   * - R19
+     - At D_out = 1 the reference channel's noise adds in full, since C_ref and C_dummy give it the sensor
+       channel's G_lf with a tenth of the signal capacitor.
+     - serious
+     - The reference channel at three times C_ref (0.30 pF) with R_f / 3 and C_f unchanged (R27); five times
+       was tried and left a larger loading mismatch on the tank (design failures, "Resolution at the hot corner,
+       revised").
+     - noise bench (res_d1_ph, g_lf_ref); dout rows and the ratiometric goals
+   * - R20
+     - The 1/f of ota_core's XM9B and of the trim switches MS3, MS4 and MG5 appeared in the sensor channel's
+       held-phase runs at 85 C only.
+     - moderate
+     - Cause found by runs: the off trim switches' leakage conductance from S to VSS, which a held phase puts on
+       one TIA input, so the OTA's output common-mode noise turns differential; the clocked mixer moves that
+       path to f_exc. The baseband runs now keep both mixers open, and sources before the mixer reach the output
+       only through the folded mixer current.
+     - noise bench (the five largest sources of each channel and case); design failures
+   * - R21
+     - The capacitor array balances code 32 with units of three sizes, which holds at typical only.
+     - serious
+     - One unit size, bit lines in the gaps between rows.
+     - open: comes with the drawing of the reference channel
+   * - R22
+     - PH1 and PH2 end as stubs inside the cell beside S, INN and INP with no shield.
+     - moderate
+     - Clock pins at the cell's edge with a VSS line between them and S, INP, INN.
+     - open: comes with the drawing of the reference channel
+   * - R23
+     - INP and INN are not mirrored, so the two virtual grounds carry unequal loads.
+     - moderate
+     - Mirror the two paths, lengths within 5%.
+     - open: comes with the drawing of the reference channel
+   * - R24
+     - R_f has no dummies, the folding loads are 5 + 4 over 4 + 5 units, and some pairs are not interdigitated
+       as the datasheet says.
+     - minor
+     - R_f in the middle with dummies, even unit counts in ABBA order, the datasheet corrected.
+     - open: comes with the drawing of the reference channel
+   * - R25
+     - The datasheet called linearity met while the transistors miss it, its plots named a folder of this
+       machine, and it lacked open items, sequencing, the trim interface and current and area by block.
+     - serious
+     - Open items from signoff/pending; sequencing, trim interface, current and area by block; every figure with
+       its run and commit.
+     - open: the resolution section is renewed with this revision; the rest comes with the datasheet's revision
+   * - R26
+     - CI took 90 to 92 minutes of its 120.
+     - serious
+     - At most 95 minutes; model_inl's channel run holds only its four code-32 segments; the Miller fault is
+       signed off with the drawn channel, so that the V_CM fault's three model runs go out together.
+     - the fresh-clone CI time in the README
+   * - R27
+     - Scaling C_f with C_ref doubles the reference loop's feedback factor and lowers its input impedance at
+       f_exc, so the shares at S part (D_out about 0.91 of its value).
+     - serious
+     - C_f,ref stays C_f; only C_ref, C_dummy and R_f,ref change.
+     - benches/blocks/share.sp (held-phase shares of both channels at f_exc); stability row; transfer_tt;
+       dout_p5 rows
+   * - R28
+     - A longer input pair raises its inversion level and lowers g_m; the gain in noise is about -8% rms.
+     - moderate
+     - Double the width (1600u/1u) and rerun the common-mode loop.
+     - tried and taken back: D_out at +5 nH fell to 0.983 of typical at fast_hot and A0 to 63 dB at sf, 1.08 V,
+       85 C (design failures, "Resolution at the hot corner, revised")
+   * - R29
+     - Eight more whole-circuit units, extra model amplitudes as runs of their own, and the trim bench's third
+       runs do not fit the run budget.
+     - serious
+     - The five-point transfer stays in ``make transfer``; the model's extra amplitudes are segments of its
+       channel run; the trim bench scales its model by the first run's Vo,ref.
+     - the first two by construction; the trim bench's scaling is open and comes with the model's next revision
+   * - R30
+     - Holding the model within 0.1% FS of the transistors at five points is finer than the solver.
+     - moderate
+     - Compare shapes, each curve against its own end-point line.
+     - open: comes with the model's next revision
+
 The oscillator's loads
 ----------------------
 

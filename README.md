@@ -19,8 +19,8 @@ rebuilt at 1.2 V with a plain two-stage Miller OTA and a 6-bit cancellation arra
   osc_lc   | C_drr 0.894 pF + trim_array (TRIM[5:0])
   (EN, IB) +-- LREF ---||---+
            |
-   LREF ---+--||-- C_ref 0.10 pF --- S_ref --[mixer]--[ OTA ]-------------- VORP / VORN
-           |      (C_dummy 1.98 pF to VSS)
+   LREF ---+--||-- C_ref 0.30 pF --- S_ref --[mixer]--[ OTA ]-------------- VORP / VORN
+           |      (C_dummy 1.78 pF to VSS)      R_f / 3 = 20k || C_f 2.4 pF
            +--||-- C_comp 0.2 pF -- comp_clk --> PH1, PH2 (both mixers)
    IBIAS (10 uA) -- bias --> tail, comparator and OTA currents; V_CM = 0.37 VDD
 ```
