@@ -423,14 +423,15 @@ transient as 12.5 (tt), 14.3 (slow_cold) and 10.7 (fast_hot). A0 / G_lf is then 
 error that remains is alike in both channels.
 
 G_lf sets the noise. The OTA's baseband noise times G_lf is the largest part of the resolution estimate. At
-fast_hot it gives 38.9 uV rms of the sensor output over 10 Hz to 2 kHz, against 15.9 uV folded from the odd
-harmonics and 4.8 uV from the held phases (noise bench, fast_hot, schematic channel with its extracted
-capacitance). The OTA's input noise is 0.39 uV/rtHz at 10 Hz against a budget of 0.45 (ota_noise.sp, tt,
-schematic). This is why the resolution row is missed at fast_hot, where the tank swings least and the channel
-gain is lowest. Chopping would move that noise away from baseband, but it needs a second clock and switches at the
-OTA inputs, whose charge injection lands on the clocked summing node, and gain boosting adds loops to keep stable
-in each held phase. Neither was taken. The input pair's area holds the resolution row at tt and slow_cold, and
-not at fast_hot.
+fast_hot it gives 35.1 uV rms of the sensor output over 10 Hz to 2 kHz at D_out = 0 (noise bench, fast_hot,
+commit a1ef12e, schematic channel with its extracted capacitance; an estimate). The OTA's input noise is 0.39
+uV/rtHz at 10 Hz against a budget of 0.45 (ota_noise.sp, tt, schematic). The reference channel takes three times
+C_ref with R_f / 3, which keeps Vo,ref and lowers its G_lf to 1 + (G_lf - 1) / 3, so at D_out = 1 its noise adds
+0.14 of the sensor's power. Chopping would move the OTA's noise away from baseband, but it needs a second clock
+and switches at the OTA inputs, whose charge injection lands on the clocked summing node, and gain boosting adds
+loops to keep stable in each held phase. Neither was taken. A wider input pair halved its 1/f power but cost the
+ratiometric goal at fast_hot and the OTA's gain at the hot crossings, and was taken back (design failures,
+"Resolution at the hot corner, revised").
 
 G_lf also scales the offset. The OTA's offset is estimated at 0.13 mV sigma from the kit's mismatch coefficients
 (ota_offset.sp, tt, schematic), which is 1.7 mV at the TIA output. In the sensor channel this offset is trimmed
@@ -441,9 +442,10 @@ gain error of D_out
 
    D_out,die = D_out (1 - G_lf V_os,ref / Vo,ref)
 
-About 0.6% sigma at tt follows from 1.7 mV against Vo,ref of about 0.29 V at full-scale signal current, and 2.2%
-at the plan's bound of 0.5 mV sigma. No row holds this error. The offset rows do not show it either, because
-Vo,sen is near zero after trim. A system that needs the absolute gain of D_out must calibrate it.
+With the reference channel's G_lf of 4.8 at tt this is about 0.2% sigma, from 0.13 mV times 4.8 against Vo,ref of
+about 0.29 V at full-scale signal current, and 0.8% at the plan's bound of 0.5 mV sigma. No row holds this error.
+The offset rows do not show it either, because Vo,sen is near zero after trim. A system that needs the absolute
+gain of D_out must calibrate it.
 
 Cancellation array
 ~~~~~~~~~~~~~~~~~~
@@ -498,21 +500,33 @@ Resolution estimate
 -------------------
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the resolution is an
-estimate built by the noise bench in four parts.
+estimate, built by the noise bench source by source. Both channels run .noise on a passive tank, and each source
+is placed by where it enters.
 
-- The sensor and reference channels run .noise with the mixer held in each phase (PH1 and PH2 at DC), and the two
-  phases are averaged.
-- The OTA's own share of that held-phase baseband noise is raised from a gain of 1 to G_lf. G_lf comes from a
-  clocked transient of the sensor channel with a 1 mV step in series with one OTA input.
-- The noise current through the mixer at the odd harmonics of f_exc, up to the 39th, is folded to baseband with
-  the weights 8 / (pi^2 n^2) of a square wave and taken through the TIA's transimpedance.
-- The output noise over 10 Hz to 2 kHz is referred to inductance through the channel gain of the same clocked
-  transient, at the corner's own tank amplitude, common mode and frequency from a run of osc_lc.
+- Sources after the mixer (the TIA's OTA, R_f, C_f, C_s and CMFB) reach the output at baseband. They are taken
+  from a .noise with both mixers open, so that nothing on the summing node hangs on one TIA input (a held phase
+  would put the off trim switches' leakage conductance there at 85 C, a path that the switching mixer moves to
+  f_exc).
+- The OTA's part (ota_core and ota_cmfb) is raised to the low-frequency noise gain G_lf = 1 + 2 R_f f_exc C_S,
+  measured in a clocked transient of each channel from a 1 mV step between its mixer and its TIA.
+- Sources before the mixer (the trim switches, the plates of C_in, C_drr, C_ref and C_dummy, the mixer switches
+  and the coils) are chopped to f_exc, out of the band. They, like every source, reach the output through their
+  noise current into the mixer near the odd harmonics of f_exc, from a .noise with the mixer held in each phase.
+  That current is folded to baseband with the square-wave weights 8 / (pi^2 n^2) up to the 39th harmonic and
+  turned into voltage by the TIA's low-frequency transimpedance.
+- The channel powers combine as (P_sen + D_out^2 P_ref) / Vo,ref^2 and are referred to inductance through
+  D_out's slope. The tank amplitude, frequency and both outputs come from a short run of the whole front end at
+  dL = 0 and +10 nH.
+- The oscillator's amplitude noise comes from its tail current's noise, turned into D_out noise through the
+  measured sensitivity of the ratio to amplitude. It is printed, and added only where it exceeds a tenth of the
+  rest; it stays under that at every corner.
 
-The figure is the worse of D_out = 0 and D_out = 1, where the reference channel's noise adds. The tank is passive
-in these runs, since the oscillator's amplitude noise cancels in the ratio. The noise runs need an ammeter inside
-the sensor channel, so they use its schematic with the extracted capacitance of S, INP, INN, OAP, OAN, VOSP and
-VOSN added from the layout.
+The figure is the worse of D_out = 0 and D_out = 1. The noise runs need an ammeter beside the mixer, so they use
+the sensor channel's schematic with the extracted capacitance of S, INP, INN, OAP, OAN, VOSP and VOSN added from
+the layout. At D_out = 1 the reference channel adds 0.14 of the sensor channel's output noise power at every
+corner, since its G_lf is 4.8, 5.5 and 4.1 at tt, slow_cold and fast_hot against the sensor's 12.5, 14.3 and
+10.7 (noise bench, commit a1ef12e). The largest sources at every corner are the input pair's 1/f, then the
+folding sinks XM3 and XM4, all raised by G_lf.
 
 .. figure:: noise.png
 

@@ -776,6 +776,88 @@ The resolution and OTA gain misses are not mended: they are inside the sensor ch
 G_lf) or in the tank amplitude, which the oscillator's amplitude attempts above showed to trade against the
 ratiometric goal at fast_hot. The comparator's miss was its deck's start, mended as above.
 
+Noise bench's tank from the oscillator alone
+--------------------------------------------
+
+The noise bench took the tank's amplitude from a run of osc_lc in a passive tank with estimated loads: 0.555,
+0.571 and 0.575 V differential at fast_hot, tt and slow_cold, while the whole front end swings 0.589, 0.583 and
+0.557 V at dL = 0, so the order of the corners was inverted, and D_out = 1 was driven at the amplitude of
+D_out = 0. Each case now takes its tank, Vo,sen and Vo,ref from a short run of the whole front end at its own dL
+(benches/noise_tank.sp, 3.6 us), and the bench fails if the amplitude or Vo,ref still moves by more than 0.5%.
+
+Resolution at the hot corner, revised
+-------------------------------------
+
+Three levers that cost no current were weighed before the tank amplitude (the last attempts above moved the
+amplitude and lost the ratiometric goal). Runs are `signoff sim` of the bench and corner named, at the commit
+named, and every resolution figure is an estimate.
+
+The sensor channel's extra sources at 85 C. In the held-phase runs at fast_hot the sensor channel showed the 1/f
+of ota_core's XM9B (1.93 uV at the output before G_lf) and of the trim switches MS4, MG5 and MS3 (1.41, 1.32 and
+0.82 uV), which the reference channel did not (its held total 3.64 uV against the sensor's 4.80; the bench's own
+dL = 10 nH deck, rerun by hand from the run of commit 022316e). At code 32 the off switches MS4 and MS3 and the
+on bit's ground switch MG5 leak from S to VSS: 175 nA at fast_hot, 8 nA per um of width at V_GS = 0 and 0.49 V,
+and more at a longer gate (65 nA at 0.25 um, 112 nA at 0.5 um for 8 um), so a longer switch is no lever. Feeding
+those 175 nA into S from a DC source removed the 9.4 mV differential offset of the held phase but left XM9B at
+1.93 uV. Holding the trim array's S pin on a DC source instead, so that S keeps no conductance to VSS, removed XM9B
+and the switches, and the sensor channel's held total fell to 3.64 uV, the reference channel's. So the cause is
+the off switches' small-signal conductance from S to VSS (a few Mohm at 85 C), which a held phase hangs on one TIA
+input: the OTA's output common-mode noise (XM9B biases the folding sinks) then turns differential through R_f. With
+the mixer switching, S alternates between the inputs and that path lies at f_exc. The circuit keeps its switches;
+the noise bench's baseband runs now keep both mixers open, and the runs through the mixers hold each phase. XM9B
+and the switches are gone from every source list (noise bench, every corner, commit a1ef12e).
+
+The reference channel scaled by k. C_ref becomes k x 0.1 pF, C_dummy falls by the same amount so that S_ref keeps
+2.0 pF, R_f,ref is R_f / k by k - 1 more of tia's R_f units in parallel, and C_f is unchanged. Its G_lf falls to
+1 + (G_lf - 1) / k while Vo,ref keeps its scale. At k = 5 (commit 7e198a0) the fast_hot figure at D_out = 1 fell
+from 2.44 to 2.34 pH with the old bench, which still used the sensor's G_lf for both channels. But C_ref's loading
+of LREF is C_ref (1 - V_S/V_LREF), and S_ref swings about 6% of LREF at k = 5 against 1.2% at k = 1, so the 25-unit
+twin on LSEN loaded it about 30 fF more than C_ref loaded LREF: the offset at dL = 0 rose from +0.34 to +0.83% FS at
+tt (dout, tt). k = 3 is kept (commit a2087f7): 15 units of C_ref and of its twin, C_dummy 1.78 pF, R_f / 3. Its
+G_lf is 4.8 at tt against the sensor's 12.5, and the reference channel's output noise power at D_out = 1 is 0.14
+of the sensor's at every corner (noise bench). The held-phase shares at f_exc (benches/blocks/share.sp, drawn
+sensor channel against the schematic reference) are 0.779 and 0.772 at tt, 0.771 and 0.765 at fast_hot and 0.781
+and 0.773 at slow_cold, so the ratio of the two moves by 0.2% over the corners.
+
+The input pair at twice its width (1600u/1u, the same current, drawn in four rows by commit ed3c6b4). In the
+held-phase deck at fast_hot, rerun by hand with the pair widened, each input device's 1/f fell from 2.04 to 1.44
+uV, and sens_channel signed off with 62.7 degrees least (sens_channel.toml, fast_hot, 85 C, commit 457007c). But
+D_out at +5 nH rose to 0.5135 at tt and 0.5048 at fast_hot, 0.983 of typical against the ratiometric goal's 0.98
+(dout, commit 457007c), and with the reference channel scaled it fell to 0.970 to 0.9745 (dout at tt and
+fast_hot on commit 8b392f3 at k = 5, and on that commit changed to k = 3 and to reference estimates of INP and
+INN taken from the drawn channel's extraction, not committed). The larger pair also lowered the tail node by its
+V_SG, and A0 at sf, 1.08 V, 85 C fell from 68.1 to 63.1 dB (ota_gain.sp, commit 39cf06d). The wider pair was
+taken back with its layout (commit f9456c3), and the reference channel's wire estimates stay at the plan's values.
+
+Result. With the reference channel at k = 3, the bench's own tank and the mixers open at baseband, resolution is
+1.47 pH at tt, 1.34 at slow_cold and 1.67 at fast_hot at D_out = 1 (1.36, 1.24 and 1.54 at D_out = 0; noise
+bench, commit a1ef12e; schematic channel with its extracted capacitance; estimates). The row is met at every
+locked corner. fast_hot is over the design's own 1.6 pH: its largest sources are the input pair's 1/f, 21 uV each
+at the sensor output with G_lf, then XM3 and XM4. The tank amplitude was not raised.
+
+OTA gain at the crossings
+-------------------------
+
+A0 misses 76 dB at 1.08 V and 85 C at every process, most at sf (68.1 dB, 59.0 at full swing; ota_gain.sp). The
+first stage's stack from the tail to X1 holds XM1 and its PMOS cascode XM1C above X1, and the NMOS cascode XM3C and
+the folding sink XM3 below it, and X1 sits at the second stage's V_GS. At sf, 1.08 V, 85 C the tail is at 0.706 V
+and X1 at 0.442 V, which leaves 0.26 V for XM1 and XM1C against about 0.31 V of V_dsat, so XM1C is in triode; at
+ff X1 falls, and XM3C is in triode instead. Three changes were run at the ten crossings and the locked corners
+(ota_gain.sp on scratch copies of ota.spice, A0 / A0 at swing in dB):
+
+- XM1C and XM2C at 200u instead of 100u: 1 to 1.6 dB more everywhere (sf 69.6 / 61.1, ss, wcs, 1.08 V, 85 C 77.2 /
+  70.0, ff, bcs, 1.08 V, 85 C 73.3 / 65.5, ff, wcs, 1.32 V, 85 C 72.5 / 70.6), not enough.
+- XM6 and XM7 at 120u instead of 40u, which lowers X1: sf 70.8 / 69.3, but ff, bcs, 1.08 V, 85 C 59.7 and fast_hot
+  61.0, XM3C in triode.
+- XM6 and XM7 at 80u/1u with XM1C at 200u: sf 75.3 / 66.8, ss 80.6, but ff, wcs, 1.32 V, 85 C 70.5 and fast_hot
+  74.6, under the budget at a locked corner.
+
+X1's window between the two cascodes closes at 1.08 V and 85 C across the skew of the two processes, so no sizing
+of the second stage or the cascodes alone closes the budget. A folding sink with less V_dsat (XM3, XM4 and their
+bias replicas wider) would open the window from below; a first try that widened the sinks and all their replicas
+lost the operating point. The budget stays open in signoff/pending; it holds the TIA's gain error, and the
+linearity row is met on the model at the locked corners.
+
 Model channel runs that had not settled
 ---------------------------------------
 
