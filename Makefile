@@ -95,10 +95,11 @@ transfer: netlist build/layout/sens_channel.merged.spice model
 	$(PYTHON) -m rovant.transfer $(foreach corner,$(TRANSFER_CORNERS),build/signoff/transfer_$(corner)) >doc/transfer.csv.new
 	mv doc/transfer.csv.new doc/transfer.csv
 
-# once, outside CI: every block's shortest deck and the noise estimate at the crossed corners (design failures,
-# "Crossed corners"); JOBS ngspice runs at once
+# once, outside CI: every block's shortest deck and the noise estimate at the crossed corners, and the rows of the
+# design failures' table ("Crossed corners") in build/blocks/crossings/table.rst; JOBS ngspice runs at once
 crossings: netlist build/layout/sens_channel.merged.spice
 	JOBS=$(or $(JOBS),3) benches/blocks/crossings.sh
+	$(PYTHON) benches/blocks/crossings_table.py build/blocks/crossings >build/blocks/crossings/table.rst
 
 render: doc/sens_channel_layout.png
 

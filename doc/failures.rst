@@ -567,19 +567,21 @@ before its clean comparison) read -8.1 to +5.0 deg at all six corners and temper
 Crossed corners
 ---------------
 
-`make crossings` (benches/blocks/crossings.sh, outside CI) runs every block's shortest deck and the noise
-bench's resolution estimate once at each crossing that the specification's ranges allow, each run in its own
-folder under build/blocks/crossings/. The block decks go through benches/blocks/run.sh, which now takes a
-process, a res/cap corner, a supply and a temperature; the noise bench gets a header written as signoff writes
-one for a corner, the leaf cells with the drawn sensor channel's merged extraction, and the crossing's
-variables. The comparator's deck is comp_clk.sp (the clock bench, the row's own deck) although comp_osc.sp is
-shorter; the OTA's is ota_gain.sp. ss with bcs passives runs at slow_cold's 1.08 V and -40 C and ff with wcs
-passives at fast_hot's 1.32 V and 85 C, so that each differs from a locked corner in its passives alone; sf and
-fs run with typical passives, since no passive corner goes with a mixed process. All runs are on the schematic
-netlists of commit 53883a7 (the oscillator as before the amplitude attempts, C_ref with its sixth unit); the
-noise bench simulates the sensor channel's schematic with its extracted capacitance, as it says. The locked
-corners' rows come from the same script, for comparison. Figures as printed; a budget is the plan's for the
-block, a row the locked limit.
+`make crossings` (benches/blocks/crossings.sh, outside CI) runs every block's shortest deck and the noise bench's
+resolution estimate once at each crossing that the specification's ranges allow, each run in its own folder under
+build/blocks/crossings/, and benches/blocks/crossings_table.py prints the rows of the table below from those
+folders. The block decks go through benches/blocks/run.sh, which takes a process, a res/cap corner, a supply and a
+temperature; the noise bench gets a header written as signoff writes one for a corner, the leaf cells with the
+drawn sensor channel's merged extraction, and the crossing's variables. The comparator's deck is comp_clk.sp (the
+clock bench, the row's own deck); the OTA's is ota_gain.sp. ss with bcs passives runs at slow_cold's 1.08 V and
+-40 C and ff with wcs passives at fast_hot's 1.32 V and 85 C, so that each differs from a locked corner in its
+passives alone; sf and fs run with typical passives, since no passive corner goes with a mixed process. The table
+is from the run at commit a1ef12e (the reference channel at three times C_ref, the noise bench with each case's
+own tank); the noise bench simulates the sensor channel's schematic with its extracted capacitance, as it says,
+and its figures are estimates. The locked corners were not run by this script here; their resolution is the
+noise bench's under `signoff sim` at the same commit: 1.47 / 1.36 pH at tt, 1.34 / 1.24 at slow_cold and 1.67 /
+1.54 at fast_hot (D_out = 1 / 0). Figures as printed; a budget is the plan's for the block, a row the locked
+limit.
 
 .. list-table::
    :header-rows: 2
@@ -593,7 +595,7 @@ block, a row the locked limit.
      - trim_array: DNL LSB / R_on C w
      - tia_startup: settled
      - channels: worst err %FS / ripple mV
-     - noise: res_ph pH / g_lf / tank V
+     - noise: res_ph pH at D_out = 1 / at D_out = 0 / g_lf / tank V at D_out = 0
    * - budget or row
      - 0.37
      - <= 1.0 / >= 1 / <= 150 / 1
@@ -603,57 +605,27 @@ block, a row the locked limit.
      - <= 0.1 / <= 0.01
      - 1
      - <= 3 (row) / <= 3
-     - <= 2 (row) / none / none
-   * - tt typ 1.2 V 27 C
-     - 0.3700
-     - 1.115 / 0.81 / 133 / 1
-     - 50.03 / 0.35 / 209
-     - 162 / 0.989
-     - 82.9 / 80.4 / 192 / 1.18
-     - 0.004 / 0.0068
-     - 1
-     - 2.08 / 8.2
-     - 1.99 / 12.8 / 0.571
-   * - ss wcs 1.08 V -40 C
-     - 0.3700
-     - 1.157 / 0.87 / 103 / 1
-     - 50.07 / 0.09 / 977
-     - 229 / 0.979
-     - 84.5 / 82.9 / 201 / 1.07
-     - 0.011 / 0.0080
-     - 1
-     - 1.90 / 6.1
-     - 1.73 / 14.6 / 0.575
-   * - ff bcs 1.32 V 85 C
-     - 0.3700
-     - 1.043 / 0.71 / 189 / 1
-     - 49.98 / 0.92 / -134
-     - 146 / 0.991
-     - 76.5 / 74.2 / 195 / 1.31
-     - 0.022 / 0.0070
-     - 1
-     - 2.27 / 10.8
-     - 2.47 / 10.9 / 0.555
+     - <= 2 (row), 1.6 the design's / none / none / none
    * - ss wcs 1.08 V 85 C
      - 0.3699
      - 1.155 / 0.61 / 173 / 1
-     - 50.09 / 0.16 / 840
+     - 50.28 / 0.16 / 834
      - 276 / 0.970
      - 75.6 / 68.7 / 142 / 1.12
      - 0.011 / 0.0092
      - 1
-     - 1.56 / 6.8
-     - 2.53 / 15.2 / 0.503
+     - 2.39 / 6.8
+     - 1.89 / 1.76 / 14.8 / 0.488
    * - ff bcs 1.08 V 85 C
      - 0.3700
      - 1.006 / 0.68 / 172 / 1
-     - 50.05 / 0.43 / 22
+     - 50.06 / 0.43 / 22
      - 197 / 0.984
      - 72.1 / 64.4 / 183 / 1.20
      - 0.023 / 0.0079
      - 1
-     - 2.17 / 8.4
-     - 2.69 / 10.9 / 0.510
+     - 2.56 / 8.4
+     - 1.81 / 1.68 / 10.7 / 0.519
    * - ff bcs 1.08 V -40 C
      - 0.3701
      - 1.018 / 1.01 / 96 / 1
@@ -662,18 +634,18 @@ block, a row the locked limit.
      - 83.8 / 81.1 / 257 / 1.14
      - 0.020 / 0.0054
      - 1
-     - 2.30 / 7.4
-     - 1.72 / 10.5 / 0.577
+     - 2.58 / 7.4
+     - 1.31 / 1.21 / 10.3 / 0.586
    * - ss wcs 1.32 V -40 C
      - 0.3700
      - 1.216 / 1.02 / 104 / 1
-     - no operating point
+     - 50.06 / 0.29 / 374
      - 130 / 0.993
      - 86.5 / 85.8 / 213 / 1.19
      - 0.011 / 0.0075
      - 1
-     - 2.05 / 8.1
-     - 1.56 / 14.6 / 0.637
+     - 2.43 / 8.1
+     - 1.16 / 1.06 / 14.3 / 0.652
    * - ss bcs 1.08 V -40 C
      - 0.3701
      - 1.157 / 0.87 / 103 / 1
@@ -682,38 +654,38 @@ block, a row the locked limit.
      - 83.8 / 82.4 / 246 / 1.09
      - 0.020 / 0.0075
      - 1
-     - 2.17 / 6.4
-     - 1.82 / 10.4 / 0.574
+     - 2.53 / 6.4
+     - 1.41 / 1.31 / 10.2 / 0.556
    * - ff wcs 1.32 V 85 C
      - 0.3699
      - 1.043 / 0.71 / 189 / 1
-     - 49.98 / 0.82 / 354
+     - 49.83 / 0.82 / 363
      - 146 / 0.991
      - 71.9 / 70.0 / 160 / 1.30
      - 0.011 / 0.0077
      - 1
-     - 1.90 / 10.1
-     - 2.42 / 15.4 / 0.556
+     - 2.59 / 10.1
+     - 1.55 / 1.42 / 15.0 / 0.587
    * - sf typ 1.08 V -40 C
      - 0.3701
      - 1.097 / 0.97 / 139 / 1
-     - 50.05 / 0.17 / 399
+     - 50.06 / 0.17 / 398
      - 202 / 0.983
      - 82.9 / 80.6 / 226 / 1.11
      - 0.004 / 0.0081
      - 1
-     - 2.07 / 6.4
-     - 1.67 / 12.5 / 0.585
+     - 2.50 / 6.4
+     - 1.27 / 1.17 / 12.2 / 0.580
    * - sf typ 1.08 V 85 C
      - 0.3700
      - 1.086 / 0.65 / 230 / 1
-     - 50.06 / 0.27 / 378
+     - 50.03 / 0.27 / 379
      - 251 / 0.975
      - 68.1 / 59.0 / 159 / 1.16
      - 0.004 / 0.0086
      - 1
-     - 1.88 / 7.2
-     - 2.38 / 12.9 / 0.518
+     - 2.55 / 7.2
+     - 1.76 / 1.64 / 12.6 / 0.516
    * - fs typ 1.08 V -40 C
      - 0.3701
      - 1.095 / 0.97 / 72 / 1
@@ -722,59 +694,45 @@ block, a row the locked limit.
      - 84.9 / 82.9 / 226 / 1.10
      - 0.004 / 0.0139
      - 1
-     - 2.12 / 7.0
-     - 1.76 / 12.5 / 0.568
+     - 2.47 / 7.0
+     - 1.34 / 1.24 / 12.2 / 0.562
    * - fs typ 1.08 V 85 C
      - 0.3700
      - 1.086 / 0.66 / 131 / 1
-     - 50.09 / 0.25 / 408
+     - 50.07 / 0.25 / 408
      - 212 / 0.982
      - 76.2 / 70.2 / 160 / 1.15
      - 0.004 / 0.0084
      - 1
-     - 1.94 / 7.9
-     - 2.61 / 13.0 / 0.504
-
-The first three rows are the locked corners, tt, slow_cold and fast_hot, for comparison. Lag is the comparator's
-delay behind the quadrature of V_LREF; the channels column is the largest transfer error of the four
-displacements and the ripple at the summing node.
+     - 2.45 / 7.9
+     - 1.86 / 1.73 / 12.7 / 0.500
 
 What stops working or misses, by crossing:
 
-- Resolution row (at most 2 pH): missed at every crossing at 85 C, by 27% at ss, wcs, 1.08 V (2.53 pH), 35% at
-  ff, bcs, 1.08 V (2.69), 21% at ff, wcs, 1.32 V (2.42), 19% at sf, 1.08 V (2.38) and 31% at fs, 1.08 V (2.61);
-  on this design the locked fast_hot misses it too (2.47 pH) and tt is at the limit (1.99). Every crossing at
-  -40 C meets it (1.56 to 1.82). Hot, the tank swings 0.50 to 0.56 V against 0.57 to 0.64 V cold, and the OTA's
-  baseband noise times G_lf is the largest part (ff, bcs, 1.08 V, 85 C: 40.7 uV of the sensor output, against 13.3
-  folded and 4.9 held); wcs passives raise G_lf to 15.2 and 15.4.
-- Clock duty row (49.8 to 50.2%): met wherever the deck ran (49.98 to 50.09%). At ss, wcs, 1.32 V, -40 C the
-  deck's operating point does not converge (gmin stepping, source stepping and the transient operating point
-  fail, the nodes NaN), so it prints nothing; a scratch copy started from zero (`uic`) gives 50.06%, 0.29 mA and
-  a lag of 374 ps, so the comparator works and the deck fails. Mended: comp_clk.sp now starts from zero (`uic`);
-  at that crossing it gives 50.06%, 0.29 mA and 374 ps, and at tt, slow_cold and fast_hot 50.05, 50.07 and
-  49.98% (benches/blocks/run.sh on the deck, against 50.03, 50.07 and 49.98% started from the operating point).
+- Resolution row (at most 2 pH): met at every crossing, 1.16 to 1.89 pH (estimates), where the last run of the old
+  circuit and bench gave 2.38 to 2.69 pH at 85 C. Over the design's own 1.6 pH are the crossings at 85 C and 1.08
+  V: ss, wcs (1.89), ff, bcs (1.81), sf (1.76) and fs (1.86), and the locked fast_hot (1.67). Their largest sources
+  are the input pair's 1/f, then the folding sinks XM3 and XM4, raised by G_lf (noise bench source lists; at ss,
+  wcs, 1.08 V, 85 C 32.4 uV each for XM1 and XM2 and 8.4 uV each for XM3 and XM4 at the sensor output); hot and
+  at 1.08 V the tank swings 0.49 to 0.52 V against 0.58 V at fast_hot, and wcs passives raise G_lf to 14.8.
+- Clock duty row (49.8 to 50.2%): 50.28% at ss, wcs, 1.08 V, 85 C, where PH1 stays high 50.71% of the period and
+  PH2 50.15%; 49.83 to 50.08% elsewhere (comp_clk.sp). It is listed in signoff/pending.
 - OTA gain (A0 at least 76 dB, within 6 dB of it at full swing): 75.6 and 68.7 dB at ss, wcs, 1.08 V, 85 C; 72.1
-  and 64.4 at ff, bcs, 1.08 V, 85 C; 71.9 and 70.0 at ff, wcs, 1.32 V, 85 C; 68.1 and 59.0 at sf, 1.08 V, 85 C
-  (8 dB under the budget and 9 dB down at swing); fs, 1.08 V, 85 C is at the edge (76.2, 5.9 dB down). The
-  budget holds the TIA's loop gain A0/G_lf for a gain error under 0.3% and the INL; the linearity row is not built
-  yet. GBW is 142 to 257 MHz against 300 everywhere, as at the locked corners.
-- OTA current (at most 1.2 mA each): 1.30 mA at ff, wcs, 1.32 V, 85 C, as at fast_hot (1.31). Comparator current
-  (at most 0.6 mA): 0.82 mA at ff, wcs, 1.32 V, 85 C (fast_hot 0.92). Comparator lag: 840 ps at ss, wcs, 1.08 V,
-  85 C (slow_cold 977 ps).
-- Oscillator with EN low: the EN switch is over 150 ohm at every crossing at 85 C but fs (172 to 230 ohm; sf,
-  1.08 V: 230, +53%), and 189 ohm at fast_hot itself; the 10 mV kick decays at every crossing, which is what the 150 ohm is for.
-  Headroom (1.006 to 1.216 V against 1.0) and g_m/2 against 3/R_p (0.61 to 1.02 against 1) miss as at the
-  locked corners, most at 85 C (0.61 to 0.71).
-- Trim switches (R_on C_bit w at most 0.01): 0.0139 at fs, 1.08 V, -40 C (+39%); 0.0092 at most elsewhere.
-- Channels: the transfer error stays within 2.3% FS at every crossing; it is about 2% at the locked corners too,
-  because C_ref's sixth unit is sized for the extracted channel's coupling and channels.sp drives the schematic
-  channel. The ripple, 6.1 to 10.8 mV against 3, misses as at the locked corners.
+  and 64.4 at ff, bcs, 1.08 V, 85 C; 71.9 and 70.0 at ff, wcs, 1.32 V, 85 C; 68.1 and 59.0 at sf, 1.08 V, 85 C;
+  76.2 and 70.2 at fs, 1.08 V, 85 C. Three changes were tried (see "OTA gain at the crossings"). GBW is 142 to
+  257 MHz against 300 everywhere, as at the locked corners.
+- OTA current (at most 1.2 mA each): 1.30 mA at ff, wcs, 1.32 V, 85 C. Comparator current (at most 0.6 mA): 0.82
+  mA there. Comparator lag: 834 ps at ss, wcs, 1.08 V, 85 C.
+- Oscillator with EN low: the EN switch is over 150 ohm at every crossing at 85 C but fs (172 to 230 ohm); the 10
+  mV kick decays at every crossing, which is what the 150 ohm is for. Headroom (1.006 to 1.216 V against 1.0) and
+  g_m/2 against 3/R_p (0.61 to 1.02 against 1) miss as at the locked corners, most at 85 C.
+- Trim switches (R_on C_bit w at most 0.01): 0.0139 at fs, 1.08 V, -40 C; 0.0092 at most elsewhere.
+- Channels: the transfer error stays within 2.6% FS at every crossing on the schematic sensor channel with ideal
+  clocks; the ripple, 6.4 to 10.1 mV against 3, misses as at the locked corners.
 - Bias (V_CM/VDD 0.3699 to 0.3701), mixer gain (0.970 to 0.993), trim DNL (0.023 LSB at most) and the TIA's
   start-up from VDD (settled everywhere) hold at every crossing.
 
-The resolution and OTA gain misses are not mended: they are inside the sensor channel (ota_core and the channel's
-G_lf) or in the tank amplitude, which the oscillator's amplitude attempts above showed to trade against the
-ratiometric goal at fast_hot. The comparator's miss was its deck's start, mended as above.
+The OTA gain and the block budgets are not mended here; they stand in signoff/pending.
 
 Noise bench's tank from the oscillator alone
 --------------------------------------------
