@@ -87,12 +87,13 @@ and both temperatures (stability bench); the virtual-ground ripple at +10 nH is 
 (dout bench), against the plan's 3 mV; f_exc is 49.8 to 52.3 MHz and the tank amplitude 0.55 to 0.61 V
 differential peak over dL at tt.
 
-Crossed corners (`make crossings`, outside CI, commit 53883a7): every block's shortest deck and the noise
-estimate ran once at the ten crossings that the supply, temperature and process ranges allow. Resolution is
-missed at every crossing at 85 C (2.38 to 2.69 pH), and the OTA's gain falls to 68 to 76 dB when hot at 1.08 V;
-these and the smaller budget misses stand in `signoff/pending`, and the table is in the design failures
-("Crossed corners"). The clock deck found no operating point at ss, 1.32 V, -40 C; it now starts from zero and
-gives 50.06% there. The crossings were not run again after the sensor array's resize.
+Crossed corners (`make crossings`, outside CI, commit a1ef12e, 13 789 CPU-seconds with four runs at once): every
+block's shortest deck and the noise estimate ran once at the ten crossings that the supply, temperature and
+process ranges allow. Resolution is 1.16 to 1.89 pH at D_out = 1 (estimates), at or under the 2 pH row
+everywhere and over the design's 1.6 pH at the four crossings at 85 C and 1.08 V, where the input pair's 1/f times
+G_lf dominates. The OTA's gain falls to 68 to 76 dB when hot at 1.08 V, and the clock duty reads 50.28% at ss,
+wcs, 1.08 V, 85 C; these and the smaller budget misses stand in `signoff/pending`, and the table is in the design
+failures ("Crossed corners").
 
 ## The drawn sensor channel
 
