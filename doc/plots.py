@@ -344,7 +344,7 @@ def plot_noise(path, rows, label):
     rows = sorted(rows, key=lambda row: corner_key(row["corner"]))
     names = [row["corner"] for row in rows]
     x = np.arange(len(rows))
-    parts = (("sen_held_uv", "held phases"), ("sen_ota_extra_uv", "OTA baseband, raised to G_lf"),
+    parts = (("sen_held_uv", "after the mixer, baseband"), ("sen_ota_extra_uv", "OTA baseband, raised to G_lf"),
              ("sen_folded_uv", "folded from odd harmonics"))
     for k, (key, text) in enumerate(parts):
         left.bar(x + (k - 1) * 0.27, [row[key] for row in rows], 0.27, label=text)
@@ -367,8 +367,9 @@ def plot_noise(path, rows, label):
     right.legend(fontsize=6, loc="upper left")
     right.grid(alpha=0.3, axis="y")
     items = [("noise", row["folder"], row["view"]) for row in rows]
-    finish(plt, fig, path, "Resolution, an estimate: .noise with the mixer held in each phase, folded over odd "
-           f"harmonics, the OTA's baseband noise times the clocked G_lf. {sources(items)}", label)
+    finish(plt, fig, path, "Resolution, an estimate: .noise at baseband with the mixers open and through them in "
+           "each held phase, folded over odd harmonics, the OTA's baseband noise times the clocked G_lf. "
+           f"{sources(items)}", label)
 
 
 def plot_startup(path, rows, label):

@@ -146,15 +146,18 @@ array and the six-segment channel run, 14.5 us); model_check 1279 to 1298 at the
 transistor runs); a trim point at tt, -6 nH, with three transistor runs, 1253; flow 293 (two threads, 200 s of
 wall time); logic 67.
 
-Before the first fresh-clone run with the search in the trim bench, the whole sign-off was counted from these: dout
-7 units; trim 18 points of two or three units and an AC run each, about 45 units; model_inl and model_check about
-2.3 and 3.6 units a corner; the planted bias fault's three model_inl runs; the noise, stability, start-up and clock
-benches and the drawn channel's configuration as in the last fresh-clone run (about 7 100 CPU-seconds). That is
-about 32 000 CPU-seconds, 74 minutes on 8 cores at the 7.3 cores that the last fresh-clone run kept busy, under the
-100 minutes that leaves margin to the CI limit. The fresh-clone `.ci/run` of commit 6014314 (empty HOME, no other
-simulation beside it) took 5396 s (90 minutes) of wall time and 29 412 CPU-seconds of user time, more than the count
-gave: the corner trim points took a third transistor run each, and the planted bias fault's three model_inl runs
-(1313 s for the three faults) ended with few other runs beside them. These are measurements, not tests.
+signoff starts the rows' runs in the order of the [[spec]] rows, the locked rows of `signoff/rovant.limits.toml`
+first, whatever the order of the [[bench]] entries or their minutes, and keeps as many going as it has cores. The
+planted faults start only when every row's run has ended, and each gets a fixed share of the cores, the cores
+divided by the number of faults (seen in a scratch configuration of cheap command benches that logged their start
+times, signoff 1.6c). So the Miller fault is signed off with the drawn channel, whose stability row catches it,
+and `signoff/rovant.toml` keeps two faults, which lets the V_CM fault's three model_inl runs go out together.
+model_inl's channel run holds only its four segments at code 32 (10.5 us instead of 14.5 us; model_check keeps
+all six): 717 CPU-seconds at tt against 870 for the six-segment run in the same session, and 673 against 819 at
+slow_cold. The noise bench now takes 680 to 820 CPU-seconds a corner (181 before), for its whole-circuit tank runs
+at both cases and its clocked runs of both channels.
+
+CI_RUN_COST
 
 Block budgets of the plan that the circuit misses, from the block decks in `benches/blocks/` (schematic): the OTA's
 GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator needs V_SGp + V_GSn
@@ -183,9 +186,10 @@ into `build/layout/sens_channel.gds`, `make extract` writes its extraction with 
 `make render` the layout picture. `make model` compiles the model into `build/model`, `make rtl` the trim search
 for d_cosim, `make reset-test` runs its Icarus reset test, and `make flow` takes it through the OpenROAD flow into
 `build/flow`. `make check` runs `signoff run` whole on both configurations, as CI does (`.ci/run`). Outside CI,
-`make crossings` runs the block decks and the noise estimate at the crossed corners, and `make transfer` records
-the transistor transfer at every corner into `doc/transfer.csv`. `doc/plots.py` draws the datasheet's plots from
-signoff's run folders.
+`make crossings` runs the block decks and the noise estimate at the crossed corners and writes the rows of the
+design failures' table, and `make transfer` records the transistor transfer at every corner into
+`doc/transfer.csv`. `doc/plots.py` draws the datasheet's plots from signoff's run folders, and `python3 -m
+rovant.runcost build/signoff/NAME` gives a sign-off's run cost bench by bench, as CI prints it.
 
 ## Layout of the repository
 
@@ -197,7 +201,7 @@ signoff's run folders.
 | `model/` | `rovant_fe.va`, the behavioural model |
 | `rtl/`, `tb/` | the trim search; its Icarus reset test and its d_cosim wrapper |
 | `flow/` | the OpenROAD flow's configuration, constraints, grid, tracks and decap step, and its run script |
-| `rovant/` | Python measurement code: D_out, start-up, noise folding, stability figures, model parameters and INL, the search's deck and codes, the flow's reports, the transfer table, reading ngspice output |
+| `rovant/` | Python measurement code: D_out, start-up, noise folding, stability figures, model parameters and INL, the search's deck and codes, the flow's reports, the transfer table, run cost from signoff's run folders, reading ngspice output |
 | `tests/` | pytest tests of the measurement code; `cases/` own inputs, `faults/` the planted faults |
 | `signoff/` | `rovant.toml` and `sens_channel.toml`, their locked limits files, and `pending` |
 | `doc/` | datasheet and its plots, design review, design failures, the recorded transfer, the layout picture |
