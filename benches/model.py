@@ -13,6 +13,7 @@ import cmath
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -183,21 +184,28 @@ def main():
     if mode not in ("inl", "check"):
         raise MeasurementError("usage: model.py inl | check")
     folder = bench.setting("DIR")
-    params, notes = parameters(folder, CENTRE_SEGMENTS if mode == "inl" else SEGMENTS)
-    report(params, notes)
-
     if mode == "inl":
+        params, notes = parameters(folder, CENTRE_SEGMENTS)
+        report(params, notes)
         sweep = list(np.linspace(-10, 10, 41))
         dl, vo_sen, vo_ref = model.run(os.path.join(folder, "model"), params, sweep)
         print(f"inl_pct = {model.inl_pct(dl, vo_sen / vo_ref):.6g}")
         return
 
-    vo_sen0, dout0 = transistors(os.path.join(folder, "dl0"), 0.0)
+    # the two transistor runs need nothing from the model's block runs, so all three go out together: this bench
+    # starts in the sign-off's last wave and would otherwise end alone on the machine
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        at_zero = pool.submit(transistors, os.path.join(folder, "dl0"), 0.0)
+        at_five = pool.submit(transistors, os.path.join(folder, "dl5"), 5e-9)
+        params, notes = parameters(folder, SEGMENTS)
+        vo_sen0, dout0 = at_zero.result()
+        _, dout5 = at_five.result()
+    report(params, notes)
+
     _, model_sen0, _ = model.run(os.path.join(folder, "model_dl0"), params, [0.0])
     params["vos_sen"] = vo_sen0 - float(model_sen0[0])
     _, vo_sen5, vo_ref5 = model.run(os.path.join(folder, "model_dl5"), params, [5.0])
     model_dout = float(vo_sen5[0] / vo_ref5[0])
-    _, dout5 = transistors(os.path.join(folder, "dl5"), 5e-9)
     print(f"vos_sen_mv = {params['vos_sen'] * 1e3:.6g} (transistors at dL = 0, code 32: D_out {dout0:.6g})")
     print(f"dout_model = {model_dout:.6g}")
     print(f"dout_transistors = {dout5:.6g}")

@@ -168,7 +168,7 @@ with the corner's block parameters.
 Results
 -------
 
-Every figure comes from one fresh-clone run of ``.ci/run`` (commit 6014314, ``signoff run`` whole on both
+Every figure comes from one fresh-clone run of ``.ci/run`` (commit c8b9dff, ``signoff run`` whole on both
 configurations), with the bench and corner named in the table, unless the row names another run. The limits are
 the specification's. The margin is the distance from the worst figure to the nearest limit, negative where the
 limit is missed.
@@ -186,29 +186,29 @@ limit is missed.
      - View
    * - transfer_tt
      - within +-3 %FS
-     - -0.47, -0.08, +0.34, +0.73, +0.98 %FS at -10, -5, 0, +5, +10 nH
-     - 2.02 %FS
+     - -0.42, +0.03, +0.54, +1.03, +1.43 %FS at -10, -5, 0, +5, +10 nH
+     - 1.57 %FS
      - tt
      - dout, tt
      - extracted
    * - dout_p5_tt
      - 0.45 to 0.55
-     - 0.5073
-     - 0.043
+     - 0.5103
+     - 0.040
      - tt
      - dout, tt
      - extracted
    * - dout_p5_high
      - at most 0.55
-     - 0.5073 (tt), 0.5060 (slow_cold), 0.5009 (fast_hot)
-     - 0.043
+     - 0.5103 (tt), 0.5087 (slow_cold), 0.5031 (fast_hot)
+     - 0.040
      - every corner
      - dout, every corner
      - extracted
    * - dout_p5_low
      - at least 0.45
      - as dout_p5_high
-     - 0.051
+     - 0.053
      - every corner
      - dout, every corner
      - extracted
@@ -221,53 +221,54 @@ limit is missed.
      - extracted
    * - ratio_stability_low
      - at least 0.98 of tt
-     - 0.997 (slow_cold), 0.987 (fast_hot)
-     - 0.007
+     - 0.997 (slow_cold), 0.986 (fast_hot)
+     - 0.006
      - every corner
      - dout, every corner
      - extracted
    * - offset
      - within +-2 %FS
-     - +0.56 / +0.48 (tt), +0.55 / +0.49 (slow_cold), +0.92 / -0.37 (fast_hot) %FS at -6 / +6 nH, at the
+     - +0.63 / +0.82 (tt), +0.69 / +0.76 (slow_cold), +0.91 / -0.16 (fast_hot) %FS at -6 / +6 nH, at the
        search's codes 8 and 56
-     - 1.08 %FS
+     - 1.09 %FS
      - every corner
      - trim, every corner, the search's code
      - extracted
    * - offset_mismatch
      - within +-2 %FS
-     - -0.75 to +1.39 %FS at -6 nH (codes 7 and 8), +0.38 to +1.48 %FS at +6 nH (codes 55 and 56), at the
+     - -0.66 to +1.45 %FS at -6 nH (codes 7 and 8), -0.96 to +1.20 %FS at +6 nH (codes 55 to 57), at the
        search's codes
-     - 0.52 %FS
+     - 0.55 %FS
      - tt, six samples
      - trim, tt, six fixed-seed samples, the search's code
      - extracted
    * - offset_untrimmed (stretch, printed)
      - none
-     - -60.2 / +60.8 (tt), -60.0 / +60.7 (slow_cold), -59.9 / +60.0 (fast_hot) %FS at -6 / +6 nH
+     - -60.1 / +61.1 (tt), -59.8 / +60.9 (slow_cold), -59.9 / +60.2 (fast_hot) %FS at -6 / +6 nH
      -
      - every corner
      - trim, every corner
      - extracted
    * - resolution
      - at most 2 pH
-     - 1.96 (tt), 1.71 (slow_cold), 2.44 (fast_hot) pH, an estimate
-     - -0.44 pH, not met at fast_hot
+     - 1.47 (tt), 1.34 (slow_cold), 1.67 (fast_hot) pH at D_out = 1 and 1.36, 1.24, 1.54 at D_out = 0, an
+       estimate
+     - 0.33 pH
      - every corner
      - noise, every corner
      - schematic channel with its extracted capacitance
    * - resolution_stretch (stretch)
      - at most 1 pH
      - as resolution
-     - -1.44 pH, not met
+     - -0.67 pH, not met
      - every corner
      - noise, every corner
      - as resolution
    * - stability
      - at least 55 deg
-     - 61.6 deg least (fast_hot, 85 C, a TIA common-mode loop); comparator input stage 65.2 deg least
-       (slow_cold, -40 C); gain margin 8.4 dB least
-     - 6.6 deg
+     - 61.7 deg least (fast_hot, 85 C, a TIA common-mode loop); 65.2 deg least at slow_cold, -40 C; gain
+       margin 8.5 dB least
+     - 6.7 deg
      - every corner, -40 and 85 C
      - stability, every corner, -40 and 85 C
      - extracted sensor channel, schematic reference channel and comparator
@@ -280,8 +281,8 @@ limit is missed.
      - extracted (Magic, finger by finger)
    * - startup
      - at most 2 us
-     - 0.52 to 1.20 us (slowest slow_cold at 85 C)
-     - 0.80 us
+     - 0.52 to 1.19 us (slowest slow_cold at 85 C)
+     - 0.81 us
      - every corner, -40 and 85 C
      - startup, every corner, -40 and 85 C
      - extracted
@@ -294,14 +295,14 @@ limit is missed.
      - extracted
    * - linearity
      - at most 0.3 %FS
-     - 0.066 (tt), 0.070 (slow_cold), 0.199 (fast_hot) %FS
-     - 0.10 %FS
+     - 0.063 (tt), 0.083 (slow_cold), 0.189 (fast_hot) %FS
+     - 0.11 %FS
      - every corner
      - model_inl, every corner
      - model
    * - model_agreement
      - within +-2 %
-     - -1.47 (tt), -0.65 (slow_cold), -1.36 (fast_hot) %
+     - -1.47 (tt), -0.55 (slow_cold), -1.44 (fast_hot) %
      - 0.53 %
      - every corner
      - model_check, every corner

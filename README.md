@@ -27,7 +27,7 @@ rebuilt at 1.2 V with a plain two-stage Miller OTA and a 6-bit cancellation arra
 
 ## Results
 
-All figures are from one fresh-clone run of `.ci/run` (commit 6014314, `signoff run` whole on both
+All figures are from one fresh-clone run of `.ci/run` (commit c8b9dff, `signoff run` whole on both
 configurations, an empty HOME), bench and corner as named, unless a row names another run. In every whole-circuit
 run of `signoff/rovant.toml` the sensor channel is its layout's capacitance-only extraction with the parallel
 fingers merged (extracted); the oscillator, comparator, bias and reference channel are schematics with estimated
@@ -36,23 +36,23 @@ wire loads (schematic). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40
 
 | row (limit) | figure | run | view | status |
 |---|---|---|---|---|
-| transfer_tt (within 3 %FS) | -0.47, -0.08, +0.34, +0.73, +0.98 %FS at -10, -5, 0, +5, +10 nH | dout, tt | extracted | met |
-| dout_p5_tt (0.45 to 0.55) | 0.5073 | dout, tt | extracted | met |
-| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.5073 (tt), 0.5060 (slow_cold), 0.5009 (fast_hot) | dout, every corner | extracted | met |
-| ratiometric stability (0.98 to 1.02 of tt) | 0.997 (slow_cold), 0.987 (fast_hot) | dout, every corner | extracted | met |
-| offset after trim (within 2 %FS) | +0.56 / +0.48 (tt), +0.55 / +0.49 (slow_cold), +0.92 / -0.37 (fast_hot) %FS at -6 / +6 nH | trim, every corner, the search's code | extracted | met |
-| offset over mismatch (within 2 %FS) | -0.75 to +1.39 %FS at -6 nH, +0.38 to +1.48 %FS at +6 nH | trim, tt, six fixed-seed samples, the search's code | extracted | met |
-| offset before trim (printed) | -60.2 / +60.8 (tt), -60.0 / +60.7 (slow_cold), -59.9 / +60.0 (fast_hot) %FS | trim, every corner, code 32 | extracted | printed |
-| resolution (at most 2 pH; an estimate) | 1.96 (tt), 1.71 (slow_cold), 2.44 (fast_hot) pH | noise, every corner | schematic channel with its extracted capacitance | not met at fast_hot |
+| transfer_tt (within 3 %FS) | -0.42, +0.03, +0.54, +1.03, +1.43 %FS at -10, -5, 0, +5, +10 nH | dout, tt | extracted | met |
+| dout_p5_tt (0.45 to 0.55) | 0.5103 | dout, tt | extracted | met |
+| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.5103 (tt), 0.5087 (slow_cold), 0.5031 (fast_hot) | dout, every corner | extracted | met |
+| ratiometric stability (0.98 to 1.02 of tt) | 0.997 (slow_cold), 0.986 (fast_hot) | dout, every corner | extracted | met |
+| offset after trim (within 2 %FS) | +0.63 / +0.82 (tt), +0.69 / +0.76 (slow_cold), +0.91 / -0.16 (fast_hot) %FS at -6 / +6 nH | trim, every corner, the search's code | extracted | met |
+| offset over mismatch (within 2 %FS) | -0.66 to +1.45 %FS at -6 nH, -0.96 to +1.20 %FS at +6 nH | trim, tt, six fixed-seed samples, the search's code | extracted | met |
+| offset before trim (printed) | -60.1 / +61.1 (tt), -59.8 / +60.9 (slow_cold), -59.9 / +60.2 (fast_hot) %FS | trim, every corner, code 32 | extracted | printed |
+| resolution (at most 2 pH; an estimate) | 1.47 / 1.36 (tt), 1.34 / 1.24 (slow_cold), 1.67 / 1.54 (fast_hot) pH at D_out = 1 / 0 | noise, every corner | schematic channel with its extracted capacitance; tank from the whole circuit | met |
 | resolution stretch (1 pH; an estimate) | as above | noise | as above | stretch, not met |
-| stability (at least 55 deg) | 61.6 deg least (fast_hot, 85 C, a TIA common-mode loop); comparator input stage 65.2 deg least (slow_cold, -40 C); gain margin 8.4 dB least | stability, every corner, -40 and 85 C | extracted sensor channel, schematic reference channel and comparator | met |
-| stability of the drawn channel (at least 55 deg) | 59.8 deg least (fast_hot, 85 C), 67.1 deg most; gain margin 9.5 dB least | sens_channel.toml, stability, every corner, -40 and 85 C | extracted (Magic, finger by finger) | met |
-| start-up t90 (at most 2 us) | 0.52 to 1.20 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C | extracted | met |
+| stability (at least 55 deg) | 61.7 deg least (fast_hot, 85 C, a TIA common-mode loop); 65.2 deg at slow_cold, -40 C; gain margin 8.5 dB least | stability, every corner, -40 and 85 C | extracted sensor channel, schematic reference channel and comparator | met |
+| stability of the drawn channel (at least 55 deg) | 59.8 deg least (fast_hot, 85 C), 67.1 deg most | sens_channel.toml, stability, every corner, -40 and 85 C | extracted (Magic, finger by finger) | met |
+| start-up t90 (at most 2 us) | 0.52 to 1.19 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C | extracted | met |
 | power (at most 10 mA) | 3.53 mA | dout, tt, dL = 0 | extracted | met |
 | clock duty (49.8 to 50.2 %, the project's own row) | 50.05 (tt), 50.07 (slow_cold), 49.98 (fast_hot) % | clock, every corner | schematic | met |
 | DRC, LVS of sens_channel | zero errors; match | sens_channel.toml | layout | met |
-| linearity (INL at most 0.3 %FS) | 0.066 (tt), 0.070 (slow_cold), 0.199 (fast_hot) %FS | model_inl, every corner | model | met |
-| model agreement (within 2 %) | -1.47 (tt), -0.65 (slow_cold), -1.36 (fast_hot) % | model_check, every corner | model against extracted | met |
+| linearity (INL at most 0.3 %FS) | 0.063 (tt), 0.083 (slow_cold), 0.189 (fast_hot) %FS | model_inl, every corner | model | met |
+| model agreement (within 2 %) | -1.47 (tt), -0.55 (slow_cold), -1.44 (fast_hot) % | model_check, every corner | model against extracted | met |
 | logic bench (0 failures) | 0 failures (eleven cases; the reset test 0) | logic (RTL through d_cosim around the model at tt, Icarus reset test) | RTL | met |
 | logic route (0 violations) | 0 (detailed routing 0, final DRC 0) | flow | routed layout of the trim search | met |
 | logic slack (at least 0 ns) | +0.109 ns least (hold, fast); setup 11.85 (slow) and 14.15 ns (fast), hold 0.345 ns (slow) | flow, slow and fast cell corners, 5% derate | routed layout of the trim search | met |
@@ -62,17 +62,16 @@ The offset rows are judged at the code that the trim search picks. At each corne
 whole front end at code 32 (the untrimmed value), runs the search (the RTL through d_cosim) on the model anchored on
 that run, runs the transistors at its pick, refits the model's offset and slope from the two runs, searches again,
 and runs the transistors a third time only where the code moved. The codes picked were 8 and 56 at every corner, and
-7 or 8 and 55 or 56 over the samples. The first pick with the model's typical slope was 9 and 56 at tt, 5 and 59 at
-slow_cold and 13 and 51 at fast_hot, and each point whose code then moved took a third run; the search at one sample
-(-6 nH, sample 4) kept code 8 at +1.39% FS against -1.43% at code 9, the nearer by its quantised samples. On the
+7 or 8 and 55 to 57 over the samples. The first pick with the model's typical slope was 9 and 56 at tt, 6 and 59 at
+slow_cold and 13 and 51 at fast_hot, and 14 of the 18 points took a third run. On the
 drawn channel the summing node couples 23 fF to each tank node, which made a trim step 0.244 nH; C_in and C_drr are
 drawn 2.5% smaller in area than the trim units, so that the whole C_in is 1.0 pF again (design failures, "Offset
 with the nominal-rule code on the extracted channel").
 
 The transistors' own transfer over -10..+10 nH at every corner is recorded in `doc/transfer.csv` (`make
-transfer`, outside CI: `signoff sim` dout runs on the circuits of commit bbff26e, which later commits leave
-unchanged). It lies 0.09% FS (tt), 0.10% (slow_cold) and 0.57%
-(fast_hot) from its end-point line at dL = 0. The linearity row is the model's; the model does not reproduce the
+transfer`, outside CI: `signoff sim` dout runs on the circuits of commit bbff26e, before the reference channel
+was scaled; it was not run again here). It lies 0.09% FS (tt), 0.10% (slow_cold) and 0.57% (fast_hot) from its
+end-point line at dL = 0. The linearity row is the model's; the model does not reproduce the
 transistors' curvature at fast_hot (design failures, "Model against the transistors").
 
 The stability figures come from the real cells. The TIA of each channel is split at the OTA outputs (OAP, OAN)
@@ -80,12 +79,14 @@ from its feedback network (OUTP, OUTN), which the CMFB senses, and rovant_fe joi
 inverter has the pin pair YA, Y. The common-mode loops print their low-frequency gain (54 to 65 dB); under 20 dB a
 deck refuses the run.
 
-Other figures of the same runs: the noise bench's clocked low-frequency noise gain g_lf is 12.5 (tt), 14.3
-(slow_cold) and 10.7 (fast_hot), with a channel gain of 28.6, 33.8 and 22.8 mV/nH at the tank's own amplitude of
-0.571, 0.575 and 0.555 V differential; the OTA's low-frequency loop gain a0_db is 76.5 to 85.9 dB over the corners
-and both temperatures (stability bench); the virtual-ground ripple at +10 nH is 6.3 mV pp differential at tt
-(dout bench), against the plan's 3 mV; f_exc is 49.8 to 52.3 MHz and the tank amplitude 0.55 to 0.61 V
-differential peak over dL at tt.
+Other figures of the same runs: the noise bench's clocked low-frequency noise gain G_lf is 12.5 (tt), 14.3
+(slow_cold) and 10.7 (fast_hot) in the sensor channel and 4.8, 5.5 and 4.1 in the reference channel, with a
+channel gain of 29.1, 32.9 and 23.3 mV/nH at the whole circuit's tank amplitude of 0.582, 0.555 and 0.588 V
+differential at dL = 0; at D_out = 1 the reference channel adds 0.14 of the sensor's output noise power. The
+largest noise sources are the input pair's 1/f, then the folding sinks XM3 and XM4, all raised by G_lf (the
+bench's source lists). The OTA's low-frequency loop gain a0_db is 76.5 to 85.9 dB over the corners and both
+temperatures (stability bench); the virtual-ground ripple at +10 nH is 6.4 mV pp differential at tt (dout
+bench), against the plan's 3 mV.
 
 Crossed corners (`make crossings`, outside CI, commit a1ef12e, 13 789 CPU-seconds with four runs at once): every
 block's shortest deck and the noise estimate ran once at the ten crossings that the supply, temperature and
