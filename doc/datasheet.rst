@@ -344,10 +344,10 @@ limit is missed.
      - layout
    * - planted faults
      - caught
-     - the Miller capacitors at a quarter of their area fail the stability row; a C_drr unit wired to LSEN fails
-       LVS; the V_CM divider's lower resistor at half its length fails the linearity row through the model (V_lim
-       0.75, 0.99 and 0.63 V, INL 1.91, 1.56 and 1.62% FS at tt, slow_cold and fast_hot); the search without its
-       final neighbour step fails the logic bench (14 failures)
+     - the Miller capacitors at a quarter of their area fail the drawn channel's stability row; a C_drr unit
+       wired to LSEN fails LVS; the V_CM divider's lower resistor at half its length fails the linearity row
+       through the model (V_lim 0.76, 0.96 and 0.67 V, INL 1.77, 1.60 and 1.38% FS at tt, slow_cold and
+       fast_hot); the search without its final neighbour step fails the logic bench (14 failures)
      -
      - every corner
      - faults of rovant.toml and sens_channel.toml
@@ -355,11 +355,12 @@ limit is missed.
 
 The offset rows hold the code that the trim search picks at each corner and sample (see "Trim search"). The
 linearity row is the model's. The transistors' own transfer over -10 to +10 nH, recorded outside CI (``make
-transfer``, doc/transfer.csv, the same circuits), lies 0.09% FS (tt), 0.10% (slow_cold) and 0.57% (fast_hot) from
-its end-point line at dL = 0. The model does not reproduce the curvature at fast_hot. The resolution row is missed
-at fast_hot and stands on signoff's pending list, and the design failures record three attempts to meet it
-("Resolution at fast_hot"). The crossed corners (``make crossings``, commit 53883a7, outside CI) miss the resolution
-row at every crossing at 85 C with 2.38 to 2.69 pH, and their table is in the design failures ("Crossed corners").
+transfer``, doc/transfer.csv, on the circuits before the reference channel was scaled), lies 0.09% FS (tt), 0.10%
+(slow_cold) and 0.57% (fast_hot) from its end-point line at dL = 0. The model does not reproduce the curvature at fast_hot. The resolution row is met at
+every corner since the reference channel was scaled and the noise bench takes its tank from the whole circuit
+(design failures, "Resolution at the hot corner, revised"). The crossed corners (``make crossings``, commit
+a1ef12e, outside CI) meet it too, 1.16 to 1.89 pH, and their table is in the design failures ("Crossed
+corners").
 
 Other figures of the same runs are f_exc of 49.8 to 52.3 MHz and a tank amplitude of 0.55 to 0.61 V differential
 peak over dL at tt (dout bench), an OTA low-frequency loop gain of 76.5 to 85.9 dB over the corners and both
@@ -532,7 +533,7 @@ folding sinks XM3 and XM4, all raised by G_lf.
 .. figure:: noise.png
 
    Parts of the sensor output noise at D_out = 0 and the resolution estimate at D_out = 0 and 1, every corner; an
-   estimate (noise bench, fresh-clone run of commit 6014314; schematic channel with its extracted capacitance).
+   estimate (noise bench, fresh-clone run of commit c8b9dff; schematic channel with its extracted capacitance).
 
 Trim search
 -----------

@@ -816,6 +816,19 @@ bias replicas wider) would open the window from below; a first try that widened 
 lost the operating point. The budget stays open in signoff/pending; it holds the TIA's gain error, and the
 linearity row is met on the model at the locked corners.
 
+CI time over its budget
+-----------------------
+
+The fresh-clone `.ci/run` of commit c8b9dff took 112 minutes against the project's 95, though every row and fault
+passed. signoff starts the rows' runs in the order of the locked rows and keeps eight going: the 18 trim points
+ran for 60 minutes, 14 of them with three transistor runs because the first pick missed the final code by one
+(9 against 8 at tt and its samples, 13, 6, 59 and 51 at the other corners), and model_check, a row of the last
+wave, then ran its block runs and its two transistor runs one after another for 33 minutes, so the faults began
+at 100 minutes. model_check now runs its two transistor runs beside its block runs (847 s at tt alone, the same
+figures; the whole CI was not run again). The trim bench's first pick is the lever left: scaled by the first
+run's Vo,ref, as the plan's run budget asks, and with the model's defaults taken from the present circuit, a
+pick that lands takes a point from three runs to two.
+
 Model channel runs that had not settled
 ---------------------------------------
 

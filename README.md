@@ -56,7 +56,7 @@ wire loads (schematic). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40
 | logic bench (0 failures) | 0 failures (eleven cases; the reset test 0) | logic (RTL through d_cosim around the model at tt, Icarus reset test) | RTL | met |
 | logic route (0 violations) | 0 (detailed routing 0, final DRC 0) | flow | routed layout of the trim search | met |
 | logic slack (at least 0 ns) | +0.109 ns least (hold, fast); setup 11.85 (slow) and 14.15 ns (fast), hold 0.345 ns (slow) | flow, slow and fast cell corners, 5% derate | routed layout of the trim search | met |
-| planted faults | the Miller capacitors at a quarter of their area fail the stability row; a C_drr unit wired to LSEN fails LVS; the V_CM divider's lower resistor at half its length fails the linearity row through the model (V_lim 0.75, 0.99 and 0.63 V; INL 1.91, 1.56 and 1.62% FS at tt, slow_cold and fast_hot); the search without its final neighbour step fails the logic bench (14 failures) | faults of rovant.toml and sens_channel.toml | extracted; layout; schematic bias with the model; RTL | caught |
+| planted faults | the Miller capacitors at a quarter of their area fail the drawn channel's stability row (phase margin -7.9 to +3.9 deg); a C_drr unit wired to LSEN fails LVS; the V_CM divider's lower resistor at half its length fails the linearity row through the model (V_lim 0.76, 0.96 and 0.67 V; INL 1.77, 1.60 and 1.38% FS at tt, slow_cold and fast_hot); the search without its final neighbour step fails the logic bench (14 failures) | faults of sens_channel.toml and rovant.toml | extracted; layout; schematic bias with the model; RTL | caught |
 
 The offset rows are judged at the code that the trim search picks. At each corner and sample the trim bench runs the
 whole front end at code 32 (the untrimmed value), runs the search (the RTL through d_cosim) on the model anchored on
@@ -158,7 +158,34 @@ all six): 717 CPU-seconds at tt against 870 for the six-segment run in the same 
 slow_cold. The noise bench now takes 680 to 820 CPU-seconds a corner (181 before), for its whole-circuit tank runs
 at both cases and its clocked runs of both channels.
 
-CI_RUN_COST
+The fresh-clone `.ci/run` of commit c8b9dff (empty HOME, no other simulation beside it for its first 97 minutes,
+then one model_check run of this session's for 14) took 6722 s (112 minutes) of wall time and 42 450 CPU-seconds
+of user time, both sign-offs SIGNOFF PASS. That is over the 95 minutes that leave margin to the CI limit of 120,
+and it stands in `signoff/pending`. Its run cost, bench by bench, as CI printed it (each run's wall time from its
+folder's files, one thread a run, up to eight runs at once):
+
+| configuration | bench | runs | thread-seconds |
+|---|---|---|---|
+| sens_channel | stability | 6 | 240 |
+| sens_channel | fault miller_quarter | 6 | 203 |
+| rovant | dout | 7 | 3624 |
+| rovant | trim | 18 | 23921 |
+| rovant | noise | 3 | 2449 |
+| rovant | stability | 6 | 135 |
+| rovant | startup | 6 | 1332 |
+| rovant | model_inl | 3 | 2438 |
+| rovant | model_check | 3 | 5599 |
+| rovant | logic | 1 | 41 |
+| rovant | flow | 1 | 256 |
+| rovant | clock | 3 | 575 |
+| rovant | fault vcm_divider_half | 3 | 2009 |
+| rovant | fault no_neighbour_step | 1 | 31 |
+
+The trim points took 60 minutes with 14 of the 18 points at three transistor runs, and model_check, which starts
+in the last wave, then ran 33 minutes with its three runs one after another, so the faults began at 100 minutes.
+After that run model_check sends its two transistor runs out beside the model's block runs (847 s of wall time at
+tt alone, the same figures), which takes about 15 minutes off the end; the whole CI was not run again after it. The
+trim bench's first pick is the largest lever left: a pick that lands takes a point from three runs to two.
 
 Block budgets of the plan that the circuit misses, from the block decks in `benches/blocks/` (schematic): the OTA's
 GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator needs V_SGp + V_GSn
