@@ -362,10 +362,11 @@ every corner since the reference channel was scaled and the noise bench takes it
 a1ef12e, outside CI) meet it too, 1.16 to 1.89 pH, and their table is in the design failures ("Crossed
 corners").
 
-Other figures of the same runs are f_exc of 49.8 to 52.3 MHz and a tank amplitude of 0.55 to 0.61 V differential
+Other figures of the same runs are f_exc of 49.7 to 52.3 MHz and a tank amplitude of 0.55 to 0.61 V differential
 peak over dL at tt (dout bench), an OTA low-frequency loop gain of 76.5 to 85.9 dB over the corners and both
 temperatures (stability bench), and a clocked low-frequency noise gain G_lf of 12.5 (tt), 14.3 (slow_cold) and
-10.7 (fast_hot) with a channel gain of 28.6, 33.8 and 22.8 mV/nH (noise bench).
+10.7 (fast_hot) in the sensor channel and 4.8, 5.5 and 4.1 in the reference channel, with a channel gain of 29.1,
+32.9 and 23.3 mV/nH (noise bench).
 
 .. figure:: transfer.png
 
