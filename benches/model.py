@@ -194,7 +194,7 @@ def main():
 
     # the two transistor runs need nothing from the model's block runs, so all three go out together: this bench
     # starts in the sign-off's last wave and would otherwise end alone on the machine
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         at_zero = pool.submit(transistors, os.path.join(folder, "dl0"), 0.0)
         at_five = pool.submit(transistors, os.path.join(folder, "dl5"), 5e-9)
         params, notes = parameters(folder, SEGMENTS)
