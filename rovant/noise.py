@@ -24,6 +24,7 @@ import os
 import numpy as np
 
 from rovant.dout import window_mean
+from rovant.model import phasor
 from rovant.ngspice import MeasurementError, read_table, spice_number
 
 BAND = (10.0, 2e3)
@@ -374,13 +375,6 @@ def rank(found, count=5):
     return sorted(found, key=lambda source: (-source["power"], source["path"], source["kind"]))[:count]
 
 
-def phasor(t, v, f, start, stop):
-    """Complex peak amplitude X of v's component at f over [start, stop]: v ~ Re(X exp(j 2 pi f t))."""
-    grid = np.linspace(start, stop, 64 * max(1, round((stop - start) * f)) + 1)
-    values = np.interp(grid, t, v) * np.exp(-2j * math.pi * f * grid)
-    return complex(2 * np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
-
-
 def tank_state(t, vsen, vref, settle=0.005):
     """Frequency, fundamentals and mean common mode of a running tank.
 
@@ -537,16 +531,8 @@ def level_nets(lines):
     nets = {word.lower() for word in lines[0].split()[2:]}
     for line in lines[1:]:
         words = line.split()
-        if not words or words[0][0] in "*.":
-            continue
-        kind = words[0][0].lower()
-        if kind == "x":
-            nodes = [word for word in words[1:] if "=" not in word][:-1]
-        elif kind in "mq":
-            nodes = words[1:5]
-        else:
-            nodes = words[1:3]
-        nets.update(node.lower() for node in nodes)
+        if words and words[0][0] not in "*.":
+            nets.update(node.lower() for node in element_nodes(words))
     return nets
 
 
