@@ -113,6 +113,12 @@ def test_inl_of_a_quadratic_in_either_order():
     assert model.inl_pct(dl, dl / 10) == pytest.approx(0.0, abs=1e-12)
 
 
+def test_inl_of_three_points_is_the_centre_against_the_ends():
+    assert model.inl_pct([-10, 0, 10], [-1.00715, 0.00344, 1.00382]) == pytest.approx(0.5105, abs=1e-6)
+    assert model.inl_pct([10, -10, 0], [1.00382, -1.00715, 0.00344]) == pytest.approx(0.5105, abs=1e-6)
+    assert model.inl_pct([-10, 0, 10], [-1.0, -0.004, 1.0]) == pytest.approx(0.4, abs=1e-9)
+
+
 def test_inl_garbled_input_fails():
     with pytest.raises(MeasurementError):
         model.inl_pct([1, 2, 3], [1, 2])
