@@ -40,12 +40,12 @@ C {devices/lab_pin.sym} -120 -430 0 0 {name=l23 lab=LREF}
 C {devices/lab_pin.sym} -160 -400 0 0 {name=l24 lab=LSEN}
 C {devices/lab_pin.sym} -120 -370 0 0 {name=l25 lab=TAIL}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -400 0 0 {name=MP1 l=0.5u w=200u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -400 0 0 {name=MP1 l=0.5u w=100u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 40 -430 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 0 -400 0 0 {name=l28 lab=CMS}
 C {devices/lab_pin.sym} 40 -370 0 0 {name=l29 lab=LSEN}
 C {devices/lab_pin.sym} 40 -400 0 0 {name=l30 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -400 0 0 {name=MP2 l=0.5u w=200u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -400 0 0 {name=MP2 l=0.5u w=100u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 -430 0 0 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 160 -400 0 0 {name=l32 lab=CMS}
 C {devices/lab_pin.sym} 200 -370 0 0 {name=l33 lab=LREF}
@@ -67,8 +67,9 @@ C {devices/lab_pin.sym} 660 -430 0 0 {name=l43 lab=LREF}
 C {devices/lab_pin.sym} 660 -370 0 0 {name=l44 lab=VSS}
 T {NMOS pair on a current tail, not a pair with grounded sources: that pair loaded the tank common mode,} -340 -495 0 0 0.15 0.15 {}
 T {turned the sensor coil by -4.3 deg (coil R gives +2.9) and put 15 mV of 4 f_exc on both nodes. 80u/1u: lower V_T, 4 f_exc 2.6 mV at tt} -340 -480 0 0 0.15 0.15 {}
-T {PMOS loads 200u: gate at the tank common mode through 2 x 52k, held by 1.35 pF to VDD (pole 4.5 MHz, 11x below f_exc);} -20 -460 0 0 0.15 0.15 {}
-T {a diode at DC that sets V_CM = VDD - V_SG (0.52 V at slow_cold: wide, for a low V_SG), a current source at f_exc} -20 -445 0 0 0.15 0.15 {}
+T {PMOS loads 100u: gate at the tank common mode through 2 x 52k, held by 1.35 pF to VDD (pole 4.5 MHz, 11x below f_exc);} -20 -460 0 0 0.15 0.15 {}
+T {a diode at DC that sets V_CM = VDD - V_SG (0.47 V at slow_cold, 0.81 V at fast_hot), a current source at f_exc} -20 -445 0 0 0.15 0.15 {}
+T {not 200u: at fast_hot it left saturation at each node's peak, a harmonic of that node alone (D_out INL 0.54% FS)} 240 -425 0 0 0.15 0.15 {}
 T {cw_lsen, cw_lref 20 fF} 540 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 -240 0 0 {name=MS l=1u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 40 -270 0 0 {name=l45 lab=LSEN}
