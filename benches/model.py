@@ -3,10 +3,14 @@
 usage: model.py inl | check
 
 inl: the model over dL = -10..+10 nH in 41 points at code 32, INL against the end-point line (inl_pct); its
-channel run holds the four segments at code 32 alone, since g_s's slope over codes does not act there.
+channel run holds the five segments at code 32 alone, since g_s's slope over codes does not act there.
 check: the model against the transistors on D_out at dL = +5 nH and code 32 (err_pct); the model's V_os comes
-from a separate transistor run at dL = 0 and code 32. Its channel run holds all six segments, so it also gives
+from a separate transistor run at dL = 0 and code 32. Its channel run holds all seven segments, so it also gives
 g_s's slope over codes.
+
+Both take the tank from short runs of the whole front end at dL = -10, 0 and +10 nH: its amplitude and frequency,
+its common-mode load, the clock's angle and the harmonics at each coil node and of the clock; and each channel's
+share at the harmonics from a held-phase AC run.
 """
 
 import cmath
@@ -33,23 +37,45 @@ NOMINAL = 32
 
 # segments of the channel run: (code, in-phase step, quadrature step) of the sensor drive, in parts of the
 # coil amplitude (0.1 is a full-scale signal, 10 nH), and the end of each; the deck's drive changes there.
-# Codes 8 and 56 sit at the ends so that the array moves by 24 codes at a time
-SEGMENTS = [(8, 0.1, 0.0), (32, 0.1, 0.0), (32, 0.05, 0.0), (32, 0.0, 0.1), (32, -0.1, 0.0), (56, 0.1, 0.0)]
-SEGMENT_ENDS = [4.5e-6, 6.5e-6, 8.5e-6, 10.5e-6, 12.5e-6, 14.5e-6]
+# Codes 8 and 56 sit at the ends so that the array moves by 24 codes at a time; in-phase steps of both signs and
+# two sizes separate the channel's even-order term from its compression and offset
+SEGMENTS = [(8, 0.1, 0.0), (32, 0.1, 0.0), (32, 0.05, 0.0), (32, 0.0, 0.1), (32, -0.1, 0.0), (56, 0.1, 0.0),
+            (32, -0.05, 0.0)]
+SEGMENT_ENDS = [4.5e-6, 6.5e-6, 8.5e-6, 10.5e-6, 12.5e-6, 14.5e-6, 16.5e-6]
 # the INL's run: the code-32 segments in the same order, the first from power-up, and the run ends after them
 CENTRE_SEGMENTS = [segment for segment in SEGMENTS if segment[0] == NOMINAL]
 WINDOW = 0.5e-6
 CHANNEL_COLUMNS = ("vosp", "vosn", "vorp", "vorn", "lsen", "lref", "ph1", "ph2", "isen", "iref")
+# the tank runs: the sensor coil's displacement in nH, the ends and the centre of the INL's sweep
+TANK_DISPLACEMENTS = (-10, 0, 10)
+TANK_WINDOW = 1e-6
 
 
-def oscillation(folder):
-    """Differential peak amplitude and frequency of the tank at dL = 0, code 32."""
+def tank_run(folder, dl_nh):
+    """One tank run of the whole front end at dl_nh and code 32: (frequency, tank_harmonics)."""
     body = bench.deck_body("benches/model_tank.sp")
-    bench.run(bench.compose("Rovant model runs: tank", body, {"dl": 0, "lmis": 0, "code": NOMINAL}), folder)
-    t, columns = read_table(os.path.join(folder, "tank.txt"), ("lsen", "lref"))
+    params = {"dl": f"{dl_nh * 1e-9:.6e}", "lmis": 0, "code": NOMINAL}
+    bench.run(bench.compose("Rovant model runs: tank", body, params), folder)
+    t, columns = read_table(os.path.join(folder, "tank.txt"), ("lsen", "lref", "ph1", "ph2"))
     frequency = dout.frequency(t, columns["lsen"] - columns["lref"])
-    amplitude = abs(model.phasor(t, columns["lsen"] - columns["lref"], frequency, t[-1] - 1e-6, t[-1]))
-    return amplitude, frequency
+    stop = t[-1]
+    found = model.tank_harmonics(t, columns["lsen"], columns["lref"], columns["ph1"] - columns["ph2"], frequency,
+                                 stop - TANK_WINDOW, stop)
+    return frequency, found
+
+
+def tanks(folder):
+    """The tank runs at TANK_DISPLACEMENTS, side by side: {dl_nh: (frequency, tank_harmonics)}."""
+    with ThreadPoolExecutor(max_workers=len(TANK_DISPLACEMENTS)) as pool:
+        found = pool.map(lambda dl: tank_run(os.path.join(folder, f"tank{dl:+d}"), dl), TANK_DISPLACEMENTS)
+        return dict(zip(TANK_DISPLACEMENTS, found))
+
+
+def shares(folder, frequency):
+    """Each channel's share at the harmonics against its share at f_exc, from a held-phase AC run."""
+    body = bench.deck_body("benches/model_share.sp")
+    log = bench.run(bench.compose("Rovant model runs: shares", body, {"fexc": f"{frequency:.6e}"}), folder)
+    return model.share_table(log)
 
 
 def tank_capacitance(folder, frequency):
@@ -95,7 +121,8 @@ def channels(folder, drives, frequency, amplitude):
     t, c = read_table(os.path.join(folder, "channels.txt"), CHANNEL_COLUMNS)
     segments = []
     for (code, _, _), stop in zip(drives, SEGMENT_ENDS):
-        start = stop - WINDOW
+        # whole periods, so that the ripple at 2 f_exc leaves nothing in the output means
+        start = stop - math.floor(WINDOW * frequency) / frequency
 
         def ph(v):
             return model.phasor(t, v, frequency, start, stop)
@@ -111,15 +138,19 @@ def channels(folder, drives, frequency, amplitude):
 
 
 def parameters(folder, segments):
-    """The model's parameters at this corner, from the tank, array and channel runs and the netlist's capacitors.
+    """The model's parameters at this corner, from the tank, array, share and channel runs and the netlist's
+    capacitors.
 
     segments: those of the channel run; g_s's slope over codes (gs_lin, gs_quad) needs codes 8 and 56 among them,
     and is left at the model's default without them.
     """
-    amplitude, frequency = oscillation(os.path.join(folder, "tank"))
+    runs_of_tank = tanks(folder)
+    frequency, centre_tank = runs_of_tank[0]
+    amplitude = abs(centre_tank["vsen"][1] - centre_tank["vref"][1])
     omega = 2 * math.pi * frequency
     rho = model.array(os.path.join(folder, "array"))
     rho_base, rho_weights, rho_miss = model.rho_bits(rho)
+    share_sen, share_ref = shares(os.path.join(folder, "shares"), frequency)
 
     coil = amplitude / 2
     drives = [(code, coil * (rho[code].real + step), coil * quad) for code, step, quad in segments]
@@ -131,37 +162,50 @@ def parameters(folder, segments):
         run["theta"] = cmath.phase(1j * run["vref"] / clock)
 
     centre = [(run["u"], run["ysen"]) for run in runs if run["code"] == NOMINAL]
-    g_sen, vlim, offset, residual = model.fit_sensor(centre, RF)
-    scales = {run["code"]: model.code_scale(run["u"], run["ysen"], g_sen, vlim, offset, RF)
+    g_sen, vlim, offset, k2, residual = model.fit_sensor(centre, RF)
+    scales = {run["code"]: model.code_scale(run["u"], run["ysen"], g_sen, vlim, offset, RF, k2)
               for run in runs if run["code"] != NOMINAL}
 
     # the reference channel: the same mixer and TIA, so g_r takes g_s's phase; its own offset stays in |g_r|
     turn = g_sen / abs(g_sen)
-    g_ref = [model.expand(run["yref"], vlim) / (2 / math.pi * RF_REF * (run["u_ref"] * turn).real) for run in runs]
+    g_ref = [model.expand(run["yref"], vlim, k2) / (2 / math.pi * RF_REF * (run["u_ref"] * turn).real)
+             for run in runs]
+    g_ref_mean = float(np.mean(g_ref)) * turn
 
     cses, cser = tank_capacitance(os.path.join(folder, "tank_capacitance"), frequency)
 
-    # the tank's common-mode load, the oscillator's, beyond those capacitors: the segments move V_LSEN alone
-    admittance, miss = model.common_mode_admittance([run["vsen"] + run["vref"] for run in runs],
-                                                    [run["isen"] + run["iref"] for run in runs])
-    ycm = admittance - 1j * omega * (cses + cser) / 2
+    # the tank's common-mode load, the oscillator's, beyond those capacitors: from the tank oscillating at the two
+    # ends, where the sensor's signal is its common mode
+    loads = [model.common_mode_load(found["vsen"][1] / found["vref"][1], 2 * math.pi * f, LREF + dl * 1e-9, LREF,
+                                    RCOIL, cses, cser) for dl, (f, found) in runs_of_tank.items() if dl != 0]
+    ycm = complex(np.mean(loads))
+
+    # the clock's angle and the harmonics against the sensor coil's displacement, quadratics through the tank runs
+    lags = [runs_of_tank[dl][1]["lag"] for dl in TANK_DISPLACEMENTS]
+    _, theta1, theta2 = model.quadratic(*lags)
+    outputs = [model.harmonic_outputs(found, 2 * math.pi * f, g_sen, g_ref_mean, share_sen, share_ref, CIN, CREF,
+                                      RF, RF_REF) for f, found in (runs_of_tank[dl] for dl in TANK_DISPLACEMENTS)]
 
     params = {
         "lref": LREF, "rcoil": RCOIL, "fexc": frequency, "amp": amplitude, "cses": cses, "cser": cser,
         "ycm_re": ycm.real, "ycm_im": ycm.imag, "cin": CIN, "cref": CREF,
         "rho_re": rho_base.real, "rho_im": rho_base.imag,
         "gs_re": g_sen.real, "gs_im": g_sen.imag,
-        "gr_re": float(np.mean(g_ref)) * turn.real, "gr_im": float(np.mean(g_ref)) * turn.imag,
-        "theta": float(np.mean([run["theta"] for run in runs])),
-        "rf": RF, "rfref": RF_REF, "cf": CF, "vlim": vlim, "vdd": float(bench.setting("VDD")),
+        "gr_re": g_ref_mean.real, "gr_im": g_ref_mean.imag,
+        "theta": float(np.mean([run["theta"] for run in runs])), "theta1": theta1, "theta2": theta2,
+        "rf": RF, "rfref": RF_REF, "cf": CF, "vlim": vlim, "k2": k2, "vdd": float(bench.setting("VDD")),
     }
+    for name, index, part in (("hs", 0, None), ("hr_re", 1, "real"), ("hr_im", 1, "imag"), ("hf", 2, None)):
+        values = [getattr(out[index], part) if part else out[index] for out in outputs]
+        for power, value in enumerate(model.quadratic(*values)):
+            params[name.replace("_", f"{power}_", 1) if "_" in name else f"{name}{power}"] = value
     if scales:
         params["gs_lin"], params["gs_quad"] = model.code_polynomial(scales[8], scales[56])
     for bit, weight in zip(range(5, -1, -1), rho_weights):
         params[f"rho{bit}_re"] = weight.real
         params[f"rho{bit}_im"] = weight.imag
     notes = {"rho_bit_miss_lsb": rho_miss / abs(rho_weights[-1]), "fit_residual_mv": residual * 1e3,
-             "channel_offset_mv": offset * 1e3, "common_mode_fit_miss_ua": miss * 1e6,
+             "channel_offset_mv": offset * 1e3, "common_mode_load_spread_ms": abs(loads[0] - loads[1]) * 1e3,
              "g_ref_spread_pct": 100 * float(np.ptp(g_ref) / np.mean(g_ref))}
     return params, notes
 

@@ -1,4 +1,4 @@
-Rovant model runs: the tank's amplitude and frequency, whole front end at dL = 0 and code 32
+Rovant model runs: the tank and the clock, whole front end at one dL and code 32
 .param dl=0 lmis=0 code=32
 .include benches/frontend.inc
 
@@ -14,8 +14,8 @@ ikick lref lsen pulse(0 0.47m 300n 10p 10p 100p 1)
 .option method=gear reltol=1e-4 trtol=20 klu
 
 .control
-save v(lsen) v(lref)
+save v(lsen) v(lref) v(xdut.ph1) v(xdut.ph2)
 tran 0.1n 3.5u 2.4u 0.2n uic
-wrdata tank.txt v(lsen) v(lref)
+wrdata tank.txt v(lsen) v(lref) v(xdut.ph1) v(xdut.ph2)
 .endc
 .end

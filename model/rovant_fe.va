@@ -10,18 +10,18 @@ module rovant_fe(dl, lmis, t5, t4, t3, t2, t1, t0, vos, vor);
   output vos, vor;
   electrical dl, lmis, t5, t4, t3, t2, t1, t0, vos, vor;
 
-  // defaults: the typical corner's block runs (model_inl at tt, commit 56c939b; the tank's capacitors and
-  // common-mode load from model_check at tt); every bench that judges a corner sets its own
+  // defaults: the typical corner's block runs (model_check at tt on the circuit of commit 1e46106); every bench
+  // that judges a corner sets its own
 
   // coils and tank
   parameter real lref = 100e-9 from (0:inf);
   parameter real rcoil = 1.571 from [0:inf);
-  parameter real fexc = 5.10096e+07 from (0:inf);  // excitation at dl = lmis = 0
-  parameter real amp = 0.583655 from (0:inf);  // tank, differential peak at dl = lmis = 0
-  parameter real cses = 1.50262e-12 from [0:inf);  // LSEN to ground on chip: the netlist's capacitors
-  parameter real cser = 1.52334e-12 from [0:inf);  // LREF's, the whole array at every code
-  parameter real ycm_re = 2.23097e-3;  // the tank's common-mode load beyond cses, cser, each node: the oscillator's
-  parameter real ycm_im = -1.89825e-4;
+  parameter real fexc = 5.09711e+07 from (0:inf);  // excitation at dl = lmis = 0
+  parameter real amp = 0.572606 from (0:inf);  // tank, differential peak at dl = lmis = 0
+  parameter real cses = 1.70278e-12 from [0:inf);  // LSEN to ground on chip: the netlist's capacitors
+  parameter real cser = 1.7235e-12 from [0:inf);  // LREF's, the whole array at every code
+  parameter real ycm_re = 0.000463885;  // the tank's common-mode load beyond cses, cser, each node: the oscillator's
+  parameter real ycm_im = -0.000112364;
 
   // input capacitors; rho is C_drr(code) / C_in as the sensor channel sees it, complex
   parameter real cin = 1.0e-12 from (0:inf);
@@ -43,19 +43,39 @@ module rovant_fe(dl, lmis, t5, t4, t3, t2, t1, t0, vos, vor);
 
   // channel transfers: g_s at code 32 with a quadratic in the code, g_r; clock lag behind the
   // reference coil's current
-  parameter real gs_re = 0.795334;
-  parameter real gs_im = -0.15207;
-  parameter real gs_lin = -0.000336754;
-  parameter real gs_quad = -4.45056e-07;
-  parameter real gr_re = 0.800217;
-  parameter real gr_im = -0.153004;
-  parameter real theta = 0.082203;
+  parameter real gs_re = 0.796013;
+  parameter real gs_im = -0.152211;
+  parameter real gs_lin = -0.000331786;
+  parameter real gs_quad = -6.51508e-07;
+  parameter real gr_re = 0.800616;
+  parameter real gr_im = -0.153092;
+  parameter real theta = 0.0824771;
+  // the clock's lag against the sensor coil's displacement x = (dl + lmis) / 10 nH: theta + theta1 x + theta2 x^2
+  parameter real theta1 = -0.0149653;
+  parameter real theta2 = 0.000425789;
+
+  // the tank's harmonics 2 to 9 at each summing node, as each mixer demodulates them with the clock's own
+  // harmonics: volts at the TIA's output, quadratics in x. The sensor node's part through C_in from LSEN (hs)
+  // and from LREF through C_drr (hr, which rho(code) scales), the reference node's (hf)
+  parameter real hs0 = -0.000867092;
+  parameter real hs1 = 0.000327518;
+  parameter real hs2 = -7.42071e-05;
+  parameter real hr0_re = 0.000491747;
+  parameter real hr1_re = 0.000248779;
+  parameter real hr2_re = -0.000126138;
+  parameter real hr0_im = -0.00981379;
+  parameter real hr1_im = -0.000735728;
+  parameter real hr2_im = -4.91308e-05;
+  parameter real hf0 = -7.13371e-05;
+  parameter real hf1 = -2.74049e-05;
+  parameter real hf2 = 1.26872e-05;
 
   // transimpedance, compression, offsets, settling
   parameter real rf = 60e3 from (0:inf);
   parameter real rfref = 20e3 from (0:inf);  // the reference TIA: R_f / 3 beside three times C_ref
   parameter real cf = 2.4e-12 from (0:inf);
-  parameter real vlim = 100 from (0:inf);
+  parameter real vlim = 10.9611 from (0:inf);
+  parameter real k2 = 0.000772083;  // the TIA's even-order term, 1/V: y = vlim tanh(x / vlim) + k2 x^2
   parameter real vos_sen = 0.0;
   parameter real vos_ref = 0.0;
   parameter real vdd = 1.2 from (0:inf);
@@ -65,7 +85,7 @@ module rovant_fe(dl, lmis, t5, t4, t3, t2, t1, t0, vos, vor);
   real z0_re, z0_im, i0, den_re, den_im, mag, cm_re, cm_im, u_re, u_im;
   real rho_c_re, rho_c_im, gsc_re, gsc_im, gscale;
   real us_re, us_im, is_re, is_im, ir_re, ir_im, ck_re, ck_im, ck_mag, c0_re, c0_im;
-  real xs, xr, ys, yr;
+  real xs, xr, ys, yr, xd, lag;
 
   analog function real vcoil_re;
     input w, l, r, c;
@@ -125,14 +145,17 @@ module rovant_fe(dl, lmis, t5, t4, t3, t2, t1, t0, vos, vor);
     vr_re = -(zr_re * (i0 + u_re) - zr_im * u_im);
     vr_im = -(zr_re * u_im + zr_im * (i0 + u_re));
 
-    // clock: the phase of the comparator's input current jw C V_ref, lagging by theta
+    // clock: the phase of the comparator's input current jw C V_ref, lagging by theta and more as the tank
+    // slows with the sensor coil's inductance
+    xd = (V(dl) + V(lmis)) / 10;
+    lag = theta + theta1 * xd + theta2 * xd * xd;
     ck_re = -w * vr_im;
     ck_im = w * vr_re;
     ck_mag = sqrt(ck_re * ck_re + ck_im * ck_im);
     c0_re = ck_re / ck_mag;
     c0_im = ck_im / ck_mag;
-    ck_re = c0_re * cos(theta) + c0_im * sin(theta);
-    ck_im = c0_im * cos(theta) - c0_re * sin(theta);
+    ck_re = c0_re * cos(lag) + c0_im * sin(lag);
+    ck_im = c0_im * cos(lag) - c0_re * sin(lag);
 
     // sensor summing node: I_sen = jw C_in (V_sen + rho(code) V_ref) g_s(code)
     rho_c_re = rho_re + b5 * rho5_re + b4 * rho4_re + b3 * rho3_re + b2 * rho2_re + b1 * rho1_re + b0 * rho0_re;
@@ -153,9 +176,14 @@ module rovant_fe(dl, lmis, t5, t4, t3, t2, t1, t0, vos, vor);
     xs = -2 / `M_PI * rf * (is_re * ck_re + is_im * ck_im);
     xr = 2 / `M_PI * rfref * (ir_re * ck_re + ir_im * ck_im);
 
-    // output compression and offset
-    ys = vlim * tanh(xs / vlim) + vos_sen;
-    yr = vlim * tanh(xr / vlim) + vos_ref;
+    // the harmonics, through the sensor channel's gain at this code
+    xs = xs + gscale * (hs0 + hs1 * xd + hs2 * xd * xd
+      + rho_c_re * (hr0_re + hr1_re * xd + hr2_re * xd * xd) - rho_c_im * (hr0_im + hr1_im * xd + hr2_im * xd * xd));
+    xr = xr + hf0 + hf1 * xd + hf2 * xd * xd;
+
+    // output compression, even-order term and offset
+    ys = vlim * tanh(xs / vlim) + k2 * xs * xs + vos_sen;
+    yr = vlim * tanh(xr / vlim) + k2 * xr * xr + vos_ref;
 
     // first-order settling, tau = R_f C_f in each channel
     I(vos) <+ V(vos) - ys;

@@ -5,6 +5,7 @@ fundamental phasor P is (2/pi) R_f Re(I e^(-j arg P)); the sensor mixer's output
 negative.
 """
 
+import cmath
 import math
 import re
 
@@ -18,7 +19,7 @@ BITS = 6
 
 
 def phasor(t, v, frequency, start, stop):
-    """Peak phasor of v at frequency over [start, stop], trapezoidal on the run's own time steps.
+    """Peak phasor of v at frequency over [start, stop], on the run's own time steps.
 
     The window is cut to a whole number of periods ending at stop.
     """
@@ -33,8 +34,15 @@ def phasor(t, v, frequency, start, stop):
     inside = (t > start) & (t < stop)
     tw = np.concatenate(([start], t[inside], [stop]))
     vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
-    product = vw * np.exp(-2j * math.pi * frequency * tw)
-    return complex(2.0 * np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(tw)) / (stop - start))
+    # v is taken as linear between the run's points and each piece integrated exactly: a trapezoid on the uneven
+    # steps leaks the fundamental into the small harmonics
+    w = 2 * math.pi * frequency
+    width = np.diff(tw)
+    slope = np.diff(vw) / width
+    e0 = np.exp(-1j * w * tw[:-1])
+    e1 = np.exp(-1j * w * tw[1:])
+    pieces = vw[:-1] * (e1 - e0) / (-1j * w) + slope * (width * e1 / (-1j * w) + (e1 - e0) / (w * w))
+    return complex(2.0 * np.sum(pieces) / (stop - start))
 
 
 def rho_bits(rho):
@@ -59,26 +67,33 @@ def demodulated(current, clock):
     return 2.0 / math.pi * (current * np.conj(clock) / abs(clock)).real
 
 
-def expand(y, vlim):
-    """x from y = V_lim tanh(x / V_lim); an output at or past V_lim is an error."""
-    if abs(y) >= vlim:
-        raise MeasurementError(f"output {y:g} V at or past V_lim {vlim:g} V")
-    return vlim * math.atanh(y / vlim)
+def expand(y, vlim, k2=0.0):
+    """x from y = V_lim tanh(x / V_lim) + k2 x^2; an output at or past V_lim is an error."""
+    x = y
+    for _ in range(50):
+        inner = y - k2 * x * x
+        if abs(inner) >= vlim:
+            raise MeasurementError(f"output {y:g} V at or past V_lim {vlim:g} V")
+        x, last = vlim * math.atanh(inner / vlim), x
+        if abs(x - last) <= 1e-15 + 1e-12 * abs(x):
+            return x
+    raise MeasurementError(f"output {y:g} V: no input found with V_lim {vlim:g} V and k2 {k2:g} /V")
 
 
 VLIM_LINEAR = 100.0
 
 
 def fit_sensor(runs, rf):
-    """Complex g_s, V_lim and the channel's own offset from runs at one code.
+    """Complex g_s, V_lim, the channel's own offset and its even-order term k2 from runs at one code.
 
     runs: list of (U, y), U = jw C_in (V_sen + rho V_ref) in A (peak phasor), y the output mean in V, with the
-    clock phase already taken out of U (U e^(-j arg P)). Needs at least four runs, two of them in quadrature.
-    The model is y = V_lim tanh(x / V_lim) + V_os with x = -(2/pi) R_f Re(U g); the fit takes tanh to its cubic
-    term. A fit that shows no compression or an expansion gives V_lim = VLIM_LINEAR.
+    clock phase already taken out of U (U e^(-j arg P)). Needs at least five runs, two of them in quadrature and
+    the in-phase ones at both signs. The model is y = V_lim tanh(x / V_lim) + k2 x^2 + V_os with
+    x = -(2/pi) R_f Re(U g); the fit takes tanh to its cubic term. A fit that shows no compression or an
+    expansion gives V_lim = VLIM_LINEAR. Returns (g, V_lim, V_os, k2, worst residual).
     """
-    if len(runs) < 4:
-        raise MeasurementError(f"{len(runs)} sensor runs: the fit needs four")
+    if len(runs) < 5:
+        raise MeasurementError(f"{len(runs)} sensor runs: the fit needs five")
     u = np.array([run[0] for run in runs], complex)
     y = np.array([run[1] for run in runs], float)
     if not (np.all(np.isfinite(u)) and np.all(np.isfinite(y))):
@@ -88,48 +103,173 @@ def fit_sensor(runs, rf):
     def residual(p):
         g = complex(p[0], p[1])
         x = scale * (u * g).real
-        return x - p[3] * x ** 3 / 3.0 + p[2] - y
+        return x - p[3] * x ** 3 / 3.0 + p[4] * x ** 2 + p[2] - y
 
-    # linear start, then Gauss-Newton on (Re g, Im g, V_os, 1/V_lim^2)
+    # linear start, then Gauss-Newton on (Re g, Im g, V_os, 1/V_lim^2, k2)
     columns = np.column_stack([scale * u.real, -scale * u.imag, np.ones(len(runs))])
     if np.linalg.matrix_rank(columns / np.maximum(np.abs(columns).max(axis=0), 1e-300)) < 3:
         raise MeasurementError("the sensor runs do not span both phases of g_s")
     start, *_ = np.linalg.lstsq(columns, y, rcond=None)
-    p = np.array([start[0], start[1], start[2], 0.0])
+    p = np.array([start[0], start[1], start[2], 0.0, 0.0])
     for _ in range(50):
         r = residual(p)
-        jacobian = np.empty((len(runs), 4))
-        for k in range(4):
-            step = np.zeros(4)
+        jacobian = np.empty((len(runs), 5))
+        for k in range(5):
+            step = np.zeros(5)
             step[k] = 1e-6 * max(abs(p[k]), 1e-3)
             jacobian[:, k] = (residual(p + step) - r) / step[k]
+        if np.linalg.matrix_rank(jacobian / np.maximum(np.abs(jacobian).max(axis=0), 1e-300)) < 5:
+            raise MeasurementError("the sensor runs can't separate the even-order term from compression and offset")
         delta, *_ = np.linalg.lstsq(jacobian, -r, rcond=None)
         p = p + delta
         if np.all(np.abs(delta) <= 1e-12 + 1e-9 * np.abs(p)):
             break
     vlim = 1.0 / math.sqrt(p[3]) if p[3] > 1.0 / VLIM_LINEAR ** 2 else VLIM_LINEAR
-    return complex(p[0], p[1]), vlim, float(p[2]), float(np.max(np.abs(residual(p))))
+    return complex(p[0], p[1]), vlim, float(p[2]), float(p[4]), float(np.max(np.abs(residual(p))))
 
 
-def common_mode_admittance(voltages, currents):
-    """Y in I_sen + I_ref = Y (V_sen + V_ref) + c, a complex least-squares line over the segments; (Y, worst miss)."""
-    v = np.asarray(voltages, complex)
-    i = np.asarray(currents, complex)
-    if v.shape != i.shape or len(v) < 3 or not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
-        raise MeasurementError(f"the common-mode fit needs three or more matching finite points, got {v.shape}")
-    if np.ptp(np.abs(v)) < 1e-3 * np.max(np.abs(v)):
-        raise MeasurementError("the segments do not move the tank's common mode")
-    columns = np.column_stack([v, np.ones(len(v))])
-    solution, *_ = np.linalg.lstsq(columns, i, rcond=None)
-    return complex(solution[0]), float(np.max(np.abs(columns @ solution - i)))
+def square_phasor(t, v, frequency, start, stop, harmonic=1):
+    """Peak phasor at harmonic x frequency of the clock sign(v), over a whole number of periods ending at stop.
+
+    The clock is taken as +-1 between v's zero crossings, each placed by linear interpolation, so that its edges
+    fall where the run put them and not on the time steps.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    periods = math.floor((stop - start) * frequency + 1e-9)
+    if periods < 1:
+        raise MeasurementError(f"window {start:g}..{stop:g} s holds no whole period at {frequency:g} Hz")
+    start = stop - periods / frequency
+    if not (t[0] <= start and stop <= t[-1]):
+        raise MeasurementError(f"window {start:g}..{stop:g} s lies outside the run {t[0]:g}..{t[-1]:g} s")
+    inside = (t > start) & (t < stop)
+    tw = np.concatenate(([start], t[inside], [stop]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    sign = np.where(vw >= 0, 1.0, -1.0)
+    flips = np.nonzero(sign[1:] != sign[:-1])[0]
+    if len(flips) < 2 * periods:
+        raise MeasurementError(f"{len(flips)} clock edges in {periods} periods")
+    edges = tw[flips] - vw[flips] * (tw[flips + 1] - tw[flips]) / (vw[flips + 1] - vw[flips])
+    bounds = np.concatenate(([start], edges, [stop]))
+    levels = np.concatenate(([sign[0]], sign[flips + 1]))
+    w = 2 * math.pi * frequency * harmonic
+    pieces = levels * (np.exp(-1j * w * bounds[1:]) - np.exp(-1j * w * bounds[:-1])) / (-1j * w)
+    return complex(2.0 * np.sum(pieces) / (stop - start))
 
 
-def code_scale(u, y, g32, vlim, offset, rf):
+def tank_harmonics(t, vsen, vref, clock, frequency, start, stop, harmonics=9):
+    """Coil node and clock phasors at harmonics 1..harmonics, each h-th referred to h times V_LREF's phase.
+
+    clock: PH1 - PH2, whose sign is the mixers' switching. Returns {"vsen": [...], "vref": [...], "clock": [...],
+    "lag": the clock's fundamental lag behind j V_LREF in rad}, lists indexed by harmonic (index 0 unused).
+    """
+    # whole periods of the fundamental, so that it leaks into no harmonic's phasor
+    periods = math.floor((stop - start) * frequency + 1e-9)
+    if periods < 1:
+        raise MeasurementError(f"window {start:g}..{stop:g} s holds no whole period at {frequency:g} Hz")
+    start = stop - periods / frequency
+    turn = phasor(t, vref, frequency, start, stop)
+    if abs(turn) == 0:
+        raise MeasurementError("the reference coil node does not swing")
+    turn /= abs(turn)
+    found = {"vsen": [0j], "vref": [0j], "clock": [0j]}
+    for h in range(1, harmonics + 1):
+        found["vsen"].append(phasor(t, vsen, h * frequency, start, stop) / turn ** h)
+        found["vref"].append(phasor(t, vref, h * frequency, start, stop) / turn ** h)
+        found["clock"].append(square_phasor(t, clock, frequency, start, stop, h) / turn ** h)
+    found["lag"] = -cmath.phase(found["clock"][1] / (1j * found["vref"][1]))
+    return found
+
+
+def coil(w, inductance, resistance, capacitance):
+    """A coil with its series resistance, and the node's capacitance to ground beside it: Z / (1 + jwCZ)."""
+    z = resistance + 1j * w * inductance
+    return z / (1 + 1j * w * capacitance * z)
+
+
+def common_mode_load(ratio, w, lsen, lref, rcoil, cses, cser):
+    """The tank's common-mode admittance y that gives V_LSEN / V_LREF = ratio in the model's tank.
+
+    The model's tank: V_sen = P_s (i0 - y V_cm), V_ref = -P_r (i0 + y V_cm), V_cm = (V_sen + V_ref) / 2. With
+    q = -ratio P_r / P_s and u = y V_cm / i0 = (1 - q) / (1 + q), y = 2u / (P_s - P_r - u (P_s + P_r)).
+    """
+    ps = coil(w, lsen, rcoil, cses)
+    pr = coil(w, lref, rcoil, cser)
+    q = -ratio * pr / ps
+    if q == -1:
+        raise MeasurementError(f"V_LSEN / V_LREF = {ratio}: the coils swing in phase")
+    u = (1 - q) / (1 + q)
+    den = ps - pr - u * (ps + pr)
+    if abs(den) < 1e-12 * abs(ps):
+        raise MeasurementError("equal coils give no common mode to fit the load on")
+    return complex(2 * u / den)
+
+
+def quadratic(low, centre, high):
+    """(c0, c1, c2) of c0 + c1 x + c2 x^2 through the values at x = -1, 0 and +1."""
+    values = (low, centre, high)
+    if not all(np.isfinite(value) for value in values):
+        raise MeasurementError(f"a value that is not finite among {values}")
+    return centre, (high - low) / 2, (high + low) / 2 - centre
+
+
+def harmonic_outputs(tank, w, gs, gr, share_sen, share_ref, cin, cref, rf, rfref, harmonics=range(2, 10)):
+    """Each TIA's output in V from the tank's harmonics 2..9, as its mixer demodulates them.
+
+    tank: one run's tank_harmonics. A harmonic current I_h at a summing node, switched by the clock whose h-th
+    phasor is S_h (the square wave's fundamental scaled to 4/pi), gives the mean (1/2) Re(I_h conj(S_h)).
+    Sensor node: jhw C_in (V_sen,h + rho V_ref,h) g_s k_s,h; reference node: jhw C_ref V_ref,h g_r k_r,h, where
+    k_h is each channel's share at the harmonic against its share at f_exc. Returns (sensor part through LSEN,
+    sensor part through LREF before rho, complex so that rho multiplies it, reference) in V.
+    """
+    clock1 = abs(tank["clock"][1])
+    if clock1 == 0:
+        raise MeasurementError("the clock has no fundamental")
+    through_sen, through_ref, reference = 0.0, 0j, 0.0
+    for h in harmonics:
+        s = 4 / math.pi * tank["clock"][h] / clock1
+        jw = 1j * h * w
+        through_sen += -rf * 0.5 * (jw * cin * tank["vsen"][h] * gs * share_sen[h] * s.conjugate()).real
+        through_ref += -rf * 0.5 * jw * cin * tank["vref"][h] * gs * share_sen[h] * s.conjugate()
+        reference += rfref * 0.5 * (jw * cref * tank["vref"][h] * gr * share_ref[h] * s.conjugate()).real
+    return through_sen, complex(through_ref), reference
+
+
+_SHARE = re.compile(r"^share\s+(\d+)((?:\s+\S+){8})\s*$")
+
+
+def share_table(log, harmonics=9):
+    """Each channel's share at harmonics 1..harmonics against its share at f_exc, from the share run's lines.
+
+    A line 'share H' gives V_S of the sensor and of the reference summing node with both switches open and with
+    the mixer held (re, im of each); the share is 1 - V_S,held / V_S,open. Returns ({h: k_s,h}, {h: k_r,h}).
+    """
+    rows = {}
+    for line in log.splitlines():
+        match = _SHARE.match(line)
+        if match:
+            try:
+                values = [float(field) for field in match.group(2).split()]
+            except ValueError:
+                raise MeasurementError(f"garbled share line: {line.strip()}") from None
+            rows[int(match.group(1))] = values
+    if sorted(rows) != list(range(1, harmonics + 1)):
+        raise MeasurementError(f"the share run gave harmonics {sorted(rows)}, not 1..{harmonics}")
+    shares = {}
+    for h, (so_re, so_im, sh_re, sh_im, ro_re, ro_im, rh_re, rh_im) in rows.items():
+        sopen, ropen = complex(so_re, so_im), complex(ro_re, ro_im)
+        if sopen == 0 or ropen == 0:
+            raise MeasurementError(f"a summing node does not move at harmonic {h} with the mixer open")
+        shares[h] = (1 - complex(sh_re, sh_im) / sopen, 1 - complex(rh_re, rh_im) / ropen)
+    return ({h: shares[h][0] / shares[1][0] for h in shares}, {h: shares[h][1] / shares[1][1] for h in shares})
+
+
+def code_scale(u, y, g32, vlim, offset, rf, k2=0.0):
     """|g_s(code)| / |g_s(32)| from one in-phase run at another code."""
     x32 = -2.0 / math.pi * rf * (u * g32).real
     if abs(x32) < 1e-3:
         raise MeasurementError(f"the run at this code gives {x32 * 1e3:.3f} mV: no signal to scale")
-    return expand(y - offset, vlim) / x32
+    return expand(y - offset, vlim, k2) / x32
 
 
 def code_polynomial(scale_low, scale_high, low=8, high=56, centre=32):

@@ -1,3 +1,4 @@
+import cmath
 import math
 
 import numpy as np
@@ -66,33 +67,58 @@ def test_demodulated_sign_and_quadrature():
         model.demodulated(current, 0)
 
 
-def synthetic_runs(g, vlim, offset, rf=60e3):
-    drives = [0.1, -0.1, 0.05, 0.1j, -0.05j]
+def synthetic_runs(g, vlim, offset, rf=60e3, k2=0.0):
+    # U = jw C V: an imaginary drive is in phase with the demodulation, a real one in quadrature
+    drives = [0.1j, -0.1j, 0.05j, -0.05j, 0.1, -0.05]
     runs = []
     for d in drives:
         u = 1j * W * 1e-12 * 0.3 * d
         x = -2 / math.pi * rf * (u * g).real
-        runs.append((u, vlim * math.tanh(x / vlim) + offset))
+        runs.append((u, vlim * math.tanh(x / vlim) + k2 * x * x + offset))
     return runs
 
 
 def test_fit_sensor_recovers_gain_compression_and_offset():
     g = 1.02 * np.exp(-0.05j)
-    fitted, vlim, offset, residual = model.fit_sensor(synthetic_runs(g, 1.5, 2e-3), 60e3)
+    fitted, vlim, offset, k2, residual = model.fit_sensor(synthetic_runs(g, 1.5, 2e-3), 60e3)
     assert fitted.real == pytest.approx(g.real, rel=2e-3)
     assert fitted.imag == pytest.approx(g.imag, rel=2e-2)
     assert vlim == pytest.approx(1.5, rel=0.05)
     assert offset == pytest.approx(2e-3, abs=2e-5)
+    assert k2 == pytest.approx(0.0, abs=1e-4)
+
+
+def test_fit_sensor_recovers_the_even_order_term_of_either_sign():
+    for k2 in (-4e-3, 4e-3):
+        g, vlim, offset, fitted, _ = model.fit_sensor(synthetic_runs(0.8, 8.0, 1e-3, k2=k2), 60e3)
+        assert fitted == pytest.approx(k2, rel=0.02)
+        assert offset == pytest.approx(1e-3, abs=1e-6)
+        assert g.real == pytest.approx(0.8, rel=1e-4)
 
 
 def test_fit_sensor_linear_gives_no_compression():
-    _, vlim, _, _ = model.fit_sensor(synthetic_runs(1.0, 1e6, 0.0), 60e3)
+    _, vlim, _, _, _ = model.fit_sensor(synthetic_runs(1.0, 1e6, 0.0), 60e3)
     assert vlim == model.VLIM_LINEAR
 
 
-def test_fit_sensor_needs_four_runs():
+def test_fit_sensor_needs_five_runs():
     with pytest.raises(MeasurementError):
-        model.fit_sensor(synthetic_runs(1.0, 2.0, 0.0)[:3], 60e3)
+        model.fit_sensor(synthetic_runs(1.0, 2.0, 0.0)[:4], 60e3)
+
+
+def test_fit_sensor_needs_both_signs_to_see_the_even_order_term():
+    runs = [run for run in synthetic_runs(1.0, 2.0, 0.0) if run[0].real > 0 or run[0].imag > 0]
+    runs.append((runs[0][0] * 0.7, runs[0][1] * 0.7))
+    with pytest.raises(MeasurementError):
+        model.fit_sensor(runs, 60e3)
+
+
+def test_expand_inverts_the_even_order_term():
+    x = 0.23
+    for k2 in (-4e-3, 4e-3):
+        y = 5.0 * math.tanh(x / 5.0) + k2 * x * x
+        assert model.expand(y, 5.0, k2) == pytest.approx(x, rel=1e-12)
+        assert model.expand(-y + 2 * k2 * x * x, 5.0, k2) == pytest.approx(-x, rel=1e-12)
 
 
 def test_code_polynomial_both_orders():
@@ -180,16 +206,110 @@ def test_defaults_read_from_the_source(tmp_path):
         model.defaults(str(tmp_path / "missing.va"))
 
 
-def test_common_mode_admittance_of_a_known_load():
-    y = 2.2e-3 + 1j * W * 0.9e-12
-    v = np.array([0.01, 0.03, 0.015j, -0.03, 0.047], complex)
-    fitted, miss = model.common_mode_admittance(v, y * v + 3e-6)
-    assert fitted == pytest.approx(y)
-    assert miss < 1e-12
+def model_tank(y, w, lsen, lref, rcoil=1.571, cses=1.5e-12, cser=1.52e-12, i0=1e-3):
+    # the model's tank equations, solved for one common-mode load
+    ps = model.coil(w, lsen, rcoil, cses)
+    pr = model.coil(w, lref, rcoil, cser)
+    cm = i0 * (ps - pr) / (2 + y * (ps + pr))
+    return ps * (i0 - y * cm), -pr * (i0 + y * cm)
+
+
+def test_coil_with_its_node_capacitance():
+    z = model.coil(W, 100e-9, 1.571, 0.0)
+    assert z == pytest.approx(1.571 + 1j * W * 100e-9)
+    resonant = 1 / (W * W * 100e-9)
+    assert abs(model.coil(W, 100e-9, 0.01, resonant)) == pytest.approx((W * 100e-9) ** 2 / 0.01, rel=1e-3)
+
+
+def test_common_mode_load_recovers_the_load_at_either_end():
+    y = 1.8e-3 - 2.5e-4j
+    for lsen in (90e-9, 110e-9):
+        vsen, vref = model_tank(y, W, lsen, 100e-9)
+        assert model.common_mode_load(vsen / vref, W, lsen, 100e-9, 1.571, 1.5e-12, 1.52e-12) == pytest.approx(y)
+    vsen, vref = model_tank(0.0, W, 110e-9, 100e-9)
+    assert model.common_mode_load(vsen / vref, W, 110e-9, 100e-9, 1.571, 1.5e-12, 1.52e-12) == pytest.approx(0, abs=1e-12)
+
+
+def test_common_mode_load_refuses_equal_coils():
+    vsen, vref = model_tank(1e-3, W, 100e-9, 100e-9, cses=1.52e-12)
     with pytest.raises(MeasurementError):
-        model.common_mode_admittance(v[:2], y * v[:2])
+        model.common_mode_load(vsen / vref, W, 100e-9, 100e-9, 1.571, 1.52e-12, 1.52e-12)
+
+
+def test_quadratic_through_three_points():
+    assert model.quadratic(1.0 - 2.0 + 0.5, 1.0, 1.0 + 2.0 + 0.5) == pytest.approx((1.0, 2.0, 0.5))
+    assert model.quadratic(3.0, 1.0, -1.0) == pytest.approx((1.0, -2.0, 0.0))
     with pytest.raises(MeasurementError):
-        model.common_mode_admittance(np.full(4, 0.02), np.full(4, 1e-5))
+        model.quadratic(1.0, float("nan"), 2.0)
+
+
+def test_square_phasor_places_the_edges_and_the_harmonics():
+    t = np.sort(np.concatenate([np.linspace(0, 1e-6, 3001), np.random.default_rng(1).uniform(0, 1e-6, 2000)]))
+    v = np.cos(W * t + 0.3)
+    for h in (1, 3, 5):
+        p = model.square_phasor(t, v, F, 0.2e-6, 1e-6, h)
+        assert abs(p) == pytest.approx(4 / math.pi / h, rel=1e-6)
+        expected = 0.3 * h + (math.pi if h % 4 == 3 else 0.0)
+        assert cmath.exp(1j * (cmath.phase(p) - expected)) == pytest.approx(1, abs=1e-4)
+    assert abs(model.square_phasor(t, v, F, 0.2e-6, 1e-6, 2)) < 1e-5
+    # a longer high half gives even harmonics
+    assert abs(model.square_phasor(t, v + 0.05, F, 0.2e-6, 1e-6, 2)) > 1e-2
+
+
+def test_square_phasor_refuses_a_clock_that_stops():
+    t = np.linspace(0, 1e-6, 2001)
+    v = np.where(t < 0.5e-6, np.cos(W * t), 1.0)
+    with pytest.raises(MeasurementError):
+        model.square_phasor(t, v, F, 0.2e-6, 1e-6)
+
+
+def test_tank_harmonics_refer_to_the_reference_coil_and_read_the_lag():
+    t = np.sort(np.concatenate([np.linspace(0, 1e-6, 20001), np.random.default_rng(2).uniform(0, 1e-6, 3000)]))
+    phase = 0.4
+    vref = 0.45 - 0.3 * np.sin(W * t + phase) + 0.002 * np.sin(3 * (W * t + phase))
+    vsen = 0.45 + 0.33 * np.sin(W * t + phase) + 0.001 * np.cos(3 * (W * t + phase))
+    lag = 0.05
+    # the comparator switches on the current jw C V_LREF, here lagging it by lag
+    clock = -np.cos(W * t + phase - lag)
+    found = model.tank_harmonics(t, vsen, vref, clock, F, 0.2e-6, 1e-6, harmonics=3)
+    assert found["vref"][1] == pytest.approx(0.3, rel=1e-3)
+    assert found["vsen"][1] == pytest.approx(-0.33, rel=1e-3)
+    assert found["vref"][3] == pytest.approx(0.002, abs=2e-5)
+    assert abs(found["vsen"][3]) == pytest.approx(0.001, rel=2e-2)
+    assert found["lag"] == pytest.approx(lag, abs=1e-3)
+
+
+def test_harmonic_outputs_of_one_third_harmonic():
+    # the sensor node gets a third harmonic through C_in from LSEN alone, in phase with the clock's third
+    clock = [0j, 1.0, 0j, -1 / 3, 0j, 1 / 5, 0j, -1 / 7, 0j, 1 / 9]
+    tank = {"clock": [c * 4 / math.pi for c in clock], "vsen": [0j] * 10, "vref": [0j] * 10}
+    tank["vsen"][3] = -1j * 1e-3
+    ones = {h: 1.0 for h in range(1, 10)}
+    sen, through_ref, ref = model.harmonic_outputs(tank, W, 1.0, 1.0, ones, ones, 1e-12, 0.3e-12, 60e3, 20e3)
+    expected = -60e3 * 0.5 * (3 * W * 1e-12 * 1e-3 * (-4 / (3 * math.pi)))
+    assert sen == pytest.approx(expected, rel=1e-9)
+    assert through_ref == 0 and ref == 0
+    # a share of a half at the third halves it; the sign follows the clock's harmonic
+    half = {**ones, 3: 0.5}
+    assert model.harmonic_outputs(tank, W, 1.0, 1.0, half, ones, 1e-12, 0.3e-12, 60e3, 20e3)[0] == pytest.approx(expected / 2)
+    tank["clock"][3] *= -1
+    assert model.harmonic_outputs(tank, W, 1.0, 1.0, ones, ones, 1e-12, 0.3e-12, 60e3, 20e3)[0] == pytest.approx(-expected)
+
+
+def test_share_table_in_harmonic_order_and_refuses_a_gap():
+    lines = []
+    for h in range(9, 0, -1):
+        # open V_S of 0.2 and 0.1, held V_S of 0.2 (1 - s_h) and 0.1 (1 - r_h) with s_h = 0.8 / h, r_h = 0.7 / h
+        s, r = 0.8 / h, 0.7 / h
+        lines.append(f"share {h} 0.2 0 {0.2 * (1 - s)} 0 0.1 0 {0.1 * (1 - r)} 0")
+    sen, ref = model.share_table("\n".join(lines))
+    assert sen[1] == pytest.approx(1.0)
+    assert sen[3] == pytest.approx(1 / 3)
+    assert ref[5] == pytest.approx(1 / 5)
+    with pytest.raises(MeasurementError):
+        model.share_table("\n".join(lines[1:]))
+    with pytest.raises(MeasurementError):
+        model.share_table("\n".join(lines[:-1] + ["share 1 0.2 0 0.x 0 0.1 0 0.03 0"]))
 
 
 def test_fit_sensor_needs_a_quadrature_run():
