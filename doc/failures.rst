@@ -862,12 +862,61 @@ the model's tank is taken from block runs.
    -0.59 pF beyond the capacitors at tt, 2.67 mS at fast_hot, 1.87 mS at slow_cold, fit within 2 to 8 uA). The
    model solves both coil voltages with it. It reads -0.65% (slow_cold), -1.47% (tt) and -1.36% (fast_hot), and
    an INL of 0.07, 0.07 and 0.20% FS (model_check at each corner; the INL from the same parameters swept in 41
-   points). This is the model that stands.
+   points). This model stood until the transistors were found to bow at fast_hot, where it could not follow
+   them (see "Linearity at fast_hot").
 
-The transistors' own record (``make transfer``, doc/transfer.csv) shows a curvature at fast_hot that the model
-does not reproduce: D_out is -1.0017, -0.4985, +0.0028, +0.5009 and +0.9960 at -10, -5, 0, +5 and +10 nH, 0.57%
-FS from the end-point line at dL = 0, against 0.09% at tt and 0.10% at slow_cold. The linearity row is the
-model's, and it is met; the transistor record is stated beside it in the datasheet.
+The transistors' own record then (``make transfer`` at commit bbff26e) showed a curvature at fast_hot that the
+model did not reproduce: D_out was -1.0017, -0.4985, +0.0028, +0.5009 and +0.9960 at -10, -5, 0, +5 and +10 nH,
+0.57% FS from the end-point line at dL = 0, against 0.09% at tt and 0.10% at slow_cold.
+
+Linearity at fast_hot
+---------------------
+
+The transistors' D_out bowed 0.54% FS at fast_hot against the linearity limit of 0.3% (inl bench, commit 076b516:
+-1.0022, +0.0040 and +0.9994 at -10, 0 and +10 nH), while the model, which judged the locked row, read 0.19%. The
+same deck by hand read +0.035% at tt and -0.141% at slow_cold (signed here and below: the centre above the line
+through the ends is positive).
+
+Where the bow came from. The three runs were repeated for 3 us at fast_hot with the coil nodes, the clock and the
+current into each mixer switch saved, and the ratio formed at each stage. Coil voltages through ideal capacitors
+into ideal virtual grounds, demodulated with the circuit's own clock, bowed +0.43% FS (their fundamentals alone
+-0.06%); the currents that entered the mixers +0.46%; D_out +0.54%. The tank's odd harmonics at the sensor summing
+node carried it. A run with the tank amplitude held over dL (the tail device scaled by hand in each run, 1.0516 at
+-10 nH and 0.959 at +10 nH) bowed +0.10% FS in D_out: not the harmonics but their growth with the swing made the
+bow. At fast_hot the oscillator's PMOS loads (200 um) kept 0.12 V at the peak of LSEN (1.32 V against 1.20 V) and
+their current swung from 0.32 to 0.43 mA over a period. Each load left saturation at its own node's peak, and the
+current it lost there was an odd harmonic of that node alone that grew with that node's swing: the odd harmonics of
+V_LSEN + V_LREF at +10 nH were 0.13, 0.15 and 0.07% of V_LREF (3rd, 5th and 7th), against 0.05, 0.08 and 0.04% at
+-10 nH.
+
+Attempts, each three runs at fast_hot:
+
+1. A four times longer R_B in the comparator, whose coupling into its gain stage is a high-pass near 18 MHz, so
+   that the clock's angle follows f_exc less: its change over the range fell from 1.55 to 1.28 degrees, but the
+   angle itself moved by 14 degrees and the ideal-capacitor ratio bowed -0.25% FS. Taken back.
+2. The PMOS loads at 100 um, so that V_SG rises and the tank's common mode falls from 0.88 to 0.81 V: the loads
+   keep 0.20 V at the peak, their current swings 0.35 to 0.41 mA, and the odd harmonics of V_LSEN + V_LREF at
+   +10 nH are 0.02, 0.05 and 0.03%. D_out bows +0.154% FS at fast_hot, +0.024% at tt and -0.045% at slow_cold (the
+   dout deck by hand at each corner). Kept. At slow_cold the common mode falls from 0.52 to 0.47 V, the tail sits
+   deeper in triode and the amplitude falls from 0.555 to 0.529 V; start-up at slow_cold and 85 C takes 1.41 us
+   instead of 1.19 (startup bench).
+
+The model then needed the mechanism itself, so that its row would read such a bow. Its channel runs drive the coil
+nodes with pure sines, and its tank's common-mode load came from those runs, where the oscillator does not set the
+swing. It now takes the tank from three short runs of the whole front end at -10, 0 and +10 nH: the common-mode
+load of the oscillating tank, the clock's lag against the displacement, and harmonics 2 to 9 of both coil nodes and
+of the clock, turned into each summing node's current through its capacitors and each channel's share at the
+harmonic (a held-phase AC run), and demodulated with the clock's own harmonics. Two first cuts missed: the
+harmonics carried at the share of f_exc read +0.30% FS at fast_hot against the transistors' +0.15% (a Python
+copy of the model on the same runs; the channel passes 84% of its share at the 3rd harmonic and 70% at the 9th,
+later in phase), and the harmonic phasors taken by a trapezoid on the runs' uneven steps read 1.35%, since the
+fundamental leaked into the small harmonics (rovant.model.phasor now integrates the runs' piecewise-linear
+waveforms exactly). The model reads -0.055 (tt), -0.088 (slow_cold) and +0.094% FS (fast_hot) against the
+transistors' +0.024, -0.045 and +0.154, and with the 200 um loads at fast_hot 0.47% against 0.54%. The channel
+run's added segment (-0.05 of the coil amplitude) separates an even-order term of the TIA, which reads 0.8e-3 /V
+at tt. The transistors still bow 0.04 to 0.08% FS more than the model at every corner. From the currents that
+enter the mixers (3 us runs) to D_out (10 us runs) the transistors add +0.03 to +0.08% FS; the model does not
+carry that part, and its cause was not found.
 
 A list of negative numbers in ngspice
 -------------------------------------

@@ -320,14 +320,28 @@ def plot_transfer(path, douts, sweeps, label):
     finish(plt, fig, path, f"D_out against dL. {sources(items)}", label)
 
 
-def plot_inl(path, sweeps, label):
+def plot_inl(path, sweeps, douts, label):
     plt, fig, axis = figure()
-    span = max([INL_LIMIT] + [sweep["inl_pct"] for sweep in sweeps]) * 1.3
+    deviations = []
+    for corner in corners_of(douts):
+        points = sorted((row for row in douts if row["corner"] == corner and row["sample"] == 0),
+                        key=lambda row: row["dl_nh"])
+        if len(points) < 3:
+            raise MeasurementError(f"{len(points)} transistor runs at {corner}: the end-point line needs three")
+        dl = np.array([row["dl_nh"] for row in points])
+        dout = np.array([row["dout"] for row in points])
+        line = dout[0] + (dout[-1] - dout[0]) * (dl - dl[0]) / (dl[-1] - dl[0])
+        deviations.append((corner, dl, 100 * (dout - line)))
+    span = max([INL_LIMIT] + [sweep["inl_pct"] for sweep in sweeps]
+               + [float(np.max(np.abs(d))) for _, _, d in deviations]) * 1.3
     for sweep in sorted(sweeps, key=lambda s: corner_key(s["corner"])):
         dl, dout = sweep["dl_nh"], sweep["dout"]
         line = dout[0] + (dout[-1] - dout[0]) * (dl - dl[0]) / (dl[-1] - dl[0])
         axis.plot(dl, 100 * (dout - line), color=colour(sweep["corner"]), linewidth=1,
-                  label=f"{sweep['corner']}: INL {sweep['inl_pct']:.3f} %FS")
+                  label=f"model, {sweep['corner']}: INL {sweep['inl_pct']:.3f} %FS")
+    for corner, dl, deviation in deviations:
+        axis.plot(dl, deviation, "o", color=colour(corner), markersize=4,
+                  label=f"transistors, {corner}: {float(np.max(np.abs(deviation))):.3f} %FS")
     axis.set_xlim(-10.5, 10.5)
     axis.set_ylim(-span, span)
     limits(axis, -INL_LIMIT, INL_LIMIT, "linearity limit")
@@ -336,7 +350,9 @@ def plot_inl(path, sweeps, label):
     axis.legend(fontsize=7, loc="lower right")
     axis.grid(alpha=0.3)
     items = [("model_inl", row["folder"], "model, the corner's block parameters") for row in sweeps]
-    finish(plt, fig, path, f"INL of the model over {SWEEP_POINTS} points of dL. {sources(items)}", label)
+    items += [("dout", row["folder"], row["view"]) for row in douts]
+    finish(plt, fig, path, f"INL of the model over {SWEEP_POINTS} points of dL and of the transistors. "
+           f"{sources(items)}", label)
 
 
 def plot_noise(path, rows, label):
@@ -432,7 +448,8 @@ def plot_offset(path, rows, label):
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from signoff run folders.")
     parser.add_argument("--out", required=True, help="folder for the PNG files")
-    parser.add_argument("--dout", nargs="+", default=[], metavar="FOLDER", help="dout runs: transfer.png")
+    parser.add_argument("--dout", nargs="+", default=[], metavar="FOLDER",
+                        help="dout runs: transfer.png, and the transistors' points in inl.png")
     parser.add_argument("--model", nargs="+", default=[], metavar="FOLDER",
                         help="model_inl runs: inl.png, and the model's line in transfer.png")
     parser.add_argument("--noise", nargs="+", default=[], metavar="FOLDER", help="noise runs: noise.png")
@@ -454,7 +471,7 @@ def main():
     if douts:
         plot_transfer(os.path.join(args.out, "transfer.png"), douts, sweeps, args.label)
     if sweeps:
-        plot_inl(os.path.join(args.out, "inl.png"), sweeps, args.label)
+        plot_inl(os.path.join(args.out, "inl.png"), sweeps, douts, args.label)
     if noises:
         plot_noise(os.path.join(args.out, "noise.png"), noises, args.label)
     if starts:

@@ -113,15 +113,27 @@ merged into 66 devices (`make extract`).
 `model/rovant_fe.va` (Verilog-A, compiled by OpenVAF with `make model`) gives Vo,sen and Vo,ref from dL, the coil
 mismatch and the trim bits, with signed phasors for both coils, each coil's node capacitance and the tank's
 common-mode load, C_drr(code)/C_in as a complex sum of bit weights, complex channel transfers g_s(code) and g_r,
-demodulation at the clock's angle, compression V_lim tanh(x/V_lim), an offset and first-order settling. Its
-benches take every parameter from block runs at their own corner: a short run of the whole front end for the
-tank's amplitude and frequency; an AC run of the drawn channel over the 64 codes for C_drr(code); the netlist's
-capacitors on each tank node in an AC run; and one run of the front end on driven coil nodes, with its own
-comparator switching the mixers, in six segments (codes 8, 32 and 56; half and full scale of both signs; a
-quadrature step) for g_s, g_r, the clock angle, V_lim and the common-mode load. `model_inl` sweeps the model over
--10..+10 nH in 41 points; `model_check` takes V_os from a transistor run at dL = 0 and code 32 and compares the
-model with a second transistor run at +5 nH. The model took three attempts to agree with the transistors within
-2% at every corner (design failures, "Model against the transistors").
+demodulation at the clock's angle, the tank's harmonics at each summing node as each mixer demodulates them,
+compression V_lim tanh(x/V_lim) with an even-order term k2 x^2, an offset and first-order settling. Its benches
+take every parameter from block runs at their own corner:
+
+- short runs of the whole front end at dL = -10, 0 and +10 nH (3.5 us each, side by side): the tank's amplitude
+  and frequency; its common-mode load, the oscillator's, from the oscillating tank at the two ends; the clock's lag
+  as a quadratic in the sensor coil's displacement; and harmonics 2 to 9 of both coil nodes and of the clock;
+- a held-phase AC run of both channels at the nine harmonics of f_exc, for each channel's share at a harmonic;
+- an AC run of the drawn channel over the 64 codes for C_drr(code), and the netlist's capacitors on each tank node
+  in an AC run;
+- one run of the front end on driven coil nodes, with its own comparator switching the mixers, in seven segments
+  (codes 8, 32 and 56; half and full scale of both signs; a quadrature step) for g_s, g_r, the clock angle, V_lim
+  and k2.
+
+From the harmonics, the shares and the channel transfers rovant/model.py forms each summing node's harmonic
+current through C_in, C_drr and C_ref and its mean under the clock's own harmonics, and hands the model each
+channel's part as a quadratic in the displacement. `model_inl` sweeps the model over -10..+10 nH in 41 points;
+`model_check` takes V_os from a transistor run at dL = 0 and code 32 and compares the model with a second
+transistor run at +5 nH. The model took three attempts to agree with the transistors within 2% at every corner
+(design failures, "Model against the transistors") and two more to follow the transistors' bow at fast_hot
+(design failures, "Linearity at fast_hot").
 
 ## The trim search and its flow
 
