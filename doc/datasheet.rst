@@ -477,10 +477,14 @@ trim cells, 0.10 pF, a tenth of the whole C_in.
 Common-mode-held oscillator loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The oscillator is an NMOS cross-coupled pair (80 um / 1 um) on a current tail of 0.6 to 0.75 mA over the
-corners. Its PMOS devices (200 um) are current sources at f_exc whose gates follow the tank's common mode through
-2 x 52 kohm and are held by 1.35 pF to VDD, a pole 11 times below f_exc. At DC they act as a diode and set the
-tank's common mode to VDD - V_SG.
+The oscillator is an NMOS cross-coupled pair (80 um / 1 um) on a current tail of 0.49 to 0.73 mA over the
+corners (osc_enoff.sp, EN low, schematic). Its PMOS devices (100 um / 0.5 um) are current sources at f_exc whose
+gates follow the tank's common mode through 2 x 52 kohm and are held by 1.35 pF to VDD, a pole 11 times below
+f_exc. At DC they act as a diode and set the tank's common mode to VDD - V_SG: 0.63 V at tt, 0.47 V at slow_cold
+and 0.81 V at fast_hot (osc_cm.sp, schematic). They are no wider, so that they stay in saturation at each node's
+peak at fast_hot. At 200 um they kept only 0.12 V there, each lost current at its own node's peak, and that
+current, an odd harmonic growing with the node's swing, reached the sensor summing node and bowed D_out by 0.54%
+FS (design failures, "Linearity at fast_hot").
 
 The specification names a complementary cross-coupled pair. Such a pair without its own tail is a diode-like load
 for the tank's common mode, and when dL is not zero (V_LSEN + V_LREF) / 2 has a part at f_exc, which that load
@@ -492,8 +496,9 @@ V_GSn + V_dsat,n of about 1.25 V, more than the 1.08 V supply. With the common-m
 row has no even-order part left.
 
 The choice costs headroom at slow_cold. With EN low the tail is in triode there, since V_GSn + V_SGp + V_dsat,tail
-is 1.16 V against the plan's 1.0 V, and the small-signal negative conductance g_m/2 is 0.71 to 0.87 of 3/R_p
-(osc_enoff.sp, schematic). The oscillator still starts at every corner and temperature within 1.20 us. A
+is 1.18 V against the plan's 1.0 V, and the small-signal negative conductance g_m/2 is 0.70 to 0.80 of 3/R_p
+(osc_enoff.sp at the three corners, schematic). The common mode at 4 f_exc is 2.6 mV at tt, 1.6 mV at fast_hot and
+7.2 mV at slow_cold, over the plan's 4 mV there (osc_cm.sp, schematic). A
 capacitor on the tail node raised the 2 f_exc common mode and was removed (design failures, "Oscillator tail
 capacitor"). A larger tank amplitude would lower the resolution figure at fast_hot, but the attempts to raise it
 broke the 4 f_exc budget or the ratiometric goal and were taken back (design failures, "Resolution at
@@ -667,20 +672,28 @@ V(vos) / V(vor).
      - The coils, 100 nH and 1.571 ohm
    * - fexc, amp
      - A 3.5 us run of the whole front end at dL = 0 and code 32 (model_tank.sp)
+   * - ycm, theta1, theta2
+     - The same run at -10 and +10 nH beside it: ycm is the common-mode load that gives the oscillating tank's
+       V_LSEN / V_LREF at the two ends, and theta1 and theta2 are the clock's lag behind j V_LREF over the three
+       runs, a quadratic in the sensor coil's displacement
+   * - hs, hr, hf (each 0 to 2)
+     - Harmonics 2 to 9 of both coil nodes and of the clock in the three runs, and each channel's share at each
+       harmonic against its share at f_exc (a held-phase AC run, model_share.sp): the summing nodes' harmonic
+       currents through C_in, C_drr and C_ref, as each mixer demodulates them with the clock's harmonics, in
+       volts at each TIA's output, quadratics in the displacement
    * - rho, rho5 to rho0
      - C_drr(code) / C_in as the sensor channel sees it, from an AC run of the drawn channel over the 64 codes
        (model_array.sp), fitted as bit weights
    * - cses, cser
      - The netlist's capacitors with one plate on LSEN or LREF (the drawn channel's extraction included), in an
        AC run at the corner; a capacitor between the two nodes belongs to the tank and is left out
-   * - gs, gs_lin, gs_quad, gr, theta, vlim, ycm
-     - One run of the front end on driven coil nodes with its comparator switching both mixers, in six segments:
-       codes 8, 32 and 56, half and full scale of both signs and a quadrature step (model_channels.sp). g_s and
-       V_lim are fitted at code 32, g_s(code) through codes 8 and 56, g_r takes g_s's phase, theta is the
-       clock's lag, and ycm is the sum of the nodes' currents against the sum of their voltages, less the
-       capacitors above
-   * - cin, cref, rf, cf
-     - The drawn values, 1.0 pF, 0.1 pF, 60 kohm and 2.4 pF (g_s and g_r take what differs)
+   * - gs, gs_lin, gs_quad, gr, theta, vlim, k2
+     - One run of the front end on driven coil nodes with its comparator switching both mixers, in seven segments:
+       codes 8, 32 and 56, half and full scale of both signs and a quadrature step (model_channels.sp). g_s, V_lim
+       and the even-order term k2 are fitted at code 32, g_s(code) through codes 8 and 56, g_r takes g_s's phase,
+       and theta is the clock's lag
+   * - cin, cref, rf, rfref, cf
+     - The drawn values, 1.0 pF, 0.3 pF, 60 kohm, 20 kohm and 2.4 pF (g_s and g_r take what differs)
    * - vos_sen
      - A separate transistor run at dL = 0 and code 32 (model_check), or the trim bench's refit
 

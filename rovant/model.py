@@ -18,11 +18,8 @@ CODES = 64
 BITS = 6
 
 
-def phasor(t, v, frequency, start, stop):
-    """Peak phasor of v at frequency over [start, stop], on the run's own time steps.
-
-    The window is cut to a whole number of periods ending at stop.
-    """
+def periods_window(t, v, frequency, start, stop):
+    """(periods, time, value) of v over a whole number of periods ending at stop, the ends interpolated."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     periods = math.floor((stop - start) * frequency + 1e-9)
@@ -34,6 +31,16 @@ def phasor(t, v, frequency, start, stop):
     inside = (t > start) & (t < stop)
     tw = np.concatenate(([start], t[inside], [stop]))
     vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return periods, tw, vw
+
+
+def phasor(t, v, frequency, start, stop):
+    """Peak phasor of v at frequency over [start, stop], on the run's own time steps.
+
+    The window is cut to a whole number of periods ending at stop.
+    """
+    _, tw, vw = periods_window(t, v, frequency, start, stop)
+    start = tw[0]
     # v is taken as linear between the run's points and each piece integrated exactly: a trapezoid on the uneven
     # steps leaks the fundamental into the small harmonics
     w = 2 * math.pi * frequency
@@ -134,17 +141,8 @@ def square_phasor(t, v, frequency, start, stop, harmonic=1):
     The clock is taken as +-1 between v's zero crossings, each placed by linear interpolation, so that its edges
     fall where the run put them and not on the time steps.
     """
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    periods = math.floor((stop - start) * frequency + 1e-9)
-    if periods < 1:
-        raise MeasurementError(f"window {start:g}..{stop:g} s holds no whole period at {frequency:g} Hz")
-    start = stop - periods / frequency
-    if not (t[0] <= start and stop <= t[-1]):
-        raise MeasurementError(f"window {start:g}..{stop:g} s lies outside the run {t[0]:g}..{t[-1]:g} s")
-    inside = (t > start) & (t < stop)
-    tw = np.concatenate(([start], t[inside], [stop]))
-    vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    periods, tw, vw = periods_window(t, v, frequency, start, stop)
+    start = tw[0]
     sign = np.where(vw >= 0, 1.0, -1.0)
     flips = np.nonzero(sign[1:] != sign[:-1])[0]
     if len(flips) < 2 * periods:
@@ -164,10 +162,7 @@ def tank_harmonics(t, vsen, vref, clock, frequency, start, stop, harmonics=9):
     "lag": the clock's fundamental lag behind j V_LREF in rad}, lists indexed by harmonic (index 0 unused).
     """
     # whole periods of the fundamental, so that it leaks into no harmonic's phasor
-    periods = math.floor((stop - start) * frequency + 1e-9)
-    if periods < 1:
-        raise MeasurementError(f"window {start:g}..{stop:g} s holds no whole period at {frequency:g} Hz")
-    start = stop - periods / frequency
+    start = periods_window(t, vref, frequency, start, stop)[1][0]
     turn = phasor(t, vref, frequency, start, stop)
     if abs(turn) == 0:
         raise MeasurementError("the reference coil node does not swing")
