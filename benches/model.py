@@ -6,7 +6,8 @@ inl: the model over dL = -10..+10 nH in 41 points at code 32, INL against the en
 channel run holds the five segments at code 32 alone, since g_s's slope over codes does not act there.
 check: the model against the transistors on D_out at dL = +5 nH and code 32 (err_pct); the model's V_os comes
 from a separate transistor run at dL = 0 and code 32. Its channel run holds all seven segments, so it also gives
-g_s's slope over codes.
+g_s's slope over codes. Two more transistor runs at -10 and +10 nH give the transistors' INL against the end-point
+line (inl_transistors_pct), printed beside the model's at the same three points.
 
 Both take the tank from short runs of the whole front end at dL = -10, 0 and +10 nH: its amplitude and frequency,
 its common-mode load, the clock's angle and the harmonics at each coil node and of the clock; and each channel's
@@ -47,7 +48,10 @@ CENTRE_SEGMENTS = [segment for segment in SEGMENTS if segment[0] == NOMINAL]
 WINDOW = 0.5e-6
 CHANNEL_COLUMNS = ("vosp", "vosn", "vorp", "vorn", "lsen", "lref", "ph1", "ph2", "isen", "iref")
 # the tank runs: the sensor coil's displacement in nH, the ends and the centre of the INL's sweep
-TANK_DISPLACEMENTS = (-10, 0, 10)
+ENDS = (-10, 0, 10)
+TANK_DISPLACEMENTS = ENDS
+# model_check's transistor runs: V_os at 0, the agreement at +5, the transistors' INL at the ends and 0
+CHECK_DISPLACEMENTS = (-10, 0, 5, 10)
 TANK_WINDOW = 1e-6
 
 
@@ -236,16 +240,17 @@ def main():
         print(f"inl_pct = {model.inl_pct(dl, vo_sen / vo_ref):.6g}")
         return
 
-    # the two transistor runs need nothing from the model's block runs, so all three go out together: this bench
-    # starts in the sign-off's last wave and would otherwise end alone on the machine
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        at_zero = pool.submit(transistors, os.path.join(folder, "dl0"), 0.0)
-        at_five = pool.submit(transistors, os.path.join(folder, "dl5"), 5e-9)
+    # the transistor runs need nothing from the model's block runs, so they all go out together: this bench starts in
+    # the sign-off's last wave and would otherwise end alone on the machine
+    with ThreadPoolExecutor(max_workers=len(CHECK_DISPLACEMENTS)) as pool:
+        pending = {dl: pool.submit(transistors, os.path.join(folder, f"dl{dl:+d}"), dl * 1e-9)
+                   for dl in CHECK_DISPLACEMENTS}
         params, notes = parameters(folder, SEGMENTS)
-        vo_sen0, dout0 = at_zero.result()
-        _, dout5 = at_five.result()
+        measured = {dl: run.result() for dl, run in pending.items()}
     report(params, notes)
 
+    vo_sen0, dout0 = measured[0]
+    dout5 = measured[5][1]
     _, model_sen0, _ = model.run(os.path.join(folder, "model_dl0"), params, [0.0])
     params["vos_sen"] = vo_sen0 - float(model_sen0[0])
     _, vo_sen5, vo_ref5 = model.run(os.path.join(folder, "model_dl5"), params, [5.0])
@@ -254,6 +259,13 @@ def main():
     print(f"dout_model = {model_dout:.6g}")
     print(f"dout_transistors = {dout5:.6g}")
     print(f"err_pct = {model.agreement_pct(model_dout, dout5):.6g}")
+
+    # the transistors' own INL against the end-point line, and the model's at the same three points
+    for dl in ENDS:
+        print(f"dout_transistors_{'m' if dl < 0 else 'p'}{abs(dl)} = {measured[dl][1]:.6g}")
+    print(f"inl_transistors_pct = {model.inl_pct(ENDS, [measured[dl][1] for dl in ENDS]):.6g}")
+    _, model_sen, model_ref = model.run(os.path.join(folder, "model_ends"), params, list(ENDS))
+    print(f"inl_model_ends_pct = {model.inl_pct(ENDS, model_sen / model_ref):.6g}")
 
 
 if __name__ == "__main__":
