@@ -224,7 +224,7 @@ is open and with which later work it comes.
      - Find the bow's mechanism by runs, mend it in the circuit, and give the model the mechanism with
        parameters from more than one amplitude; compare shapes within 0.1% FS.
      - The cause was the oscillator's PMOS loads leaving saturation at each tank node's peak; they are 100 um now.
-       The inl bench holds the transistors to 0.3% FS at every corner; the model takes its tank from runs at
+       model_check holds the transistors to 0.3% FS at every corner; the model takes its tank from runs at
        three displacements (design failures, "Linearity at fast_hot").
    * - R18
      - The noise bench took the tank amplitude from osc_lc alone with estimated loads, which inverted the order
@@ -309,7 +309,7 @@ is open and with which later work it comes.
      - Holding the model within 0.1% FS of the transistors at five points is finer than the solver.
      - moderate
      - Compare shapes, each curve against its own end-point line.
-     - the centre against the end-point line, model (model_inl) and transistors (inl bench), in the datasheet
+     - model_check prints the model's and the transistors' INL at -10, 0 and +10 nH; the datasheet gives both
 
 The oscillator's loads
 ----------------------

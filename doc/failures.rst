@@ -872,10 +872,10 @@ model did not reproduce: D_out was -1.0017, -0.4985, +0.0028, +0.5009 and +0.996
 Linearity at fast_hot
 ---------------------
 
-The transistors' D_out bowed 0.54% FS at fast_hot against the linearity limit of 0.3% (inl bench, commit 076b516:
--1.0022, +0.0040 and +0.9994 at -10, 0 and +10 nH), while the model, which judged the locked row, read 0.19%. The
-same deck by hand read +0.035% at tt and -0.141% at slow_cold (signed here and below: the centre above the line
-through the ends is positive).
+The transistors' D_out bowed 0.54% FS at fast_hot against the linearity limit of 0.3%, while the model, which
+judged the locked row, read 0.19%. A bench of three dout runs (commit 076b516, since folded into model_check) read
+-1.0022, +0.0040 and +0.9994 at -10, 0 and +10 nH; the same deck by hand read +0.035% at tt and -0.141% at
+slow_cold (signed here and below: the centre above the line through the ends is positive).
 
 Where the bow came from. The three runs were repeated for 3 us at fast_hot with the coil nodes, the clock and the
 current into each mixer switch saved, and the ratio formed at each stage. Coil voltages through ideal capacitors

@@ -68,11 +68,13 @@ drawn channel the summing node couples 23 fF to each tank node, which made a tri
 drawn 2.5% smaller in area than the trim units, so that the whole C_in is 1.0 pF again (design failures, "Offset
 with the nominal-rule code on the extracted channel").
 
-The transistors' own transfer over -10..+10 nH at every corner is recorded in `doc/transfer.csv` (`make
-transfer`, outside CI: `signoff sim` dout runs on the circuits of commit bbff26e, before the reference channel
-was scaled; it was not run again here). It lies 0.09% FS (tt), 0.10% (slow_cold) and 0.57% (fast_hot) from its
-end-point line at dL = 0. The linearity row is the model's; the model does not reproduce the
-transistors' curvature at fast_hot (design failures, "Model against the transistors").
+The locked linearity row is the model's. The project's own row linearity_transistors holds the transistors to
+the same 0.3% FS at every corner, from whole-circuit runs at -10, 0 and +10 nH (model_check's transistor runs).
+The transistors' transfer in five points at every corner is recorded in `doc/transfer.csv` (`make transfer`,
+outside CI, commit 12c5dcb, extracted): it lies within 0.156% FS (fast_hot), 0.050% (tt) and 0.049% (slow_cold)
+of its end-point line. Until the oscillator's PMOS loads were halved the transistors bowed 0.54% FS at fast_hot
+while the model read 0.19%; the cause, the attempts and the model's new parts are in the design failures
+("Linearity at fast_hot").
 
 The stability figures come from the real cells. The TIA of each channel is split at the OTA outputs (OAP, OAN)
 from its feedback network (OUTP, OUTN), which the CMFB senses, and rovant_fe joins them. The comparator's input
