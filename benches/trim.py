@@ -1,10 +1,11 @@
 """Offset after trim at one coil mismatch: the trim search on the model, anchored on the transistors.
 
 The whole front end runs at dL = 0 and code 32 (the untrimmed value). The search runs on the model, whose
-C_drr(code) comes from an AC run of the drawn array and whose offset is set so that it gives the transistors'
-Vo,sen at code 32. The transistors run at the first pick; the model's offset and slope are refitted from the
-two runs and the search runs again; the transistors run a third time only if the code moved. The offset is
-D_out of the last transistor run.
+C_drr(code) comes from an AC run of the drawn array, whose sensor gain g_s is scaled by the transistors' Vo,ref
+over its own at code 32, and whose offset is set so that it gives the transistors' Vo,sen at code 32. The
+transistors run at the first pick; the model's offset and slope are refitted from the two runs and the search
+runs again; the transistors run a third time only if the code moved. The offset is D_out of the last
+transistor run.
 """
 
 import os
@@ -19,15 +20,15 @@ NOMINAL = 32
 
 
 def transistors(folder, lmis, code):
-    """Vo,sen and D_out of the whole front end at dL = 0, one code."""
+    """Vo,sen, Vo,ref and D_out of the whole front end at dL = 0, one code."""
     figures = dout.whole_circuit(folder, 0.0, lmis, code)
-    return figures["vo_sen_mv"] * 1e-3, figures["dout"]
+    return figures["vo_sen_mv"] * 1e-3, figures["vo_ref_mv"] * 1e-3, figures["dout"]
 
 
 def model_output(folder, params, lmis_nh, code):
-    """Vo,sen of the model at dL = 0, one code."""
-    _, vo_sen, _ = model.run(folder, params, [0.0], code=code, lmis_nh=lmis_nh)
-    return float(vo_sen[0])
+    """Vo,sen and Vo,ref of the model at dL = 0, one code."""
+    _, vo_sen, vo_ref = model.run(folder, params, [0.0], code=code, lmis_nh=lmis_nh)
+    return float(vo_sen[0]), float(vo_ref[0])
 
 
 def pick(folder, params, lmis_nh, number):
@@ -56,19 +57,24 @@ def main():
     measured = {}
     bare = {}
     douts = {}
-    measured[NOMINAL], douts[NOMINAL] = transistors(os.path.join(folder, "code32"), lmis, NOMINAL)
-    bare[NOMINAL] = model_output(os.path.join(folder, "model32"), params, lmis_nh, NOMINAL)
+    measured[NOMINAL], vo_ref, douts[NOMINAL] = transistors(os.path.join(folder, "code32"), lmis, NOMINAL)
+
+    # this corner's channel gain, from the reference channel
+    _, model_ref = model_output(os.path.join(folder, "typical32"), params, lmis_nh, NOMINAL)
+    params = trim.scale_gain(params, model_ref, vo_ref)
+    print(f"gain scale {vo_ref / model_ref:.4f}: Vo,ref {1e3 * vo_ref:.2f} mV, the model's {1e3 * model_ref:.2f} mV")
+    bare[NOMINAL], _ = model_output(os.path.join(folder, "model32"), params, lmis_nh, NOMINAL)
 
     # first pick, anchored at code 32
     code = pick(os.path.join(folder, "search1"), trim.refit(params, bare, measured), lmis_nh, 1)
     if code != NOMINAL:
-        measured[code], douts[code] = transistors(os.path.join(folder, f"code{code}"), lmis, code)
-        bare[code] = model_output(os.path.join(folder, f"model{code}"), params, lmis_nh, code)
+        measured[code], _, douts[code] = transistors(os.path.join(folder, f"code{code}"), lmis, code)
+        bare[code], _ = model_output(os.path.join(folder, f"model{code}"), params, lmis_nh, code)
 
         # refit on both runs, search again; a third run only if the code moved
         code = pick(os.path.join(folder, "search2"), trim.refit(params, bare, measured), lmis_nh, 2)
         if code not in douts:
-            measured[code], douts[code] = transistors(os.path.join(folder, f"code{code}"), lmis, code)
+            measured[code], _, douts[code] = transistors(os.path.join(folder, f"code{code}"), lmis, code)
 
     print(f"dout_untrimmed_pct = {100 * douts[NOMINAL]:.6g}")
     print(f"dout_pct = {100 * douts[code]:.6g}")

@@ -1,6 +1,29 @@
-"""The trim bench's model, refitted on the transistors' Vo,sen."""
+"""The trim bench's model, scaled and refitted on the transistors' Vo,ref and Vo,sen."""
+
+import math
 
 from rovant.ngspice import MeasurementError
+
+
+def scale_gain(params, model_ref, measured_ref):
+    """The model with g_s scaled by the transistors' Vo,ref over the model's, both at one code and mismatch.
+
+    g_r stays: it reaches only V(vor), and the search reads V(vos).
+    """
+    for name, value in (("model's", model_ref), ("transistors'", measured_ref)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MeasurementError(f"the {name} Vo,ref is not a number: {value!r}")
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"the {name} Vo,ref is {value!r} V: no reference signal to scale by")
+    missing = [name for name in ("gs_re", "gs_im") if name not in params]
+    if missing:
+        raise MeasurementError(f"no {' or '.join(missing)} in the model's parameters")
+    # the right scale: Vo,sen's step per code and Vo,ref are both R w C |V_ref| Re(g e^(j theta)), g_s / g_r held
+    scale = measured_ref / model_ref
+    scaled = dict(params)
+    scaled["gs_re"] = params["gs_re"] * scale
+    scaled["gs_im"] = params["gs_im"] * scale
+    return scaled
 
 
 def refit(params, bare, measured):

@@ -4,6 +4,26 @@ from rovant import trim
 from rovant.ngspice import MeasurementError, spice_number
 
 
+def test_gain_scale_is_the_transistors_vo_ref_over_the_models():
+    params = {"gs_re": 0.8, "gs_im": -0.15, "gr_re": 0.8, "vdd": 1.2}
+    up = trim.scale_gain(params, 0.200, 0.250)
+    assert up["gs_re"] == pytest.approx(1.0) and up["gs_im"] == pytest.approx(-0.1875)
+    down = trim.scale_gain(params, 0.250, 0.200)
+    assert down["gs_re"] == pytest.approx(0.64) and down["gs_im"] == pytest.approx(-0.12)
+    assert up["gr_re"] == 0.8 and up["vdd"] == 1.2
+    assert params["gs_re"] == 0.8
+
+
+def test_gain_scale_refuses_a_missing_or_garbled_reference():
+    params = {"gs_re": 0.8, "gs_im": -0.15}
+    for model_ref, measured_ref in ((0.0, 0.2), (0.2, -0.25), (-0.2, -0.25), (float("nan"), 0.2),
+                                    (0.2, float("inf")), (None, 0.2), (0.2, "0.25"), (True, 0.2)):
+        with pytest.raises(MeasurementError):
+            trim.scale_gain(params, model_ref, measured_ref)
+    with pytest.raises(MeasurementError):
+        trim.scale_gain({"gs_re": 0.8}, 0.2, 0.25)
+
+
 def test_refit_on_one_code_moves_only_the_offset():
     fitted = trim.refit({"gs_re": 0.8, "gs_im": -0.15}, {32: 0.010}, {32: 0.013})
     assert fitted["vos_sen"] == pytest.approx(0.003)
