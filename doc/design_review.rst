@@ -304,7 +304,8 @@ is open and with which later work it comes.
      - serious
      - The five-point transfer stays in ``make transfer``; the model's extra amplitudes are segments of its
        channel run; the trim bench scales its model by the first run's Vo,ref.
-     - the first two by construction; the trim bench's scaling is open and comes with the model's next revision
+     - the first two by construction; the trim bench scales its model's g_s by the code-32 run's Vo,ref, and its
+       first pick lands at every corner (trim bench, --samples 0)
    * - R30
      - Holding the model within 0.1% FS of the transistors at five points is finer than the solver.
      - moderate

@@ -576,12 +576,10 @@ drawn sensor channel's merged extraction, and the crossing's variables. The comp
 clock bench, the row's own deck); the OTA's is ota_gain.sp. ss with bcs passives runs at slow_cold's 1.08 V and
 -40 C and ff with wcs passives at fast_hot's 1.32 V and 85 C, so that each differs from a locked corner in its
 passives alone; sf and fs run with typical passives, since no passive corner goes with a mixed process. The table
-is from the run at commit a1ef12e (the reference channel at three times C_ref, the noise bench with each case's
-own tank); the noise bench simulates the sensor channel's schematic with its extracted capacitance, as it says,
-and its figures are estimates. The locked corners were not run by this script here; their resolution is the
-noise bench's under `signoff sim` at the same commit: 1.47 / 1.36 pH at tt, 1.34 / 1.24 at slow_cold and 1.67 /
-1.54 at fast_hot (D_out = 1 / 0). Figures as printed; a budget is the plan's for the block, a row the locked
-limit.
+is from the run at commit 2c1c874 (the oscillator's PMOS loads at 100 um; 18 859 CPU-s with four runs at once);
+the noise bench simulates the sensor channel's schematic with its extracted capacitance, as it says, and its
+figures are estimates. The locked corners were not run by this script; their figures are in the README's
+results. Figures as printed; a budget is the plan's for the block, a row the locked limit.
 
 .. list-table::
    :header-rows: 2
@@ -608,113 +606,114 @@ limit.
      - <= 2 (row), 1.6 the design's / none / none / none
    * - ss wcs 1.08 V 85 C
      - 0.3699
-     - 1.155 / 0.61 / 173 / 1
+     - 1.194 / 0.56 / 128 / 1
      - 50.28 / 0.16 / 834
      - 276 / 0.970
      - 75.6 / 68.7 / 142 / 1.12
      - 0.011 / 0.0092
      - 1
      - 2.39 / 6.8
-     - 1.89 / 1.76 / 14.8 / 0.488
+     - 2.05 / 1.91 / 14.8 / 0.449
    * - ff bcs 1.08 V 85 C
      - 0.3700
-     - 1.006 / 0.68 / 172 / 1
+     - 1.067 / 0.66 / 118 / 1
      - 50.06 / 0.43 / 22
      - 197 / 0.984
      - 72.1 / 64.4 / 183 / 1.20
      - 0.023 / 0.0079
      - 1
      - 2.56 / 8.4
-     - 1.81 / 1.68 / 10.7 / 0.519
+     - 1.84 / 1.71 / 10.7 / 0.509
    * - ff bcs 1.08 V -40 C
      - 0.3701
-     - 1.018 / 1.01 / 96 / 1
+     - 1.068 / 0.99 / 67 / 1
      - 50.03 / 0.29 / 2
      - 147 / 0.991
      - 83.8 / 81.1 / 257 / 1.14
      - 0.020 / 0.0054
      - 1
      - 2.58 / 7.4
-     - 1.31 / 1.21 / 10.3 / 0.586
+     - 1.33 / 1.23 / 10.3 / 0.578
    * - ss wcs 1.32 V -40 C
      - 0.3700
-     - 1.216 / 1.02 / 104 / 1
+     - 1.268 / 1.01 / 71 / 1
      - 50.06 / 0.29 / 374
      - 130 / 0.993
      - 86.5 / 85.8 / 213 / 1.19
      - 0.011 / 0.0075
      - 1
      - 2.43 / 8.1
-     - 1.16 / 1.06 / 14.3 / 0.652
+     - 1.18 / 1.08 / 14.3 / 0.643
    * - ss bcs 1.08 V -40 C
      - 0.3701
-     - 1.157 / 0.87 / 103 / 1
+     - 1.182 / 0.77 / 78 / 1
      - 50.08 / 0.09 / 571
      - 229 / 0.979
      - 83.8 / 82.4 / 246 / 1.09
      - 0.020 / 0.0075
      - 1
      - 2.53 / 6.4
-     - 1.41 / 1.31 / 10.2 / 0.556
+     - 1.49 / 1.38 / 10.2 / 0.530
    * - ff wcs 1.32 V 85 C
      - 0.3699
-     - 1.043 / 0.71 / 189 / 1
+     - 1.108 / 0.70 / 125 / 1
      - 49.83 / 0.82 / 363
      - 146 / 0.991
      - 71.9 / 70.0 / 160 / 1.30
      - 0.011 / 0.0077
      - 1
      - 2.59 / 10.1
-     - 1.55 / 1.42 / 15.0 / 0.587
+     - 1.54 / 1.42 / 15.0 / 0.583
    * - sf typ 1.08 V -40 C
      - 0.3701
-     - 1.097 / 0.97 / 139 / 1
+     - 1.137 / 0.92 / 91 / 1
      - 50.06 / 0.17 / 398
      - 202 / 0.983
      - 82.9 / 80.6 / 226 / 1.11
      - 0.004 / 0.0081
      - 1
      - 2.50 / 6.4
-     - 1.27 / 1.17 / 12.2 / 0.580
+     - 1.29 / 1.20 / 12.2 / 0.573
    * - sf typ 1.08 V 85 C
      - 0.3700
-     - 1.086 / 0.65 / 230 / 1
+     - 1.139 / 0.63 / 151 / 1
      - 50.03 / 0.27 / 379
      - 251 / 0.975
      - 68.1 / 59.0 / 159 / 1.16
      - 0.004 / 0.0086
      - 1
      - 2.55 / 7.2
-     - 1.76 / 1.64 / 12.6 / 0.516
+     - 1.82 / 1.69 / 12.6 / 0.501
    * - fs typ 1.08 V -40 C
      - 0.3701
-     - 1.095 / 0.97 / 72 / 1
+     - 1.136 / 0.92 / 55 / 1
      - 50.06 / 0.16 / 428
      - 162 / 0.989
      - 84.9 / 82.9 / 226 / 1.10
      - 0.004 / 0.0139
      - 1
      - 2.47 / 7.0
-     - 1.34 / 1.24 / 12.2 / 0.562
+     - 1.38 / 1.28 / 12.2 / 0.551
    * - fs typ 1.08 V 85 C
      - 0.3700
-     - 1.086 / 0.66 / 131 / 1
+     - 1.139 / 0.63 / 99 / 1
      - 50.07 / 0.25 / 408
      - 212 / 0.982
      - 76.2 / 70.2 / 160 / 1.15
      - 0.004 / 0.0084
      - 1
      - 2.45 / 7.9
-     - 1.86 / 1.73 / 12.7 / 0.500
+     - 1.95 / 1.81 / 12.7 / 0.478
 
 What stops working or misses, by crossing:
 
-- Resolution row (at most 2 pH): met at every crossing, 1.16 to 1.89 pH (estimates), where the last run of the old
-  circuit and bench gave 2.38 to 2.69 pH at 85 C. Over the design's own 1.6 pH are the crossings at 85 C and 1.08
-  V: ss, wcs (1.89), ff, bcs (1.81), sf (1.76) and fs (1.86), and the locked fast_hot (1.67). Their largest sources
-  are the input pair's 1/f, then the folding sinks XM3 and XM4, raised by G_lf (noise bench source lists; at ss,
-  wcs, 1.08 V, 85 C 32.4 uV each for XM1 and XM2 and 8.4 uV each for XM3 and XM4 at the sensor output); hot and
-  at 1.08 V the tank swings 0.49 to 0.52 V against 0.58 V at fast_hot, and wcs passives raise G_lf to 14.8.
+- Resolution row (at most 2 pH): 2.05 pH at D_out = 1 at ss, wcs, 1.08 V, 85 C (an estimate, 1.91 at D_out = 0),
+  over the row; 1.18 to 1.95 pH at every other crossing. The oscillator's PMOS loads at 100 um (see "Linearity at
+  fast_hot") lower the tank's common mode, and hot at 1.08 V the tail sits deeper in triode: the tank swings 0.449
+  V there against 0.488 V with the 200 um loads (1.89 pH). Over the design's own 1.6 pH are the four crossings at
+  85 C and 1.08 V: ss, wcs (2.05), ff, bcs (1.84), sf (1.82) and fs (1.95). Their largest sources are the input
+  pair's 1/f, then the folding sinks XM3 and XM4, raised by G_lf; wcs passives raise G_lf to 14.8. The miss is
+  listed in signoff/pending.
 - Clock duty row (49.8 to 50.2%): 50.28% at ss, wcs, 1.08 V, 85 C, where PH1 stays high 50.71% of the period and
   PH2 50.15%; 49.83 to 50.08% elsewhere (comp_clk.sp). It is listed in signoff/pending.
 - OTA gain (A0 at least 76 dB, within 6 dB of it at full swing): 75.6 and 68.7 dB at ss, wcs, 1.08 V, 85 C; 72.1
@@ -723,16 +722,17 @@ What stops working or misses, by crossing:
   257 MHz against 300 everywhere, as at the locked corners.
 - OTA current (at most 1.2 mA each): 1.30 mA at ff, wcs, 1.32 V, 85 C. Comparator current (at most 0.6 mA): 0.82
   mA there. Comparator lag: 834 ps at ss, wcs, 1.08 V, 85 C.
-- Oscillator with EN low: the EN switch is over 150 ohm at every crossing at 85 C but fs (172 to 230 ohm); the 10
-  mV kick decays at every crossing, which is what the 150 ohm is for. Headroom (1.006 to 1.216 V against 1.0) and
-  g_m/2 against 3/R_p (0.61 to 1.02 against 1) miss as at the locked corners, most at 85 C.
+- Oscillator with EN low: the EN switch is over 150 ohm only at sf, 1.08 V, 85 C (151 ohm), 55 to 128 ohm
+  elsewhere; the 10 mV kick decays at every crossing, which is what the 150 ohm is for. Headroom (1.067 to 1.268 V
+  against 1.0) and g_m/2 against 3/R_p (0.56 to 1.01 against 1) miss as at the locked corners, most at 85 C.
 - Trim switches (R_on C_bit w at most 0.01): 0.0139 at fs, 1.08 V, -40 C; 0.0092 at most elsewhere.
 - Channels: the transfer error stays within 2.6% FS at every crossing on the schematic sensor channel with ideal
   clocks; the ripple, 6.4 to 10.1 mV against 3, misses as at the locked corners.
 - Bias (V_CM/VDD 0.3699 to 0.3701), mixer gain (0.970 to 0.993), trim DNL (0.023 LSB at most) and the TIA's
   start-up from VDD (settled everywhere) hold at every crossing.
 
-The OTA gain and the block budgets are not mended here; they stand in signoff/pending.
+The resolution at ss, wcs, 1.08 V, 85 C, the OTA gain and the block budgets are not mended here; they stand in
+signoff/pending.
 
 Noise bench's tank from the oscillator alone
 --------------------------------------------
