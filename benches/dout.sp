@@ -18,10 +18,11 @@ vdl dl_nh 0 {dl*1e9}
 vlmis lmis_nh 0 {lmis*1e9}
 vcode code 0 {code}
 
-* run cost (design failures, "Run cost"): trtol 20 widens the steps at the clock edges, the 0.2 ns maximum step
-* keeps 100 points a period of f_exc; together they move D_out by under 0.1% FS. this line follows signoff's
-* options and wins; klu is for transients only, never a .noise run
-.option method=gear reltol=1e-4 trtol=20 klu
+* run cost (design failures, "Run cost"): the trapezoidal rule, which does not damp the tank numerically as gear
+* does (f_exc 0.09% higher) and takes 20% less CPU; trtol 20 widens the steps at the clock edges; the 0.2 ns
+* maximum step keeps 100 points a period of f_exc. this line follows signoff's options and wins; klu is for
+* transients only, never a .noise run
+.option method=trap reltol=1e-4 trtol=20 klu
 
 .control
 save v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.xsen.inp) v(xdut.xsen.inn) i(vdd) v(dl_nh) v(lmis_nh) v(code)

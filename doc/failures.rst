@@ -450,7 +450,7 @@ Second study, the drawn sensor channel's extraction (today's deck; baseline D_ou
      -
      -
 
-Kept: gear, reltol 1e-4, trtol 20, KLU, a maximum step of 0.2 ns (`tran 0.1n 10u 5.9u 0.2n uic`), in the dout
+Kept then (the trapezoidal rule replaced gear later, "CI time over its budget"): gear, reltol 1e-4, trtol 20, KLU, a maximum step of 0.2 ns (`tran 0.1n 10u 5.9u 0.2n uic`), in the dout
 and startup decks' own `.option` line. It cuts the iterations by 34% (568 k to 374 k) and the step count to 171
 points a period, and moves D_out by -0.005, +0.035 and +0.075 %FS at slow_cold, tt and fast_hot; the 0.5 us
 pieces of the window agree within 0.0005, as in the baseline. KLU changes D_out by under 0.00002 and saves only
@@ -828,6 +828,24 @@ at 100 minutes. model_check now runs its two transistor runs beside its block ru
 figures; the whole CI was not run again). The trim bench's first pick is the lever left: scaled by the first
 run's Vo,ref, as the plan's run budget asks, and with the model's defaults taken from the present circuit, a
 pick that lands takes a point from three runs to two.
+
+The fresh-clone CI of commit edf2cb6, with model_check's two more transistor runs a corner and the model's tank
+runs at -10, 0 and +10 nH, did not finish within CI's 120 minutes. Its work was estimated from the benches' run
+counts at about 40 500 CPU-seconds for the rows and 2 000 for the faults, about 100 minutes on 8 cores before the
+builds. Two cuts followed:
+
+1. The whole-circuit decks (dout, startup, the model's tank and channel runs, the noise bench's tank run) integrate
+   by the trapezoidal rule instead of gear, at the same reltol 1e-4, trtol 20 and 0.2 ns maximum step. The dout
+   deck at dL = +10 nH, six runs side by side in one session (`signoff sim` decks rerun by hand, user CPU from
+   /usr/bin/time): 233.6 against 281.6 CPU-s at tt, 221.2 against 269.1 at slow_cold, 219.3 against 276.5 at
+   fast_hot (17 to 21% less); D_out 1.01442, 1.00980 and 1.01252 against 1.01479, 1.00860 and 1.01337 (-0.037,
+   +0.120 and -0.085% FS); f_exc 0.09% higher. The trapezoidal rule keeps an undamped LC oscillation's amplitude and lowers
+   its frequency by (w h)^2 / 12, 0.03% at 100 points a period, so gear's figures lie about 0.12% low in f_exc and
+   the trapezoidal ones are the nearer. The first study's failures with the trapezoidal rule were at 0.4 and
+   0.5 ns steps or at reltol 1e-3, neither of which is used.
+2. `.ci/run` starts the drawn channel's sign-off beside the front end's instead of before it.
+
+The whole CI has not been run with these two cuts; its wall time stays pending.
 
 Model channel runs that had not settled
 ---------------------------------------

@@ -199,7 +199,11 @@ The trim points took 60 minutes with 14 of the 18 points at three transistor run
 in the last wave, then ran 33 minutes with its three runs one after another, so the faults began at 100 minutes.
 After that run model_check sends its two transistor runs out beside the model's block runs (847 s of wall time at
 tt alone, the same figures), which takes about 15 minutes off the end; the whole CI was not run again after it. The
-trim bench's first pick is the largest lever left: a pick that lands takes a point from three runs to two.
+trim bench's first pick is the largest lever left: a pick that lands takes a point from three runs to two. The
+fresh-clone CI of commit edf2cb6 did not finish within CI's 120 minutes. Since then the whole-circuit decks integrate
+by the trapezoidal rule (17 to 21% less CPU a run, D_out within 0.12% FS of gear's) and the drawn channel's
+sign-off runs beside the front end's (design failures, "CI time over its budget"); the whole CI has not been timed
+with them.
 
 Block budgets of the plan that the circuit misses, from the block decks in `benches/blocks/` (schematic): the OTA's
 GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator needs V_SGp + V_GSn
