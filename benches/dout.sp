@@ -19,7 +19,7 @@ vlmis lmis_nh 0 {lmis*1e9}
 vcode code 0 {code}
 
 * run cost (design failures, "Run cost"): the trapezoidal rule, which does not damp the tank numerically as gear
-* does (f_exc 0.09% higher) and takes 20% less CPU; trtol 20 widens the steps at the clock edges; the 0.2 ns
+* does (f_exc 0.09% higher) and takes 17 to 21% less CPU; trtol 20 widens the steps at the clock edges; the 0.2 ns
 * maximum step keeps 100 points a period of f_exc. this line follows signoff's options and wins; klu is for
 * transients only, never a .noise run
 .option method=trap reltol=1e-4 trtol=20 klu

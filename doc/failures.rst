@@ -450,8 +450,9 @@ Second study, the drawn sensor channel's extraction (today's deck; baseline D_ou
      -
      -
 
-Kept then (the trapezoidal rule replaced gear later, "CI time over its budget"): gear, reltol 1e-4, trtol 20, KLU, a maximum step of 0.2 ns (`tran 0.1n 10u 5.9u 0.2n uic`), in the dout
-and startup decks' own `.option` line. It cuts the iterations by 34% (568 k to 374 k) and the step count to 171
+Kept then (the trapezoidal rule replaced gear later, "CI time over its budget"): gear, reltol 1e-4, trtol 20,
+KLU, a maximum step of 0.2 ns (`tran 0.1n 10u 5.9u 0.2n uic`), in the dout and startup decks' own `.option` line.
+It cuts the iterations by 34% (568 k to 374 k) and the step count to 171
 points a period, and moves D_out by -0.005, +0.035 and +0.075 %FS at slow_cold, tt and fast_hot; the 0.5 us
 pieces of the window agree within 0.0005, as in the baseline. KLU changes D_out by under 0.00002 and saves only
 part of the 7% spent in factor and solve. The startup deck at slow_cold and 85 C gives t90 = 1.1399 us against
@@ -839,9 +840,11 @@ builds. Two cuts followed:
    deck at dL = +10 nH, six runs side by side in one session (`signoff sim` decks rerun by hand, user CPU from
    /usr/bin/time): 233.6 against 281.6 CPU-s at tt, 221.2 against 269.1 at slow_cold, 219.3 against 276.5 at
    fast_hot (17 to 21% less); D_out 1.01442, 1.00980 and 1.01252 against 1.01479, 1.00860 and 1.01337 (-0.037,
-   +0.120 and -0.085% FS); f_exc 0.09% higher. The trapezoidal rule keeps an undamped LC oscillation's amplitude and lowers
-   its frequency by (w h)^2 / 12, 0.03% at 100 points a period, so gear's figures lie about 0.12% low in f_exc and
-   the trapezoidal ones are the nearer. The first study's failures with the trapezoidal rule were at 0.4 and
+   +0.120 and -0.085% FS); f_exc 0.09% higher. The trapezoidal rule keeps an undamped LC
+   oscillation's amplitude and lowers its frequency by (w h)^2 / 12, 0.03% at 100 points a period, so gear's
+   figures lie about 0.12% low in f_exc and the trapezoidal ones are the nearer. With the rule: startup at
+   slow_cold and fast_hot t90 0.805 to 1.403 us, model_inl at fast_hot INL 0.128% FS (`signoff sim`, one corner
+   set each). The first study's failures with the trapezoidal rule were at 0.4 and
    0.5 ns steps or at reltol 1e-3, neither of which is used.
 2. `.ci/run` starts the drawn channel's sign-off beside the front end's instead of before it.
 

@@ -32,7 +32,9 @@ configurations, an empty HOME), bench and corner as named, unless a row names an
 run of `signoff/rovant.toml` the sensor channel is its layout's capacitance-only extraction with the parallel
 fingers merged (extracted); the oscillator, comparator, bias and reference channel are schematics with estimated
 wire loads (schematic). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res/cap wcs) and fast_hot
-(ff, 1.32 V, 85 C, res/cap bcs). The rows that are not met stand in `signoff/pending` with their reasons.
+(ff, 1.32 V, 85 C, res/cap bcs). The rows that are not met stand in `signoff/pending` with their reasons. These runs
+integrated the whole-circuit decks by gear; the decks now use the trapezoidal rule ("Run cost"), and no whole CI
+has been run with it.
 
 | row (limit) | figure | run | view | status |
 |---|---|---|---|---|
