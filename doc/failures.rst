@@ -848,7 +848,57 @@ builds. Two cuts followed:
    0.5 ns steps or at reltol 1e-3, neither of which is used.
 2. `.ci/run` starts the drawn channel's sign-off beside the front end's instead of before it.
 
-The whole CI has not been run with these two cuts; its wall time stays pending.
+The fresh-clone CI of commit 488ccd9, with both cuts, ended after 3196 s (53 minutes; 22 654 thread-seconds of
+runs) with SIGNOFF FAIL: the trim point at fast_hot, +6 nH mismatch, stopped in its code-32 run at 6.818 us with
+"timestep too small" at lsen_l, the same failure as in the first study of "Run cost": a step that runs into a
+clock edge is rejected down to 1e-22 s, and the undamped rule keeps the ringing of the stiff modes that a
+rejected step leaves. Every other run of the rows and faults passed. The failed deck, rerun by hand in one
+session (the first four side by side, the last two side by side after them; user CPU from /usr/bin/time):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - setting (all reltol 1e-4, KLU, 0.2 ns)
+     - CPU-s
+     - D_out
+     - tank amplitude, V
+     - f_exc, MHz
+   * - trapezoidal, trtol 20
+     - 195
+     - failed at 6.818 us
+     -
+     -
+   * - trapezoidal, xmu 0.49, trtol 20
+     - 279
+     - 0.61019
+     - 0.5882
+     - 50.249
+   * - trapezoidal, trtol 7
+     - 347
+     - 0.60954
+     - 0.6020
+     - 50.246
+   * - gear, trtol 20
+     - 341
+     - 0.60990
+     - 0.6006
+     - 50.201
+   * - trapezoidal, xmu 0.495, trtol 20
+     - 254
+     - 0.60996
+     - 0.5951
+     - 50.247
+   * - trapezoidal, xmu 0.499, trtol 20 (kept)
+     - 248
+     - 0.60989
+     - 0.6006
+     - 50.246
+
+xmu below 0.5 mixes the backward Euler rule into the trapezoidal one: a stiff mode's ringing falls by a factor
+xmu / (1 - xmu) a step, 0.996 at 0.499, and an LC tank is damped a little more as xmu falls (at 0.49 its amplitude
+is 2% under gear's). At 0.499 the run passes the edge, D_out is gear's within 0.001% FS and the amplitude within
+0.01%. The five whole-circuit decks now run the trapezoidal rule with xmu 0.499.
 
 Model channel runs that had not settled
 ---------------------------------------
