@@ -18,13 +18,11 @@ vdl dl_nh 0 {dl*1e9}
 vlmis lmis_nh 0 {lmis*1e9}
 vcode code 0 {code}
 
-* run cost (design failures, "Run cost" and "CI time over its budget"): the trapezoidal rule, 17 to 21% less CPU
-* than gear (measured undamped), which damps the tank numerically (f_exc 0.09% lower); xmu 0.499 lets a stiff
-* mode's ringing fall 0.4% a step, without which one run at fast_hot stopped at a clock edge (timestep too small),
-* and gives the tank's amplitude as gear does; trtol 20 widens the steps at the clock edges; the 0.2 ns maximum
-* step keeps 100 points a period of f_exc. this line follows signoff's options and wins; klu is for transients
-* only, never a .noise run
-.option method=trap xmu=0.499 reltol=1e-4 trtol=20 klu
+* run cost (design failures, "Run cost"): trtol 20 widens the steps at the clock edges, the 0.2 ns maximum step
+* keeps 100 points a period of f_exc; together they move D_out by under 0.1% FS. the trapezoidal rule, 17 to 21%
+* cheaper, stopped at clock edges (timestep too small) with and without xmu 0.499 (design failures, "CI time over
+* its budget"). this line follows signoff's options and wins; klu is for transients only, never a .noise run
+.option method=gear reltol=1e-4 trtol=20 klu
 
 .control
 save v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.xsen.inp) v(xdut.xsen.inn) i(vdd) v(dl_nh) v(lmis_nh) v(code)

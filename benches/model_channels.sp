@@ -59,7 +59,7 @@ corp vorp 0 1p
 corn vorn 0 1p
 
 * the whole-circuit decks' settings (design failures, "Run cost")
-.option method=trap xmu=0.499 reltol=1e-4 trtol=20 klu
+.option method=gear reltol=1e-4 trtol=20 klu
 
 .control
 save v(vosp) v(vosn) v(vorp) v(vorn) v(lsen) v(lref) v(xdut.ph1) v(xdut.ph2) i(vsen) i(vref)

@@ -11,7 +11,7 @@ ven en_drive 0 pwl(0 0 300n 0 300.1n {vdd})
 ren en_drive en 50
 ikick lref lsen pulse(0 0.47m 300n 10p 10p 100p 1)
 
-.option method=trap xmu=0.499 reltol=1e-4 trtol=20 klu
+.option method=gear reltol=1e-4 trtol=20 klu
 
 .control
 save v(lsen) v(lref) v(xdut.ph1) v(xdut.ph2)

@@ -17,7 +17,7 @@ ikick lref lsen pulse(0 0.47m 300n 10p 10p 100p 1)
 vdl dl_nh 0 {dl*1e9}
 
 * the dout deck's run settings (design failures, "Run cost"); klu in this transient only
-.option method=trap xmu=0.499 reltol=1e-4 trtol=20 klu
+.option method=gear reltol=1e-4 trtol=20 klu
 .tran 0.1n {tstop} 2.4u 0.2n uic
 
 .control

@@ -20,8 +20,8 @@ ikick lref lsen pulse(0 0.47m 1u 10p 10p 100p 1)
 .ic v(vosp)={vdd} v(vosn)={vdd} v(vorp)={vdd} v(vorn)={vdd}
 .ic v(xdut.xsen.inp)={vdd} v(xdut.xsen.inn)={vdd} v(xdut.xref.inp)={vdd} v(xdut.xref.inn)={vdd}
 
-* run cost as in the dout bench: the trapezoidal rule damped by xmu 0.499, trtol 20, a 0.2 ns maximum step, klu
-.option method=trap xmu=0.499 reltol=1e-4 trtol=20 klu
+* run cost as in the dout bench: trtol 20, a 0.2 ns maximum step, klu
+.option method=gear reltol=1e-4 trtol=20 klu
 
 .control
 save v(en) v(lsen) v(lref) v(vosp) v(vosn) v(vorp) v(vorn) v(xdut.vcm) v(vdd)

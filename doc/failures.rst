@@ -450,7 +450,7 @@ Second study, the drawn sensor channel's extraction (today's deck; baseline D_ou
      -
      -
 
-Kept then (the trapezoidal rule replaced gear later, "CI time over its budget"): gear, reltol 1e-4, trtol 20,
+Kept (the trapezoidal rule, tried again later, failed in CI, "CI time over its budget"): gear, reltol 1e-4, trtol 20,
 KLU, a maximum step of 0.2 ns (`tran 0.1n 10u 5.9u 0.2n uic`), in the dout and startup decks' own `.option` line.
 It cuts the iterations by 34% (568 k to 374 k) and the step count to 171
 points a period, and moves D_out by -0.005, +0.035 and +0.075 %FS at slow_cold, tt and fast_hot; the 0.5 us
@@ -898,7 +898,11 @@ session (the first four side by side, the last two side by side after them; user
 xmu below 0.5 mixes the backward Euler rule into the trapezoidal one: a stiff mode's ringing falls by a factor
 xmu / (1 - xmu) a step, 0.996 at 0.499, and an LC tank is damped a little more as xmu falls (at 0.49 its amplitude
 is 2% under gear's). At 0.499 the run passes the edge, D_out is gear's within 0.001% FS and the amplitude within
-0.01%. The five whole-circuit decks now run the trapezoidal rule with xmu 0.499.
+0.01%. The fresh-clone CI of commit 1212738, with xmu 0.499 in the five whole-circuit decks, stopped the same way
+after 40 minutes: the trim point at tt, +6 nH, mismatch sample 4, at its run at code 56, timestep too small at
+1.962 us at lsen_l (it was stopped there; the rest of its work had passed so far). A rule that fails at one clock
+edge in some fifty runs cannot gate CI, so the five decks integrate by gear again, as in every CI that passed; the
+second cut, the overlapping sign-offs, stays.
 
 Model channel runs that had not settled
 ---------------------------------------

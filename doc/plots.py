@@ -182,6 +182,33 @@ def model_sweeps(folders):
     return unique(rows, lambda row: row["corner"], "model_inl corner")
 
 
+_DOUT0 = re.compile(r"^vos_sen_mv = \S+ \(transistors at dL = 0, code 32: D_out (?P<dout>\S+)\)$", re.MULTILINE)
+
+
+def check_runs(folders):
+    """The transistors' D_out at -10, 0, +5 and +10 nH of each model_check run; their INL must match the printed one."""
+    rows = []
+    for folder in folders:
+        for corner, path in runs(folder, "model_check"):
+            log_path = os.path.join(path, "command.log")
+            found = logged(log_path, "dout_transistors_m10", "dout_transistors", "dout_transistors_p10",
+                           "inl_transistors_pct")
+            match = _DOUT0.search(read(log_path))
+            if not match:
+                raise MeasurementError(f"{shown(log_path)}: no D_out of the transistors at dL = 0")
+            dl_nh = np.array([-10.0, 0.0, 5.0, 10.0])
+            dout = np.array([found["dout_transistors_m10"], float(match.group("dout")), found["dout_transistors"],
+                             found["dout_transistors_p10"]])
+            ends = [0, 1, 3]
+            inl = model.inl_pct(dl_nh[ends], dout[ends])
+            if abs(inl - found["inl_transistors_pct"]) > 1e-3 + 0.01 * abs(found["inl_transistors_pct"]):
+                raise MeasurementError(f"{shown(path)}: the runs give INL {inl:.4g} %FS, the bench printed "
+                                       f"{found['inl_transistors_pct']:.4g}")
+            rows.append({"corner": corner, "dl_nh": dl_nh, "dout": dout, "inl_pct": found["inl_transistors_pct"],
+                         "folder": folder, "path": path, "view": view(path)})
+    return unique(rows, lambda row: row["corner"], "model_check corner")
+
+
 NOISE_PARTS = ("sen_held_uv", "sen_ota_extra_uv", "sen_folded_uv")
 
 
@@ -320,9 +347,13 @@ def plot_transfer(path, douts, sweeps, label):
     finish(plt, fig, path, f"D_out against dL. {sources(items)}", label)
 
 
-def plot_inl(path, sweeps, douts, label):
+def plot_inl(path, sweeps, douts, checks, label):
     plt, fig, axis = figure()
     deviations = []
+    for check in checks:
+        dl, dout = check["dl_nh"], check["dout"]
+        line = dout[0] + (dout[-1] - dout[0]) * (dl - dl[0]) / (dl[-1] - dl[0])
+        deviations.append((check["corner"], dl, 100 * (dout - line), f"{check['inl_pct']:.3f} %FS at -10, 0, +10 nH"))
     for corner in corners_of(douts):
         points = sorted((row for row in douts if row["corner"] == corner and row["sample"] == 0),
                         key=lambda row: row["dl_nh"])
@@ -331,17 +362,17 @@ def plot_inl(path, sweeps, douts, label):
         dl = np.array([row["dl_nh"] for row in points])
         dout = np.array([row["dout"] for row in points])
         line = dout[0] + (dout[-1] - dout[0]) * (dl - dl[0]) / (dl[-1] - dl[0])
-        deviations.append((corner, dl, 100 * (dout - line)))
+        deviation = 100 * (dout - line)
+        deviations.append((corner, dl, deviation, f"{float(np.max(np.abs(deviation))):.3f} %FS"))
     span = max([INL_LIMIT] + [sweep["inl_pct"] for sweep in sweeps]
-               + [float(np.max(np.abs(d))) for _, _, d in deviations]) * 1.3
+               + [float(np.max(np.abs(d))) for _, _, d, _ in deviations]) * 1.3
     for sweep in sorted(sweeps, key=lambda s: corner_key(s["corner"])):
         dl, dout = sweep["dl_nh"], sweep["dout"]
         line = dout[0] + (dout[-1] - dout[0]) * (dl - dl[0]) / (dl[-1] - dl[0])
         axis.plot(dl, 100 * (dout - line), color=colour(sweep["corner"]), linewidth=1,
                   label=f"model, {sweep['corner']}: INL {sweep['inl_pct']:.3f} %FS")
-    for corner, dl, deviation in deviations:
-        axis.plot(dl, deviation, "o", color=colour(corner), markersize=4,
-                  label=f"transistors, {corner}: {float(np.max(np.abs(deviation))):.3f} %FS")
+    for corner, dl, deviation, figure_text in deviations:
+        axis.plot(dl, deviation, "o", color=colour(corner), markersize=4, label=f"transistors, {corner}: {figure_text}")
     axis.set_xlim(-10.5, 10.5)
     axis.set_ylim(-span, span)
     limits(axis, -INL_LIMIT, INL_LIMIT, "linearity limit")
@@ -351,6 +382,7 @@ def plot_inl(path, sweeps, douts, label):
     axis.grid(alpha=0.3)
     items = [("model_inl", row["folder"], "model, the corner's block parameters") for row in sweeps]
     items += [("dout", row["folder"], row["view"]) for row in douts]
+    items += [("model_check", row["folder"], f"transistors, {row['view']}") for row in checks]
     finish(plt, fig, path, f"INL of the model over {SWEEP_POINTS} points of dL and of the transistors. "
            f"{sources(items)}", label)
 
@@ -452,6 +484,8 @@ def main():
                         help="dout runs: transfer.png, and the transistors' points in inl.png")
     parser.add_argument("--model", nargs="+", default=[], metavar="FOLDER",
                         help="model_inl runs: inl.png, and the model's line in transfer.png")
+    parser.add_argument("--check", nargs="+", default=[], metavar="FOLDER",
+                        help="model_check runs: the transistors' points in inl.png, in place of --dout's")
     parser.add_argument("--noise", nargs="+", default=[], metavar="FOLDER", help="noise runs: noise.png")
     parser.add_argument("--startup", nargs="+", default=[], metavar="FOLDER", help="startup runs: startup.png")
     parser.add_argument("--trim", nargs="+", default=[], metavar="FOLDER", help="trim runs: offset.png")
@@ -463,6 +497,9 @@ def main():
     # read everything first, so that a missing input leaves no plot half made
     douts = dout_runs(args.dout) if args.dout else []
     sweeps = model_sweeps(args.model) if args.model else []
+    checks = check_runs(args.check) if args.check else []
+    if checks and not sweeps:
+        raise MeasurementError("--check draws into inl.png, which needs --model")
     noises = noise_runs(args.noise) if args.noise else []
     starts = startup_runs(args.startup) if args.startup else []
     trims = trim_runs(args.trim) if args.trim else []
@@ -471,7 +508,7 @@ def main():
     if douts:
         plot_transfer(os.path.join(args.out, "transfer.png"), douts, sweeps, args.label)
     if sweeps:
-        plot_inl(os.path.join(args.out, "inl.png"), sweeps, douts, args.label)
+        plot_inl(os.path.join(args.out, "inl.png"), sweeps, [] if checks else douts, checks, args.label)
     if noises:
         plot_noise(os.path.join(args.out, "noise.png"), noises, args.label)
     if starts:
