@@ -64,7 +64,7 @@ The ports of rovant_fe are listed below. Levels are at typical unless stated.
      - One supply for every block.
    * - LSEN, LREF
      - analog
-     - common mode VDD - V_SG of the oscillator's PMOS loads, 0.55 to 0.61 V differential peak at tt
+     - common mode VDD - V_SG of the oscillator's PMOS loads, 0.54 to 0.60 V differential peak at tt
      - Tank nodes. The coils, C_T and the MID capacitor are off chip.
    * - EN
      - in
@@ -80,16 +80,16 @@ The ports of rovant_fe are listed below. Levels are at typical unless stated.
      - Cancellation code, binary, TRIM5 the most significant bit. Code 32 is nominal.
    * - VOSP, VOSN
      - out
-     - V_CM +- 0.14 V at full scale (+- 0.17 V at slow_cold)
+     - V_CM +- 0.14 V at full scale (+- 0.16 V at slow_cold)
      - Sensor TIA outputs, Vo,sen = V(VOSP) - V(VOSN).
    * - VORP, VORN
      - out
-     - V_CM +- 0.14 V (+- 0.17 V at slow_cold)
+     - V_CM +- 0.14 V (+- 0.15 V at slow_cold)
      - Reference TIA outputs, Vo,ref = V(VORP) - V(VORN).
 
-V_CM is 0.37 VDD, taken from an rppd ratio in the bias block. The full-scale output is about 0.29 V differential
-at tt and 0.34 V at slow_cold (channel gains of 28.6 and 33.8 mV/nH, noise bench). The tank's common mode is 0.70 V
-at tt (the noise bench's run of osc_lc).
+V_CM is 0.37 VDD, taken from an rppd ratio in the bias block. The full-scale output is about 0.28 V differential
+at tt and 0.31 V at slow_cold (channel gains of 28.7 and 31.2 mV/nH, noise bench). The tank's common mode is
+0.63 V at tt, 0.47 V at slow_cold and 0.80 V at fast_hot (the noise bench's whole-circuit tank run at dL = 0).
 
 Operating conditions
 --------------------
@@ -122,7 +122,7 @@ Operating conditions
    * - Start
      - VDD and IBIAS present with EN low, then EN high
 
-The supply current is 3.53 mA at tt with dL = 0 (dout bench).
+The supply current is 3.51 mA at tt with dL = 0 (dout bench).
 
 Corners and views
 -----------------
@@ -168,7 +168,7 @@ with the corner's block parameters.
 Results
 -------
 
-Every figure comes from one fresh-clone run of ``.ci/run`` (commit c8b9dff, ``signoff run`` whole on both
+Every figure comes from one fresh-clone run of ``.ci/run`` (commit 86e423f, ``signoff run`` whole on both
 configurations), with the bench and corner named in the table, unless the row names another run. The limits are
 the specification's. The margin is the distance from the worst figure to the nearest limit, negative where the
 limit is missed.
@@ -186,21 +186,21 @@ limit is missed.
      - View
    * - transfer_tt
      - within +-3 %FS
-     - -0.42, +0.03, +0.54, +1.03, +1.43 %FS at -10, -5, 0, +5, +10 nH
-     - 1.57 %FS
+     - -0.45, +0.02, +0.54, +1.05, +1.48 %FS at -10, -5, 0, +5, +10 nH
+     - 1.52 %FS
      - tt
      - dout, tt
      - extracted
    * - dout_p5_tt
      - 0.45 to 0.55
-     - 0.5103
+     - 0.5105
      - 0.040
      - tt
      - dout, tt
      - extracted
    * - dout_p5_high
      - at most 0.55
-     - 0.5103 (tt), 0.5087 (slow_cold), 0.5031 (fast_hot)
+     - 0.5105 (tt), 0.5070 (slow_cold), 0.5090 (fast_hot)
      - 0.040
      - every corner
      - dout, every corner
@@ -208,7 +208,7 @@ limit is missed.
    * - dout_p5_low
      - at least 0.45
      - as dout_p5_high
-     - 0.053
+     - 0.057
      - every corner
      - dout, every corner
      - extracted
@@ -221,22 +221,22 @@ limit is missed.
      - extracted
    * - ratio_stability_low
      - at least 0.98 of tt
-     - 0.997 (slow_cold), 0.986 (fast_hot)
-     - 0.006
+     - 0.993 (slow_cold), 0.997 (fast_hot)
+     - 0.013
      - every corner
      - dout, every corner
      - extracted
    * - offset
      - within +-2 %FS
-     - +0.63 / +0.82 (tt), +0.69 / +0.76 (slow_cold), +0.91 / -0.16 (fast_hot) %FS at -6 / +6 nH, at the
+     - +0.62 / +0.83 (tt), +0.86 / +0.56 (slow_cold), +0.46 / +0.59 (fast_hot) %FS at -6 / +6 nH, at the
        search's codes 8 and 56
-     - 1.09 %FS
+     - 1.14 %FS
      - every corner
      - trim, every corner, the search's code
      - extracted
    * - offset_mismatch
      - within +-2 %FS
-     - -0.66 to +1.45 %FS at -6 nH (codes 7 and 8), -0.96 to +1.20 %FS at +6 nH (codes 55 to 57), at the
+     - -0.71 to +1.45 %FS at -6 nH (codes 7 and 8), -0.94 to +1.23 %FS at +6 nH (codes 55 to 57), at the
        search's codes
      - 0.55 %FS
      - tt, six samples
@@ -244,23 +244,23 @@ limit is missed.
      - extracted
    * - offset_untrimmed (stretch, printed)
      - none
-     - -60.1 / +61.1 (tt), -59.8 / +60.9 (slow_cold), -59.9 / +60.2 (fast_hot) %FS at -6 / +6 nH
+     - -60.1 / +61.1 (tt), -59.7 / +60.7 (slow_cold), -60.4 / +61.0 (fast_hot) %FS at -6 / +6 nH
      -
      - every corner
      - trim, every corner
      - extracted
    * - resolution
      - at most 2 pH
-     - 1.47 (tt), 1.34 (slow_cold), 1.67 (fast_hot) pH at D_out = 1 and 1.36, 1.24, 1.54 at D_out = 0, an
+     - 1.49 (tt), 1.41 (slow_cold), 1.65 (fast_hot) pH at D_out = 1 and 1.38, 1.30, 1.53 at D_out = 0, an
        estimate
-     - 0.33 pH
+     - 0.35 pH
      - every corner
      - noise, every corner
      - schematic channel with its extracted capacitance
    * - resolution_stretch (stretch)
      - at most 1 pH
      - as resolution
-     - -0.67 pH, not met
+     - -0.65 pH, not met
      - every corner
      - noise, every corner
      - as resolution
@@ -281,29 +281,36 @@ limit is missed.
      - extracted (Magic, finger by finger)
    * - startup
      - at most 2 us
-     - 0.52 to 1.19 us (slowest slow_cold at 85 C)
-     - 0.81 us
+     - 0.53 to 1.41 us (slowest slow_cold at 85 C)
+     - 0.59 us
      - every corner, -40 and 85 C
      - startup, every corner, -40 and 85 C
      - extracted
    * - power
      - at most 10 mA
-     - 3.53 mA
-     - 6.47 mA
+     - 3.51 mA
+     - 6.49 mA
      - tt, dL = 0
      - dout, tt, dL = 0
      - extracted
    * - linearity
      - at most 0.3 %FS
-     - 0.063 (tt), 0.083 (slow_cold), 0.189 (fast_hot) %FS
-     - 0.11 %FS
+     - 0.067 (tt), 0.095 (slow_cold), 0.101 (fast_hot) %FS
+     - 0.199 %FS
      - every corner
      - model_inl, every corner
      - model
+   * - linearity_transistors (the project's own row)
+     - at most 0.3 %FS
+     - 0.024 (tt), 0.045 (slow_cold), 0.156 (fast_hot) %FS at -10, 0, +10 nH
+     - 0.144 %FS
+     - every corner
+     - model_check's transistor runs, every corner
+     - extracted
    * - model_agreement
      - within +-2 %
-     - -1.47 (tt), -0.55 (slow_cold), -1.44 (fast_hot) %
-     - 0.53 %
+     - +0.17 (tt), +0.11 (slow_cold), +0.15 (fast_hot) %
+     - 1.83 %
      - every corner
      - model_check, every corner
      - model against extracted
@@ -346,38 +353,44 @@ limit is missed.
      - caught
      - the Miller capacitors at a quarter of their area fail the drawn channel's stability row; a C_drr unit
        wired to LSEN fails LVS; the V_CM divider's lower resistor at half its length fails the linearity row
-       through the model (V_lim 0.76, 0.96 and 0.67 V, INL 1.77, 1.60 and 1.38% FS at tt, slow_cold and
-       fast_hot); the search without its final neighbour step fails the logic bench (14 failures)
+       through the model (V_lim 0.77, 1.01 and 0.67 V, INL 1.75, 1.24 and 1.41% FS at tt, slow_cold and
+       fast_hot); the search without its final neighbour step fails the logic bench (11 failures)
      -
      - every corner
      - faults of rovant.toml and sens_channel.toml
      - extracted; layout; schematic bias with the model; RTL
 
 The offset rows hold the code that the trim search picks at each corner and sample (see "Trim search"). The
-linearity row is the model's. The transistors' own transfer over -10 to +10 nH, recorded outside CI (``make
-transfer``, doc/transfer.csv, on the circuits before the reference channel was scaled), lies 0.09% FS (tt), 0.10%
-(slow_cold) and 0.57% (fast_hot) from its end-point line at dL = 0. The model does not reproduce the curvature at fast_hot. The resolution row is met at
-every corner since the reference channel was scaled and the noise bench takes its tank from the whole circuit
-(design failures, "Resolution at the hot corner, revised"). The crossed corners (``make crossings``, commit
-a1ef12e, outside CI) meet it too, 1.16 to 1.89 pH, and their table is in the design failures ("Crossed
-corners").
+linearity row is judged on the model, as the specification asks; the project's own row linearity_transistors
+holds the transistors to the same 0.3% FS at every corner, from model_check's whole-circuit runs at -10, 0 and +10
+nH. The transistors' transfer in five points at every corner, recorded outside CI (``make transfer``,
+doc/transfer.csv, commit 12c5dcb, extracted), lies within 0.156% FS (fast_hot), 0.050% (tt) and 0.049%
+(slow_cold) of its end-point line. With the oscillator's PMOS loads at 200 um it bowed 0.54% FS at fast_hot
+while the model, which then had no tank harmonics, read 0.19% (design failures, "Linearity at fast_hot").
 
-Other figures of the same runs are f_exc of 49.7 to 52.3 MHz and a tank amplitude of 0.55 to 0.61 V differential
+The resolution row is met at every locked corner since the reference channel was scaled and the noise bench takes
+its tank from the whole circuit (design failures, "Resolution at the hot corner, revised"). The crossed corners
+(``make crossings``, commit 2c1c874, outside CI; estimates) read 1.18 to 2.05 pH at D_out = 1; the 2.05 pH at ss,
+wcs, 1.08 V, 85 C is over the row and stands in signoff/pending, and the table is in the design failures
+("Crossed corners").
+
+Other figures of the same runs are f_exc of 49.7 to 52.3 MHz and a tank amplitude of 0.54 to 0.60 V differential
 peak over dL at tt (dout bench), an OTA low-frequency loop gain of 76.5 to 85.9 dB over the corners and both
 temperatures (stability bench), and a clocked low-frequency noise gain G_lf of 12.5 (tt), 14.3 (slow_cold) and
-10.7 (fast_hot) in the sensor channel and 4.8, 5.5 and 4.1 in the reference channel, with a channel gain of 29.1,
-32.9 and 23.3 mV/nH (noise bench).
+10.7 (fast_hot) in the sensor channel and 4.8, 5.5 and 4.1 in the reference channel, with a channel gain of 28.7,
+31.2 and 23.5 mV/nH (noise bench).
 
 .. figure:: transfer.png
 
-   D_out against dL: transistors at three corners (``make transfer``, dout runs of ``signoff sim``; extracted
-   sensor channel) with the model at each corner's block parameters (model_inl of the fresh-clone run of commit
-   6014314; model). The model's offset is its own here; model_check anchors it on a transistor run.
+   D_out against dL: the transistors at five points at tt and at +5 nH at slow_cold and fast_hot (dout bench;
+   extracted sensor channel) with the model at each corner's block parameters (model_inl; model), both from the
+   fresh-clone run of commit 86e423f. The model's offset is its own here; model_check anchors it on a transistor
+   run. The transistors' transfer at every corner is in doc/transfer.csv.
 
 .. figure:: startup.png
 
    Tank amplitude against time after EN rises, every corner at -40 and 85 C (startup bench, fresh-clone run of
-   commit 6014314; extracted sensor channel).
+   commit 86e423f; extracted sensor channel).
 
 Design choices
 --------------
@@ -386,7 +399,7 @@ Excitation near 50 MHz
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The tank is the two coils in series (200 nH) with C_T and about 2 pF of chip and wiring capacitance, which puts
-the excitation near 51 MHz at dL = 0. It moves from 49.8 to 52.3 MHz over dL at tt (dout bench). The published
+the excitation near 51 MHz at dL = 0. It moves from 49.7 to 52.3 MHz over dL at tt (dout bench). The published
 interface ran at 126 MHz. At 1.2 V the OTA reaches a GBW of about 195 MHz (ota_gain.sp, schematic), so each
 mixer edge leaves a ripple at 2 f_exc = 100 MHz on the virtual ground where the OTA's loop gain is only about 1.
 At 126 MHz the loop gain there would be well under 1.
@@ -394,7 +407,7 @@ At 126 MHz the loop gain there would be well under 1.
 The OTA therefore does not hold the virtual ground at 2 f_exc. The ripple is held passively by the capacitance of
 each TIA input (C_s of 1 pF, the OTA input pair and the feedback network). Both channels have the same mixer, the
 same TIA and the same 2.0 pF summing node, so the ripple acts alike in both and cancels in the ratio D_out. The
-measured ripple is 6.3 mV pp differential at dL = +10 nH at tt (dout bench), about twice the plan's 3 mV, and 6 to
+measured ripple is 6.4 mV pp differential at dL = +10 nH at tt (dout bench), about twice the plan's 3 mV, and 6 to
 11 mV pp in the channel block deck over the corners (channels.sp, schematic). The transfer and ratiometric rows are
 met with this ripple. A lower f_exc also lowers G_lf, which grows with f_exc (below), and makes the comparator's
 lag a smaller phase. The lag of 0.9 ns behind the quadrature of V_LREF at slow_cold (comp_clk.sp, schematic) is 16
@@ -426,11 +439,12 @@ transient as 12.5 (tt), 14.3 (slow_cold) and 10.7 (fast_hot). A0 / G_lf is then 
 error that remains is alike in both channels.
 
 G_lf sets the noise. The OTA's baseband noise times G_lf is the largest part of the resolution estimate. At
-fast_hot it gives 35.1 uV rms of the sensor output over 10 Hz to 2 kHz at D_out = 0 (noise bench, fast_hot,
-commit a1ef12e, schematic channel with its extracted capacitance; an estimate). The OTA's input noise is 0.39
+fast_hot the sensor output carries 35.9 uV rms over 10 Hz to 2 kHz at D_out = 0, of which 32.0 uV is what G_lf
+adds to the OTA's baseband noise and 15.9 uV the noise folded from the odd harmonics (noise bench, fast_hot,
+commit 86e423f, schematic channel with its extracted capacitance; an estimate). The OTA's input noise is 0.39
 uV/rtHz at 10 Hz against a budget of 0.45 (ota_noise.sp, tt, schematic). The reference channel takes three times
 C_ref with R_f / 3, which keeps Vo,ref and lowers its G_lf to 1 + (G_lf - 1) / 3, so at D_out = 1 its noise adds
-0.14 of the sensor's power. Chopping would move the OTA's noise away from baseband, but it needs a second clock
+0.14 to 0.15 of the sensor's power. Chopping would move the OTA's noise away from baseband, but it needs a second clock
 and switches at the OTA inputs, whose charge injection lands on the clocked summing node, and gain boosting adds
 loops to keep stable in each held phase. Neither was taken. A wider input pair halved its 1/f power but cost the
 ratiometric goal at fast_hot and the OTA's gain at the hot crossings, and was taken back (design failures,
@@ -531,15 +545,16 @@ is placed by where it enters.
 
 The figure is the worse of D_out = 0 and D_out = 1. The noise runs need an ammeter beside the mixer, so they use
 the sensor channel's schematic with the extracted capacitance of S, INP, INN, OAP, OAN, VOSP and VOSN added from
-the layout. At D_out = 1 the reference channel adds 0.14 of the sensor channel's output noise power at every
-corner, since its G_lf is 4.8, 5.5 and 4.1 at tt, slow_cold and fast_hot against the sensor's 12.5, 14.3 and
-10.7 (noise bench, commit a1ef12e). The largest sources at every corner are the input pair's 1/f, then the
-folding sinks XM3 and XM4, all raised by G_lf.
+the layout. At D_out = 1 the reference channel adds 0.14 to 0.15 of the sensor channel's output noise power at
+every corner, since its G_lf is 4.8, 5.5 and 4.1 at tt, slow_cold and fast_hot against the sensor's 12.5, 14.3
+and 10.7 (noise bench, commit 86e423f). The largest sources at every corner are the input pair's 1/f, raised by
+G_lf, then the folding sinks' 1/f (XM3, XM4) and XM5's thermal noise folded from the odd harmonics, which ranks
+third at fast_hot.
 
 .. figure:: noise.png
 
    Parts of the sensor output noise at D_out = 0 and the resolution estimate at D_out = 0 and 1, every corner; an
-   estimate (noise bench, fresh-clone run of commit c8b9dff; schematic channel with its extracted capacitance).
+   estimate (noise bench, fresh-clone run of commit 86e423f; schematic channel with its extracted capacitance).
 
 Trim search
 -----------
@@ -604,16 +619,17 @@ runs the transistors once more only if the code moved. The offset is D_out of th
      - Run
      - View
    * - offset after trim at the search's code, -6 / +6 nH, every corner
-     - +0.56 / +0.48 (tt), +0.55 / +0.49 (slow_cold), +0.92 / -0.37 (fast_hot) %FS
+     - +0.62 / +0.83 (tt), +0.86 / +0.56 (slow_cold), +0.46 / +0.59 (fast_hot) %FS
      - trim, every corner
      - extracted
    * - offset after trim at the search's code, six fixed-seed samples
-     - -0.75 to +1.39 %FS at -6 nH, +0.38 to +1.48 %FS at +6 nH
+     - -0.71 to +1.45 %FS at -6 nH, -0.94 to +1.23 %FS at +6 nH
      - trim, tt, six samples
      - extracted
    * - codes picked, every corner and sample
-     - 8 and 56 at every corner; 7 or 8 and 55 or 56 over the samples. The first picks with the model's
-       typical slope were 9 / 56 (tt), 5 / 59 (slow_cold) and 13 / 51 (fast_hot); the refit moved them
+     - 8 and 56 at every corner; 7 or 8 and 55 to 57 over the samples. The first pick, with the model's
+       sensor gain scaled by the transistors' Vo,ref at code 32, was final at 15 of the 18 points; sample 4 at
+       -6 nH (9, then 8) and samples 2 and 4 at +6 nH (55 then 56, 56 then 57) took a third run
      - trim, every corner and sample
      - model, then extracted
    * - logic bench failures, unknown outputs after reset
@@ -628,7 +644,7 @@ runs the transistors once more only if the code moved. The offset is D_out of th
 .. figure:: offset.png
 
    Offset after trim at -6 and +6 nH, every corner and the six mismatch samples, at the codes that the search
-   picked (trim bench, fresh-clone run of commit 6014314; extracted sensor channel).
+   picked (trim bench, fresh-clone run of commit 86e423f; extracted sensor channel).
 
 Behavioural model
 -----------------
@@ -707,27 +723,35 @@ from the dL = 0 run and never from the +5 nH run that it is compared with.
    :header-rows: 1
 
    * - Corner
-     - INL (%FS)
+     - INL of the model, 41 points (%FS)
+     - centre above the line through -10 and +10 nH: model, transistors (%FS)
      - Model against transistors at +5 nH (%)
    * - tt
-     - 0.066
-     - -1.47 (0.4998 against 0.5073)
+     - 0.067
+     - -0.080, +0.024
+     - +0.17 (0.5113 against 0.5105)
    * - slow_cold
-     - 0.070
-     - -0.65 (0.5027 against 0.5060)
+     - 0.095
+     - -0.121, -0.045
+     - +0.11 (0.5075 against 0.5070)
    * - fast_hot
-     - 0.199
-     - -1.36 (0.4941 against 0.5009)
+     - 0.101
+     - +0.078, +0.156
+     - +0.15 (0.5098 against 0.5090)
 
-The figures are from model_inl and model_check in the fresh-clone run of commit 6014314 (model; the transistor
-runs with the extracted sensor channel). The model's fit finds no compression at tt and slow_cold (V_lim at its
-linear bound of 100 V) and V_lim = 11.4 V at fast_hot. The tank's common-mode load is 2.23 mS (tt), 1.87 mS
-(slow_cold) and 2.67 mS (fast_hot) beyond the capacitors. Three attempts at the tank's part of the model, with
-their figures, are in the design failures ("Model against the transistors").
+The figures are from model_inl and model_check in the fresh-clone run of commit 86e423f (model; the transistor
+runs with the extracted sensor channel). The model's fit finds V_lim of 11.0 V (tt), 100 V, its linear bound
+(slow_cold), and 8.5 V (fast_hot) in model_check's seven-segment run, and 7.8, 9.3 and 7.0 V in model_inl's
+four-segment run. At the three points the model's centre lies 0.08 to 0.10% FS below the transistors' at every
+corner (signed figures from model_check's printed D_out and its model_ends run): it bows the same way at fast_hot,
+by half as much. The transistors' own row, linearity_transistors, is the one that holds the circuit's bow; the
+part that the model misses is in the design failures ("Linearity at fast_hot").
 
 .. figure:: inl.png
 
-   INL of the model at every corner (model_inl, fresh-clone run of commit 6014314; model).
+   INL of the model over 41 points at every corner (model_inl; model) and the transistors' points at -10, 0, +5
+   and +10 nH against their end-point line (model_check's transistor runs; extracted sensor channel), fresh-clone
+   run of commit 86e423f.
 
 Layout of the sensor channel
 ----------------------------
@@ -741,5 +765,5 @@ the schematic's 65 devices, and whole-circuit runs use the same extraction with 
 
 .. figure:: sens_channel_layout.png
 
-   Layout of sens_channel (``make render`` on the layout that ``.ci/run`` drew from commit 6014314).
+   Layout of sens_channel (``make render`` on the layout that ``.ci/run`` drew from commit 86e423f).
 

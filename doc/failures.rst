@@ -902,7 +902,10 @@ is 2% under gear's). At 0.499 the run passes the edge, D_out is gear's within 0.
 after 40 minutes: the trim point at tt, +6 nH, mismatch sample 4, at its run at code 56, timestep too small at
 1.962 us at lsen_l (it was stopped there; the rest of its work had passed so far). A rule that fails at one clock
 edge in some fifty runs cannot gate CI, so the five decks integrate by gear again, as in every CI that passed; the
-second cut, the overlapping sign-offs, stays.
+second cut, the overlapping sign-offs, stays. The fresh-clone CI of commit 86e423f, gear and the overlapping
+sign-offs, took 4123 s (69 minutes, 28 088 CPU-seconds) on 8 cores with no other simulation beside it, both
+sign-offs SIGNOFF PASS: the rows 3521 s, the faults 581 s, the trim bench 12 899 thread-seconds against 23 921 in
+the CI of commit c8b9dff, since the scaled first pick was final at 15 of the 18 points.
 
 Model channel runs that had not settled
 ---------------------------------------
@@ -991,7 +994,9 @@ transistors' +0.024, -0.045 and +0.154, and with the 200 um loads at fast_hot 0.
 run's added segment (-0.05 of the coil amplitude) separates an even-order term of the TIA, which reads 0.8e-3 /V
 at tt. The transistors still bow 0.04 to 0.08% FS more than the model at every corner. From the currents that
 enter the mixers (3 us runs) to D_out (10 us runs) the transistors add +0.03 to +0.08% FS; the model does not
-carry that part, and its cause was not found.
+carry that part, and its cause was not found. In the fresh-clone CI of commit 86e423f model_check's seven-segment
+parameters put the model's centre at -0.080, -0.121 and +0.078% FS against the transistors' +0.024, -0.045 and
++0.156 (tt, slow_cold, fast_hot), 0.08 to 0.10% FS below them.
 
 A list of negative numbers in ngspice
 -------------------------------------

@@ -27,56 +27,57 @@ rebuilt at 1.2 V with a plain two-stage Miller OTA and a 6-bit cancellation arra
 
 ## Results
 
-All figures are from one fresh-clone run of `.ci/run` (commit c8b9dff, `signoff run` whole on both
+All figures are from one fresh-clone run of `.ci/run` (commit 86e423f, `signoff run` whole on both
 configurations, an empty HOME), bench and corner as named, unless a row names another run. In every whole-circuit
 run of `signoff/rovant.toml` the sensor channel is its layout's capacitance-only extraction with the parallel
 fingers merged (extracted); the oscillator, comparator, bias and reference channel are schematics with estimated
 wire loads (schematic). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, res/cap wcs) and fast_hot
-(ff, 1.32 V, 85 C, res/cap bcs). The rows that are not met stand in `signoff/pending` with their reasons. These runs
-integrated the whole-circuit decks by gear; the decks now use the trapezoidal rule ("Run cost"), and no whole CI
-has been run with it.
+(ff, 1.32 V, 85 C, res/cap bcs). The rows that are not met stand in `signoff/pending` with their reasons.
 
 | row (limit) | figure | run | view | status |
 |---|---|---|---|---|
-| transfer_tt (within 3 %FS) | -0.42, +0.03, +0.54, +1.03, +1.43 %FS at -10, -5, 0, +5, +10 nH | dout, tt | extracted | met |
-| dout_p5_tt (0.45 to 0.55) | 0.5103 | dout, tt | extracted | met |
-| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.5103 (tt), 0.5087 (slow_cold), 0.5031 (fast_hot) | dout, every corner | extracted | met |
-| ratiometric stability (0.98 to 1.02 of tt) | 0.997 (slow_cold), 0.986 (fast_hot) | dout, every corner | extracted | met |
-| offset after trim (within 2 %FS) | +0.63 / +0.82 (tt), +0.69 / +0.76 (slow_cold), +0.91 / -0.16 (fast_hot) %FS at -6 / +6 nH | trim, every corner, the search's code | extracted | met |
-| offset over mismatch (within 2 %FS) | -0.66 to +1.45 %FS at -6 nH, -0.96 to +1.20 %FS at +6 nH | trim, tt, six fixed-seed samples, the search's code | extracted | met |
-| offset before trim (printed) | -60.1 / +61.1 (tt), -59.8 / +60.9 (slow_cold), -59.9 / +60.2 (fast_hot) %FS | trim, every corner, code 32 | extracted | printed |
-| resolution (at most 2 pH; an estimate) | 1.47 / 1.36 (tt), 1.34 / 1.24 (slow_cold), 1.67 / 1.54 (fast_hot) pH at D_out = 1 / 0 | noise, every corner | schematic channel with its extracted capacitance; tank from the whole circuit | met |
+| transfer_tt (within 3 %FS) | -0.45, +0.02, +0.54, +1.05, +1.48 %FS at -10, -5, 0, +5, +10 nH | dout, tt | extracted | met |
+| dout_p5_tt (0.45 to 0.55) | 0.5105 | dout, tt | extracted | met |
+| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.5105 (tt), 0.5070 (slow_cold), 0.5090 (fast_hot) | dout, every corner | extracted | met |
+| ratiometric stability (0.98 to 1.02 of tt) | 0.993 (slow_cold), 0.997 (fast_hot) | dout, every corner | extracted | met |
+| offset after trim (within 2 %FS) | +0.62 / +0.83 (tt), +0.86 / +0.56 (slow_cold), +0.46 / +0.59 (fast_hot) %FS at -6 / +6 nH | trim, every corner, the search's code | extracted | met |
+| offset over mismatch (within 2 %FS) | -0.71 to +1.45 %FS at -6 nH, -0.94 to +1.23 %FS at +6 nH | trim, tt, six fixed-seed samples, the search's code | extracted | met |
+| offset before trim (printed) | -60.1 / +61.1 (tt), -59.7 / +60.7 (slow_cold), -60.4 / +61.0 (fast_hot) %FS | trim, every corner, code 32 | extracted | printed |
+| resolution (at most 2 pH; an estimate) | 1.49 / 1.38 (tt), 1.41 / 1.30 (slow_cold), 1.65 / 1.53 (fast_hot) pH at D_out = 1 / 0 | noise, every corner | schematic channel with its extracted capacitance; tank from the whole circuit | met |
 | resolution stretch (1 pH; an estimate) | as above | noise | as above | stretch, not met |
 | stability (at least 55 deg) | 61.7 deg least (fast_hot, 85 C, a TIA common-mode loop); 65.2 deg at slow_cold, -40 C; gain margin 8.5 dB least | stability, every corner, -40 and 85 C | extracted sensor channel, schematic reference channel and comparator | met |
 | stability of the drawn channel (at least 55 deg) | 59.8 deg least (fast_hot, 85 C), 67.1 deg most | sens_channel.toml, stability, every corner, -40 and 85 C | extracted (Magic, finger by finger) | met |
-| start-up t90 (at most 2 us) | 0.52 to 1.19 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C | extracted | met |
-| power (at most 10 mA) | 3.53 mA | dout, tt, dL = 0 | extracted | met |
+| start-up t90 (at most 2 us) | 0.53 to 1.41 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C | extracted | met |
+| power (at most 10 mA) | 3.51 mA | dout, tt, dL = 0 | extracted | met |
 | clock duty (49.8 to 50.2 %, the project's own row) | 50.05 (tt), 50.07 (slow_cold), 49.98 (fast_hot) % | clock, every corner | schematic | met |
 | DRC, LVS of sens_channel | zero errors; match | sens_channel.toml | layout | met |
-| linearity (INL at most 0.3 %FS) | 0.063 (tt), 0.083 (slow_cold), 0.189 (fast_hot) %FS | model_inl, every corner | model | met |
-| model agreement (within 2 %) | -1.47 (tt), -0.55 (slow_cold), -1.44 (fast_hot) % | model_check, every corner | model against extracted | met |
+| linearity (INL at most 0.3 %FS) | 0.067 (tt), 0.095 (slow_cold), 0.101 (fast_hot) %FS | model_inl, every corner | model | met |
+| linearity_transistors (INL at most 0.3 %FS, the project's own row) | 0.024 (tt), 0.045 (slow_cold), 0.156 (fast_hot) %FS at -10, 0, +10 nH | model_check's transistor runs, every corner | extracted | met |
+| model agreement (within 2 %) | +0.17 (tt), +0.11 (slow_cold), +0.15 (fast_hot) % | model_check, every corner | model against extracted | met |
 | logic bench (0 failures) | 0 failures (eleven cases; the reset test 0) | logic (RTL through d_cosim around the model at tt, Icarus reset test) | RTL | met |
 | logic route (0 violations) | 0 (detailed routing 0, final DRC 0) | flow | routed layout of the trim search | met |
 | logic slack (at least 0 ns) | +0.109 ns least (hold, fast); setup 11.85 (slow) and 14.15 ns (fast), hold 0.345 ns (slow) | flow, slow and fast cell corners, 5% derate | routed layout of the trim search | met |
-| planted faults | the Miller capacitors at a quarter of their area fail the drawn channel's stability row (phase margin -7.9 to +3.9 deg); a C_drr unit wired to LSEN fails LVS; the V_CM divider's lower resistor at half its length fails the linearity row through the model (V_lim 0.76, 0.96 and 0.67 V; INL 1.77, 1.60 and 1.38% FS at tt, slow_cold and fast_hot); the search without its final neighbour step fails the logic bench (14 failures) | faults of sens_channel.toml and rovant.toml | extracted; layout; schematic bias with the model; RTL | caught |
+| planted faults | the Miller capacitors at a quarter of their area fail the drawn channel's stability row (phase margin -7.9 to +3.9 deg); a C_drr unit wired to LSEN fails LVS; the V_CM divider's lower resistor at half its length fails the linearity row through the model (V_lim 0.77, 1.01 and 0.67 V; INL 1.75, 1.24 and 1.41% FS at tt, slow_cold and fast_hot); the search without its final neighbour step fails the logic bench (11 failures) | faults of sens_channel.toml and rovant.toml | extracted; layout; schematic bias with the model; RTL | caught |
 
-The offset rows are judged at the code that the trim search picks. At each corner and sample the trim bench runs the
-whole front end at code 32 (the untrimmed value), runs the search (the RTL through d_cosim) on the model anchored on
-that run, runs the transistors at its pick, refits the model's offset and slope from the two runs, searches again,
-and runs the transistors a third time only where the code moved. The codes picked were 8 and 56 at every corner, and
-7 or 8 and 55 to 57 over the samples. The first pick with the model's typical slope was 9 and 56 at tt, 6 and 59 at
-slow_cold and 13 and 51 at fast_hot, and 14 of the 18 points took a third run. On the
-drawn channel the summing node couples 23 fF to each tank node, which made a trim step 0.244 nH; C_in and C_drr are
-drawn 2.5% smaller in area than the trim units, so that the whole C_in is 1.0 pF again (design failures, "Offset
-with the nominal-rule code on the extracted channel").
+The offset rows are judged at the code that the trim search picks. At each corner and sample the trim bench runs
+the whole front end at code 32 (the untrimmed value), runs the search (the RTL through d_cosim) on the model
+anchored on that run, runs the transistors at its pick, refits the model's offset and slope from the two runs,
+searches again, and runs the transistors a third time only where the code moved. The codes picked were 8 and 56 at
+every corner, and 7 or 8 and 55 to 57 over the samples. The first pick, on the model with its sensor gain scaled by
+the transistors' Vo,ref at code 32 (0.81 to 1.11 over the points), was the final code at 15 of the 18 points;
+sample 4 at -6 nH (9, then 8) and samples 2 and 4 at +6 nH (55 then 56, 56 then 57) took a third run. On the drawn
+channel the summing node couples 23 fF to each tank node, which made a trim step 0.244 nH; C_in and C_drr are drawn
+2.5% smaller in area than the trim units, so that the whole C_in is 1.0 pF again (design failures, "Offset with the
+nominal-rule code on the extracted channel").
 
-The locked linearity row is the model's. The project's own row linearity_transistors holds the transistors to
-the same 0.3% FS at every corner, from whole-circuit runs at -10, 0 and +10 nH (model_check's transistor runs).
-The transistors' transfer in five points at every corner is recorded in `doc/transfer.csv` (`make transfer`,
-outside CI, commit 12c5dcb, extracted): it lies within 0.156% FS (fast_hot), 0.050% (tt) and 0.049% (slow_cold)
-of its end-point line. Until the oscillator's PMOS loads were halved the transistors bowed 0.54% FS at fast_hot
-while the model read 0.19%; the cause, the attempts and the model's new parts are in the design failures
-("Linearity at fast_hot").
+The locked linearity row is the model's. The project's own row linearity_transistors holds the transistors to the
+same 0.3% FS at every corner, from whole-circuit runs at -10, 0 and +10 nH (model_check's transistor runs). The
+transistors' transfer in five points at every corner is recorded in `doc/transfer.csv` (`make transfer`, outside
+CI, commit 12c5dcb, extracted): it lies within 0.156% FS (fast_hot), 0.050% (tt) and 0.049% (slow_cold) of its
+end-point line. At -10, 0 and +10 nH the model's centre lies 0.08 to 0.10% FS below the transistors' at every
+corner in this run (+0.078 against +0.156% FS at fast_hot; model_check). Until the oscillator's PMOS loads were
+halved the transistors bowed 0.54% FS at fast_hot while the model read 0.19%; the cause, the attempts and the
+model's new parts are in the design failures ("Linearity at fast_hot").
 
 The stability figures come from the real cells. The TIA of each channel is split at the OTA outputs (OAP, OAN)
 from its feedback network (OUTP, OUTN), which the CMFB senses, and rovant_fe joins them. The comparator's input
@@ -84,21 +85,21 @@ inverter has the pin pair YA, Y. The common-mode loops print their low-frequency
 deck refuses the run.
 
 Other figures of the same runs: the noise bench's clocked low-frequency noise gain G_lf is 12.5 (tt), 14.3
-(slow_cold) and 10.7 (fast_hot) in the sensor channel and 4.8, 5.5 and 4.1 in the reference channel, with a
-channel gain of 29.1, 32.9 and 23.3 mV/nH at the whole circuit's tank amplitude of 0.582, 0.555 and 0.588 V
-differential at dL = 0; at D_out = 1 the reference channel adds 0.14 of the sensor's output noise power. The
-largest noise sources are the input pair's 1/f, then the folding sinks XM3 and XM4, all raised by G_lf (the
-bench's source lists). The OTA's low-frequency loop gain a0_db is 76.5 to 85.9 dB over the corners and both
-temperatures (stability bench); the virtual-ground ripple at +10 nH is 6.4 mV pp differential at tt (dout
-bench), against the plan's 3 mV.
+(slow_cold) and 10.7 (fast_hot) in the sensor channel and 4.8, 5.5 and 4.1 in the reference channel, with a channel
+gain of 28.7, 31.2 and 23.5 mV/nH at the whole circuit's tank amplitude of 0.573, 0.529 and 0.584 V differential at
+dL = 0; at D_out = 1 the reference channel adds 0.14 to 0.15 of the sensor's output noise power. The largest noise
+sources are the input pair's 1/f, raised by G_lf, then the folding sinks' 1/f (XM3, XM4) and XM5's thermal noise
+folded from the odd harmonics, which ranks third at fast_hot (the bench's source lists). The OTA's low-frequency
+loop gain a0_db is 76.5 to 85.9 dB over the corners and both temperatures (stability bench); the virtual-ground
+ripple at +10 nH is 6.4 mV pp differential at tt (dout bench), against the plan's 3 mV.
 
-Crossed corners (`make crossings`, outside CI, commit a1ef12e, 13 789 CPU-seconds with four runs at once): every
+Crossed corners (`make crossings`, outside CI, commit 2c1c874, 18 859 CPU-seconds with four runs at once): every
 block's shortest deck and the noise estimate ran once at the ten crossings that the supply, temperature and
-process ranges allow. Resolution is 1.16 to 1.89 pH at D_out = 1 (estimates), at or under the 2 pH row
-everywhere and over the design's 1.6 pH at the four crossings at 85 C and 1.08 V, where the input pair's 1/f times
-G_lf dominates. The OTA's gain falls to 68 to 76 dB when hot at 1.08 V, and the clock duty reads 50.28% at ss,
-wcs, 1.08 V, 85 C; these and the smaller budget misses stand in `signoff/pending`, and the table is in the design
-failures ("Crossed corners").
+process ranges allow. Resolution is 1.18 to 2.05 pH at D_out = 1 (estimates): 2.05 pH at ss, wcs, 1.08 V, 85 C is
+over the 2 pH row, where the tank swings 0.449 V with the oscillator's 100 um loads, and the four crossings at
+85 C and 1.08 V are over the design's 1.6 pH. The OTA's gain falls to 68 to 76 dB when hot at 1.08 V, and the
+clock duty reads 50.28% at ss, wcs, 1.08 V, 85 C; these and the smaller budget misses stand in `signoff/pending`,
+and the table is in the design failures ("Crossed corners").
 
 ## The drawn sensor channel
 
@@ -157,7 +158,7 @@ is all core, with decaps before detailed routing, so that the kit's density rule
 The unit of cost is one 10 us whole-circuit run: the dout deck at slow_cold, dL = +5 nH, took 356 CPU-seconds for
 the whole `signoff sim` command, the channel's LVS included, timed alone on a quiet machine (`/usr/bin/time`,
 commit 133c0ee). The aim of 180 CPU-seconds is missed; the levers tried are in the design failures ("Run cost").
-The benches that came with the model and the search were timed with `/usr/bin/time signoff sim ... --corner tt`
+When they came, the benches of the model and the search were timed with `/usr/bin/time signoff sim ... --corner tt`
 while four to seven other runs shared the 8 cores: model_inl 830 CPU-seconds at tt (the tank run, the AC run of the
 array and the six-segment channel run, 14.5 us); model_check 1279 to 1298 at the three corners (the same and two
 transistor runs); a trim point at tt, -6 nH, with three transistor runs, 1253; flow 293 (two threads, 200 s of
@@ -169,49 +170,45 @@ planted faults start only when every row's run has ended, and each gets a fixed 
 divided by the number of faults (seen in a scratch configuration of cheap command benches that logged their start
 times, signoff 1.6c). So the Miller fault is signed off with the drawn channel, whose stability row catches it,
 and `signoff/rovant.toml` keeps two faults, which lets the V_CM fault's three model_inl runs go out together.
-model_inl's channel run holds only its four segments at code 32 (10.5 us instead of 14.5 us; model_check keeps
-all six): 717 CPU-seconds at tt against 870 for the six-segment run in the same session, and 673 against 819 at
-slow_cold. The noise bench now takes 680 to 820 CPU-seconds a corner (181 before), for its whole-circuit tank runs
+model_inl's channel run holds only its segments at code 32, now five of model_check's seven (when they were four
+of six, 10.5 us instead of 14.5 us: 717 CPU-seconds at tt against 870 in the same session, and 673 against 819 at
+slow_cold). The noise bench now takes 680 to 820 CPU-seconds a corner (181 before), for its whole-circuit tank runs
 at both cases and its clocked runs of both channels.
 
-The fresh-clone `.ci/run` of commit c8b9dff (empty HOME, no other simulation beside it for its first 97 minutes,
-then one model_check run of this session's for 14) took 6722 s (112 minutes) of wall time and 42 450 CPU-seconds
-of user time, both sign-offs SIGNOFF PASS. That is over the 95 minutes that leave margin to the CI limit of 120,
-and it stands in `signoff/pending`. Its run cost, bench by bench, as CI printed it (each run's wall time from its
-folder's files, one thread a run, up to eight runs at once):
+The fresh-clone `.ci/run` of commit 86e423f (empty HOME, 8 cores, no other simulation beside it) took 4123 s (69
+minutes) of wall time and 28 088 CPU-seconds of user time, both sign-offs SIGNOFF PASS, within the project's 95
+minutes. Its run cost, bench by bench, as CI printed it (each run's wall time from its folder's files, one thread
+a run, up to eight runs at once; the drawn channel's sign-off runs beside the front end's):
 
 | configuration | bench | runs | thread-seconds |
 |---|---|---|---|
-| sens_channel | stability | 6 | 240 |
-| sens_channel | fault miller_quarter | 6 | 203 |
-| rovant | dout | 7 | 3624 |
-| rovant | trim | 18 | 23921 |
-| rovant | noise | 3 | 2449 |
-| rovant | stability | 6 | 135 |
-| rovant | startup | 6 | 1332 |
-| rovant | model_inl | 3 | 2438 |
-| rovant | model_check | 3 | 5599 |
-| rovant | logic | 1 | 41 |
-| rovant | flow | 1 | 256 |
-| rovant | clock | 3 | 575 |
-| rovant | fault vcm_divider_half | 3 | 2009 |
-| rovant | fault no_neighbour_step | 1 | 31 |
+| sens_channel | stability | 6 | 315 |
+| sens_channel | fault miller_quarter | 6 | 219 |
+| rovant | clock | 3 | 832 |
+| rovant | dout | 7 | 2583 |
+| rovant | flow | 1 | 421 |
+| rovant | logic | 1 | 66 |
+| rovant | model_check | 3 | 3721 |
+| rovant | model_inl | 3 | 3614 |
+| rovant | noise | 3 | 1394 |
+| rovant | stability | 6 | 77 |
+| rovant | startup | 6 | 1122 |
+| rovant | trim | 18 | 12899 |
+| rovant | fault no_neighbour_step | 1 | 32 |
+| rovant | fault vcm_divider_half | 3 | 1662 |
 
-The trim points took 60 minutes with 14 of the 18 points at three transistor runs, and model_check, which starts
-in the last wave, then ran 33 minutes with its three runs one after another, so the faults began at 100 minutes.
-After that run model_check sends its two transistor runs out beside the model's block runs (847 s of wall time at
-tt alone, the same figures), which takes about 15 minutes off the end; the whole CI was not run again after it. The
-trim bench's first pick is the largest lever left: a pick that lands takes a point from three runs to two. The
-fresh-clone CI of commit edf2cb6 did not finish within CI's 120 minutes. Since then the whole-circuit decks integrate
-by the trapezoidal rule (17 to 21% less CPU a run, D_out within 0.12% FS of gear's) and the drawn channel's
-sign-off runs beside the front end's (design failures, "CI time over its budget"); the whole CI has not been timed
-with them.
+The rows took 3521 s and the faults 581 s. The trim points are the largest part: with the first search's sensor
+gain scaled by the transistors' Vo,ref, 15 of the 18 points took two whole-circuit runs and three took three. The
+fresh-clone CI of commit c8b9dff took 112 minutes (the trim bench 23 921 thread-seconds, 14 points at three runs),
+and that of commit edf2cb6 did not finish within CI's 120. The trapezoidal rule, tried as a further cut (17 to 21%
+less CPU a run), stopped a run at a clock edge in each of two CIs, without and with damping, and was taken back
+(design failures, "CI time over its budget").
 
 Block budgets of the plan that the circuit misses, from the block decks in `benches/blocks/` (schematic): the OTA's
 GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator needs V_SGp + V_GSn
-+ V_dsat,tail = 1.16 V at slow_cold against 1.0 V, so its tail is in triode while EN is low, its small-signal
-negative conductance g_m/2 is 0.71 to 0.87 of 3/R_p against 1 (osc_enoff.sp), and its 4 f_exc common mode is
-6.2 mV per node at slow_cold against 4 mV (osc_cm.sp); the comparator lags the quadrature of V_LREF by 0.9 ns at
++ V_dsat,tail = 1.18 V at slow_cold against 1.0 V, so its tail is in triode while EN is low, its small-signal
+negative conductance g_m/2 is 0.70 to 0.80 of 3/R_p against 1 (osc_enoff.sp), and its 4 f_exc common mode is
+7.2 mV per node at slow_cold against 4 mV (osc_cm.sp); the comparator lags the quadrature of V_LREF by 0.9 ns at
 slow_cold and draws 0.92 mA at fast_hot against 0.6 mA (comp_clk.sp); the virtual-ground ripple is 6 to 11 mV pp
 against 3 mV (channels.sp).
 
