@@ -182,22 +182,16 @@ def model_sweeps(folders):
     return unique(rows, lambda row: row["corner"], "model_inl corner")
 
 
-_DOUT0 = re.compile(r"^vos_sen_mv = \S+ \(transistors at dL = 0, code 32: D_out (?P<dout>\S+)\)$", re.MULTILINE)
-
-
 def check_runs(folders):
     """The transistors' D_out at -10, 0, +5 and +10 nH of each model_check run; their INL must match the printed one."""
     rows = []
     for folder in folders:
         for corner, path in runs(folder, "model_check"):
             log_path = os.path.join(path, "command.log")
-            found = logged(log_path, "dout_transistors_m10", "dout_transistors", "dout_transistors_p10",
-                           "inl_transistors_pct")
-            match = _DOUT0.search(read(log_path))
-            if not match:
-                raise MeasurementError(f"{shown(log_path)}: no D_out of the transistors at dL = 0")
+            found = logged(log_path, "dout_transistors_m10", "dout_transistors_p0", "dout_transistors",
+                           "dout_transistors_p10", "inl_transistors_pct")
             dl_nh = np.array([-10.0, 0.0, 5.0, 10.0])
-            dout = np.array([found["dout_transistors_m10"], float(match.group("dout")), found["dout_transistors"],
+            dout = np.array([found["dout_transistors_m10"], found["dout_transistors_p0"], found["dout_transistors"],
                              found["dout_transistors_p10"]])
             ends = [0, 1, 3]
             inl = model.inl_pct(dl_nh[ends], dout[ends])
@@ -347,13 +341,16 @@ def plot_transfer(path, douts, sweeps, label):
     finish(plt, fig, path, f"D_out against dL. {sources(items)}", label)
 
 
+def from_line_pct(dl, dout):
+    """D_out from the line through its first and last points, in %FS, at every point."""
+    line = dout[0] + (dout[-1] - dout[0]) * (dl - dl[0]) / (dl[-1] - dl[0])
+    return 100 * (dout - line)
+
+
 def plot_inl(path, sweeps, douts, checks, label):
     plt, fig, axis = figure()
-    deviations = []
-    for check in checks:
-        dl, dout = check["dl_nh"], check["dout"]
-        line = dout[0] + (dout[-1] - dout[0]) * (dl - dl[0]) / (dl[-1] - dl[0])
-        deviations.append((check["corner"], dl, 100 * (dout - line), f"{check['inl_pct']:.3f} %FS at -10, 0, +10 nH"))
+    deviations = [(check["corner"], check["dl_nh"], from_line_pct(check["dl_nh"], check["dout"]),
+                   f"{check['inl_pct']:.3f} %FS at -10, 0, +10 nH") for check in checks]
     for corner in corners_of(douts):
         points = sorted((row for row in douts if row["corner"] == corner and row["sample"] == 0),
                         key=lambda row: row["dl_nh"])
@@ -361,16 +358,13 @@ def plot_inl(path, sweeps, douts, checks, label):
             raise MeasurementError(f"{len(points)} transistor runs at {corner}: the end-point line needs three")
         dl = np.array([row["dl_nh"] for row in points])
         dout = np.array([row["dout"] for row in points])
-        line = dout[0] + (dout[-1] - dout[0]) * (dl - dl[0]) / (dl[-1] - dl[0])
-        deviation = 100 * (dout - line)
+        deviation = from_line_pct(dl, dout)
         deviations.append((corner, dl, deviation, f"{float(np.max(np.abs(deviation))):.3f} %FS"))
     span = max([INL_LIMIT] + [sweep["inl_pct"] for sweep in sweeps]
                + [float(np.max(np.abs(d))) for _, _, d, _ in deviations]) * 1.3
     for sweep in sorted(sweeps, key=lambda s: corner_key(s["corner"])):
-        dl, dout = sweep["dl_nh"], sweep["dout"]
-        line = dout[0] + (dout[-1] - dout[0]) * (dl - dl[0]) / (dl[-1] - dl[0])
-        axis.plot(dl, 100 * (dout - line), color=colour(sweep["corner"]), linewidth=1,
-                  label=f"model, {sweep['corner']}: INL {sweep['inl_pct']:.3f} %FS")
+        axis.plot(sweep["dl_nh"], from_line_pct(sweep["dl_nh"], sweep["dout"]), color=colour(sweep["corner"]),
+                  linewidth=1, label=f"model, {sweep['corner']}: INL {sweep['inl_pct']:.3f} %FS")
     for corner, dl, deviation, figure_text in deviations:
         axis.plot(dl, deviation, "o", color=colour(corner), markersize=4, label=f"transistors, {corner}: {figure_text}")
     axis.set_xlim(-10.5, 10.5)

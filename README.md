@@ -200,9 +200,12 @@ a run, up to eight runs at once; the drawn channel's sign-off runs beside the fr
 The rows took 3521 s and the faults 581 s. The trim points are the largest part: with the first search's sensor
 gain scaled by the transistors' Vo,ref, 15 of the 18 points took two whole-circuit runs and three took three. The
 fresh-clone CI of commit c8b9dff took 112 minutes (the trim bench 23 921 thread-seconds, 14 points at three runs),
-and that of commit edf2cb6 did not finish within CI's 120. The trapezoidal rule, tried as a further cut (17 to 21%
-less CPU a run), stopped a run at a clock edge in each of two CIs, without and with damping, and was taken back
-(design failures, "CI time over its budget").
+and that of commit edf2cb6 did not finish within CI's 120. The trapezoidal rule, tried as a further cut (on one
+trim deck at fast_hot, side by side in one session, 279 CPU-seconds damped by xmu 0.49 against gear's 341), stopped
+a run at a clock edge in each of two CIs, undamped and at xmu 0.499, and was taken back (design failures, "CI time
+over its budget"). The fresh-clone CI of commit 9adfdf3, which changed only documents and plots after 86e423f, took
+4172 s (70 minutes, 28 645 CPU-seconds), both sign-offs SIGNOFF PASS, with the same worst, least and greatest
+figure in every row of the front end's table.
 
 Block budgets of the plan that the circuit misses, from the block decks in `benches/blocks/` (schematic): the OTA's
 GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator needs V_SGp + V_GSn
