@@ -257,6 +257,14 @@ limit is missed.
      - every corner
      - noise, every corner
      - schematic channel with its extracted capacitance
+   * - resolution_hot_low_supply (the project's own row)
+     - at most 2 pH
+     - 2.05 pH at D_out = 1 and 1.91 at D_out = 0 at ss, wcs, 1.08 V, 85 C, an estimate (signoff sim of commit
+       ef7487d with this row); failing, in signoff/pending
+     - -0.05 pH
+     - slow_cold at 1.08 V and 85 C
+     - noise
+     - schematic channel with its extracted capacitance
    * - resolution_stretch (stretch)
      - at most 1 pH
      - as resolution

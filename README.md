@@ -44,6 +44,7 @@ wire loads (schematic). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40
 | offset over mismatch (within 2 %FS) | -0.71 to +1.45 %FS at -6 nH, -0.94 to +1.23 %FS at +6 nH | trim, tt, six fixed-seed samples, the search's code | extracted | met |
 | offset before trim (printed) | -60.1 / +61.1 (tt), -59.7 / +60.7 (slow_cold), -60.4 / +61.0 (fast_hot) %FS | trim, every corner, code 32 | extracted | printed |
 | resolution (at most 2 pH; an estimate) | 1.49 / 1.38 (tt), 1.41 / 1.30 (slow_cold), 1.65 / 1.53 (fast_hot) pH at D_out = 1 / 0 | noise, every corner | schematic channel with its extracted capacitance; tank from the whole circuit | met |
+| resolution at ss, wcs, 1.08 V, 85 C (at most 2 pH; an estimate; the project's own row resolution_hot_low_supply) | 2.05 / 1.91 pH at D_out = 1 / 0 (signoff sim of commit ef7487d with this row) | noise, slow_cold at 1.08 V and 85 C | as above | failing, in `signoff/pending` |
 | resolution stretch (1 pH; an estimate) | as above | noise | as above | stretch, not met |
 | stability (at least 55 deg) | 61.7 deg least (fast_hot, 85 C, a TIA common-mode loop); 65.2 deg at slow_cold, -40 C; gain margin 8.5 dB least | stability, every corner, -40 and 85 C | extracted sensor channel, schematic reference channel and comparator | met |
 | stability of the drawn channel (at least 55 deg) | 59.8 deg least (fast_hot, 85 C), 67.1 deg most | sens_channel.toml, stability, every corner, -40 and 85 C | extracted (Magic, finger by finger) | met |
