@@ -25,7 +25,10 @@ ikick lref lsen pulse(0 0.47m 1u 10p 10p 100p 1)
 
 .control
 save v(en) v(lsen) v(lref) v(vosp) v(vosn) v(vorp) v(vorn) v(xdut.vcm) v(vdd)
-tran 0.1n 5u 0 0.2n uic
+* 4 us: the final amplitude and the TIAs' common mode are read over 3.5 to 4 us, 2.5 us after EN and 0.5 us after
+* a start at the row's 2 us (the slowest corner starts in 0.82 us); 5 us cost 30% more CPU time and moved t90 by
+* 12 ps (slow_cold, 85 C)
+tran 0.1n 4u 0 0.2n uic
 wrdata startup.txt v(en) v(lsen) v(lref) v(vosp) v(vosn) v(vorp) v(vorn) v(xdut.vcm) v(vdd)
 .endc
 .end

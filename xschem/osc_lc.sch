@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 40 -630 0 0 {name=l9 lab=NB}
 C {devices/lab_pin.sym} 0 -600 0 0 {name=l10 lab=NB}
 C {devices/lab_pin.sym} 40 -570 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 40 -600 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -600 0 0 {name=MT l=1u w=110u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -600 0 0 {name=MT l=1u w=107u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 -630 0 0 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 160 -600 0 0 {name=l14 lab=NB}
 C {devices/lab_pin.sym} 200 -570 0 0 {name=l15 lab=VSS}
@@ -28,14 +28,15 @@ C {sg13g2_pr/cap_cmim.sym} 340 -600 0 0 {name=CT model=cap_cmim w=20e-6 l=20e-6 
 C {devices/lab_pin.sym} 340 -630 0 0 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 340 -570 0 0 {name=l18 lab=VSS}
 T {IB 10 uA out of the pin; 1:1 PMOS, then NMOS diode} -340 -680 0 0 0.15 0.15 {}
-T {tail 55:1 of 10 uA, 0.6 to 0.75 mA over corners (its V_DS is below that of the diode): 0.27 to 0.29 V peak per coil node} 140 -680 0 0 0.15 0.15 {}
+T {tail 53.5:1 of 10 uA, 0.55 to 0.72 mA with EN low (its V_DS is below that of the diode): 0.25 to 0.28 V peak per coil node} 140 -695 0 0 0.15 0.15 {}
+T {not 55:1, which with the 160u pair gave fast_hot 2% more swing and its PMOS loads less room at the peaks} 140 -680 0 0 0.15 0.15 {}
 T {0.6 pF on the tail: 2.7 kohm at 2 f_exc, lowers the tail's swing there (not separated in runs)} 300 -660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -400 0 0 {name=MN1 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -400 0 0 {name=MN1 l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -430 0 0 {name=l19 lab=LSEN}
 C {devices/lab_pin.sym} -320 -400 0 0 {name=l20 lab=LREF}
 C {devices/lab_pin.sym} -280 -370 0 0 {name=l21 lab=TAIL}
 C {devices/lab_pin.sym} -280 -400 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -140 -400 0 0 {name=MN2 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -400 0 0 {name=MN2 l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -120 -430 0 0 {name=l23 lab=LREF}
 C {devices/lab_pin.sym} -160 -400 0 0 {name=l24 lab=LSEN}
 C {devices/lab_pin.sym} -120 -370 0 0 {name=l25 lab=TAIL}
@@ -66,9 +67,10 @@ C {sg13g2_pr/cap_cmim.sym} 660 -400 0 0 {name=CW2 model=cap_cmim w=3.6e-6 l=3.6e
 C {devices/lab_pin.sym} 660 -430 0 0 {name=l43 lab=LREF}
 C {devices/lab_pin.sym} 660 -370 0 0 {name=l44 lab=VSS}
 T {NMOS pair on a current tail, not a pair with grounded sources: that pair loaded the tank common mode,} -340 -495 0 0 0.15 0.15 {}
-T {turned the sensor coil by -4.3 deg (coil R gives +2.9) and put 15 mV of 4 f_exc on both nodes. 80u/1u: lower V_T, 4 f_exc 2.6 mV at tt} -340 -480 0 0 0.15 0.15 {}
+T {turned the sensor coil by -4.3 deg (coil R gives +2.9) and put 15 mV of 4 f_exc on both nodes. L 1u: lower V_T} -340 -480 0 0 0.15 0.15 {}
+T {160u: a low V_GS leaves the tail V_DS when the common mode is low (ss, 1.08 V, 85 C: tank 0.479 V, 0.449 with 80u); 4 f_exc 3.4 mV at tt} -340 -510 0 0 0.15 0.15 {}
 T {PMOS loads 100u: gate at the tank common mode through 2 x 52k, held by 1.35 pF to VDD (pole 4.5 MHz, 11x below f_exc);} -20 -460 0 0 0.15 0.15 {}
-T {a diode at DC that sets V_CM = VDD - V_SG (0.47 V at slow_cold, 0.81 V at fast_hot), a current source at f_exc} -20 -445 0 0 0.15 0.15 {}
+T {a diode at DC that sets V_CM = VDD - V_SG (0.46 V at slow_cold, 0.82 V at fast_hot), a current source at f_exc} -20 -445 0 0 0.15 0.15 {}
 T {not 200u: at fast_hot it left saturation at each node's peak, a harmonic of that node alone (D_out INL 0.54% FS)} 240 -425 0 0 0.15 0.15 {}
 T {cw_lsen, cw_lref 20 fF} 540 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 -240 0 0 {name=MS l=1u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
