@@ -259,9 +259,9 @@ limit is missed.
      - schematic channel with its extracted capacitance
    * - resolution_hot_low_supply (the project's own row)
      - at most 2 pH
-     - 2.05 pH at D_out = 1 and 1.91 at D_out = 0 at ss, wcs, 1.08 V, 85 C, an estimate (signoff sim of commit
-       ef7487d with this row); failing, in signoff/pending
-     - -0.05 pH
+     - 1.94 pH at D_out = 1 and 1.79 at D_out = 0 at ss, wcs, 1.08 V, 85 C, an estimate (signoff sim of commit
+       3e9e9ff; 2.05 and 1.91 with the oscillator's pair at 80 um)
+     - 0.06 pH
      - slow_cold at 1.08 V and 85 C
      - noise
      - schematic channel with its extracted capacitance
@@ -378,9 +378,10 @@ while the model, which then had no tank harmonics, read 0.19% (design failures, 
 
 The resolution row is met at every locked corner since the reference channel was scaled and the noise bench takes
 its tank from the whole circuit (design failures, "Resolution at the hot corner, revised"). The crossed corners
-(``make crossings``, commit 2c1c874, outside CI; estimates) read 1.18 to 2.05 pH at D_out = 1; the 2.05 pH at ss,
-wcs, 1.08 V, 85 C is over the row and stands in signoff/pending, and the table is in the design failures
-("Crossed corners").
+(``make crossings``, commit 3e9e9ff, outside CI; estimates) read 1.20 to 1.94 pH at D_out = 1, the most at ss,
+wcs, 1.08 V, 85 C, which the row resolution_hot_low_supply holds in sign-off; with the oscillator's pair at 80 um
+it read 2.05 pH there (design failures, "Resolution at the hot end of the low supply"), and the table is in the
+design failures ("Crossed corners").
 
 Other figures of the same runs are f_exc of 49.7 to 52.3 MHz and a tank amplitude of 0.54 to 0.60 V differential
 peak over dL at tt (dout bench), an OTA low-frequency loop gain of 76.5 to 85.9 dB over the corners and both
@@ -499,28 +500,31 @@ trim cells, 0.10 pF, a tenth of the whole C_in.
 Common-mode-held oscillator loads
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The oscillator is an NMOS cross-coupled pair (80 um / 1 um) on a current tail of 0.49 to 0.73 mA over the
+The oscillator is an NMOS cross-coupled pair (160 um / 1 um) on a current tail of 0.55 to 0.72 mA over the
 corners (osc_enoff.sp, EN low, schematic). Its PMOS devices (100 um / 0.5 um) are current sources at f_exc whose
 gates follow the tank's common mode through 2 x 52 kohm and are held by 1.35 pF to VDD, a pole 11 times below
-f_exc. At DC they act as a diode and set the tank's common mode to VDD - V_SG: 0.63 V at tt, 0.47 V at slow_cold
-and 0.81 V at fast_hot (osc_cm.sp, schematic). They are no wider, so that they stay in saturation at each node's
+f_exc. At DC they act as a diode and set the tank's common mode to VDD - V_SG: 0.63 V at tt, 0.46 V at slow_cold
+and 0.82 V at fast_hot (osc_cm.sp, schematic). They are no wider, so that they stay in saturation at each node's
 peak at fast_hot. At 200 um they kept only 0.12 V there, each lost current at its own node's peak, and that
 current, an odd harmonic growing with the node's swing, reached the sensor summing node and bowed D_out by 0.54%
-FS (design failures, "Linearity at fast_hot").
+FS (design failures, "Linearity at fast_hot"). The low common mode that this costs at slow devices, 1.08 V and
+85 C is met by the pair's width: at 80 um its V_GS left the tail in triode there and the tank swung 0.449 V
+(resolution 2.05 pH); at 160 um, with the tail at 53.5 times the 10 uA reference so that fast_hot keeps its swing,
+it swings 0.479 V (design failures, "Resolution at the hot end of the low supply").
 
 The specification names a complementary cross-coupled pair. Such a pair without its own tail is a diode-like load
 for the tank's common mode, and when dL is not zero (V_LSEN + V_LREF) / 2 has a part at f_exc, which that load
 turns into unequal coil currents. The first cut, a PMOS pair on a tail over a grounded-source NMOS pair, turned
 the sensor coil by -4.3 degrees, put 15 mV of 4 f_exc on both tank nodes and took 3% off the transfer slope (dout
 bench at tt; design failures, "Transfer slope at typical"). Both pairs on tails would need V_dsat,p + V_SGp +
-V_GSn + V_dsat,n of about 1.25 V, more than the 1.08 V supply. With the common-mode-held loads the 4 f_exc part is
-2.6 mV at tt (osc_cm.sp, schematic), the sensor coil's quadrature is +2.1 degrees at +10 nH, and the transfer
-row has no even-order part left.
+V_GSn + V_dsat,n of about 1.25 V, more than the 1.08 V supply. With the common-mode-held loads the 4 f_exc part
+fell from 15 to 2.6 mV at tt (osc_cm.sp, schematic; 3.4 mV with the pair at 160 um), the sensor coil's quadrature
+is +2.1 degrees at +10 nH, and the transfer row has no even-order part left.
 
 The choice costs headroom at slow_cold. With EN low the tail is in triode there, since V_GSn + V_SGp + V_dsat,tail
-is 1.18 V against the plan's 1.0 V, and the small-signal negative conductance g_m/2 is 0.70 to 0.80 of 3/R_p
-(osc_enoff.sp at the three corners, schematic). The common mode at 4 f_exc is 2.6 mV at tt, 1.6 mV at fast_hot and
-7.2 mV at slow_cold, over the plan's 4 mV there (osc_cm.sp, schematic). A
+is 1.16 V against the plan's 1.0 V, and the small-signal negative conductance g_m/2 is 0.90 (fast_hot) to 1.08
+(slow_cold) of 3/R_p against 1 (osc_enoff.sp at the three corners, schematic). The common mode at 4 f_exc is 3.4 mV
+at tt, 2.1 mV at fast_hot and 7.7 mV at slow_cold, over the plan's 4 mV there (osc_cm.sp, schematic). A
 capacitor on the tail node raised the 2 f_exc common mode and was removed (design failures, "Oscillator tail
 capacitor"). A larger tank amplitude would lower the resolution figure at fast_hot, but the attempts to raise it
 broke the 4 f_exc budget or the ratiometric goal and were taken back (design failures, "Resolution at

@@ -311,6 +311,12 @@ is open and with which later work it comes.
      - moderate
      - Compare shapes, each curve against its own end-point line.
      - model_check prints the model's and the transistors' INL at -10, 0 and +10 nH; the datasheet gives both
+   * - R31
+     - Halving the PMOS loads lowered the tank's common mode; at ss, 1.08 V, 85 C the tail sat in triode and
+       resolution read 2.05 pH.
+     - moderate
+     - NMOS pair 160 um, tail 53.5:1.
+     - row resolution_hot_low_supply
 
 The oscillator's loads
 ----------------------
@@ -322,6 +328,6 @@ cross-coupled pair without its own tail is a diode-like load for the tank's comm
 pair on a tail over a grounded-source NMOS pair) turned the sensor coil by -4.3 degrees, put 15 mV of 4 f_exc on
 both tank nodes and took 3% off the transfer slope (dout bench at tt; the design failures, "Transfer slope at
 typical"). Both pairs on tails need V_dsat,p + V_SGp + V_GSn + V_dsat,n of about 1.25 V, more than the 1.08 V
-supply. With the common-mode-held loads the 4 f_exc part is 2.6 mV at tt (osc_cm.sp), the sensor coil's
+supply. With the common-mode-held loads the 4 f_exc part is 3.4 mV at tt (osc_cm.sp), the sensor coil's
 quadrature is +2.1 degrees at +10 nH, and transfer_tt reads within 1.26% FS (dout bench at tt). This is kept as a
 design choice of the datasheet.

@@ -577,7 +577,7 @@ drawn sensor channel's merged extraction, and the crossing's variables. The comp
 clock bench, the row's own deck); the OTA's is ota_gain.sp. ss with bcs passives runs at slow_cold's 1.08 V and
 -40 C and ff with wcs passives at fast_hot's 1.32 V and 85 C, so that each differs from a locked corner in its
 passives alone; sf and fs run with typical passives, since no passive corner goes with a mixed process. The table
-is from the run at commit 2c1c874 (the oscillator's PMOS loads at 100 um; 18 859 CPU-s with four runs at once);
+is from the run at commit 3e9e9ff (the oscillator's pair at 160 um; 8 569 CPU-s with seven runs at once);
 the noise bench simulates the sensor channel's schematic with its extracted capacitance, as it says, and its
 figures are estimates. The locked corners were not run by this script; their figures are in the README's
 results. Figures as printed; a budget is the plan's for the block, a row the locked limit.
@@ -607,133 +607,134 @@ results. Figures as printed; a budget is the plan's for the block, a row the loc
      - <= 2 (row), 1.6 the design's / none / none / none
    * - ss wcs 1.08 V 85 C
      - 0.3699
-     - 1.194 / 0.56 / 128 / 1
+     - 1.157 / 0.76 / 122 / 1
      - 50.28 / 0.16 / 834
      - 276 / 0.970
      - 75.6 / 68.7 / 142 / 1.12
      - 0.011 / 0.0092
      - 1
      - 2.39 / 6.8
-     - 2.05 / 1.91 / 14.8 / 0.449
+     - 1.94 / 1.79 / 14.8 / 0.479
    * - ff bcs 1.08 V 85 C
      - 0.3700
-     - 1.067 / 0.66 / 118 / 1
+     - 1.010 / 0.85 / 118 / 1
      - 50.06 / 0.43 / 22
      - 197 / 0.984
      - 72.1 / 64.4 / 183 / 1.20
      - 0.023 / 0.0079
      - 1
      - 2.56 / 8.4
-     - 1.84 / 1.71 / 10.7 / 0.509
+     - 1.84 / 1.70 / 10.6 / 0.511
    * - ff bcs 1.08 V -40 C
      - 0.3701
-     - 1.068 / 0.99 / 67 / 1
+     - 1.027 / 1.28 / 67 / 1
      - 50.03 / 0.29 / 2
      - 147 / 0.991
      - 83.8 / 81.1 / 257 / 1.14
      - 0.020 / 0.0054
      - 1
      - 2.58 / 7.4
-     - 1.33 / 1.23 / 10.3 / 0.578
+     - 1.36 / 1.25 / 10.3 / 0.566
    * - ss wcs 1.32 V -40 C
      - 0.3700
-     - 1.268 / 1.01 / 71 / 1
+     - 1.224 / 1.30 / 71 / 1
      - 50.06 / 0.29 / 374
      - 130 / 0.993
      - 86.5 / 85.8 / 213 / 1.19
      - 0.011 / 0.0075
      - 1
      - 2.43 / 8.1
-     - 1.18 / 1.08 / 14.3 / 0.643
+     - 1.20 / 1.10 / 14.3 / 0.631
    * - ss bcs 1.08 V -40 C
      - 0.3701
-     - 1.182 / 0.77 / 78 / 1
+     - 1.161 / 1.08 / 74 / 1
      - 50.08 / 0.09 / 571
      - 229 / 0.979
      - 83.8 / 82.4 / 246 / 1.09
      - 0.020 / 0.0075
      - 1
      - 2.53 / 6.4
-     - 1.49 / 1.38 / 10.2 / 0.530
+     - 1.47 / 1.36 / 10.2 / 0.537
    * - ff wcs 1.32 V 85 C
      - 0.3699
-     - 1.108 / 0.70 / 125 / 1
+     - 1.047 / 0.90 / 126 / 1
      - 49.83 / 0.82 / 363
      - 146 / 0.991
      - 71.9 / 70.0 / 160 / 1.30
      - 0.011 / 0.0077
      - 1
      - 2.59 / 10.1
-     - 1.54 / 1.42 / 15.0 / 0.583
+     - 1.56 / 1.43 / 15.0 / 0.579
    * - sf typ 1.08 V -40 C
      - 0.3701
-     - 1.137 / 0.92 / 91 / 1
+     - 1.103 / 1.22 / 89 / 1
      - 50.06 / 0.17 / 398
      - 202 / 0.983
      - 82.9 / 80.6 / 226 / 1.11
      - 0.004 / 0.0081
      - 1
      - 2.50 / 6.4
-     - 1.29 / 1.20 / 12.2 / 0.573
+     - 1.32 / 1.21 / 12.2 / 0.562
    * - sf typ 1.08 V 85 C
      - 0.3700
-     - 1.139 / 0.63 / 151 / 1
+     - 1.088 / 0.82 / 148 / 1
      - 50.03 / 0.27 / 379
      - 251 / 0.975
      - 68.1 / 59.0 / 159 / 1.16
      - 0.004 / 0.0086
      - 1
      - 2.55 / 7.2
-     - 1.82 / 1.69 / 12.6 / 0.501
+     - 1.80 / 1.66 / 12.6 / 0.508
    * - fs typ 1.08 V -40 C
      - 0.3701
-     - 1.136 / 0.92 / 55 / 1
+     - 1.103 / 1.22 / 54 / 1
      - 50.06 / 0.16 / 428
      - 162 / 0.989
      - 84.9 / 82.9 / 226 / 1.10
      - 0.004 / 0.0139
      - 1
      - 2.47 / 7.0
-     - 1.38 / 1.28 / 12.2 / 0.551
+     - 1.40 / 1.29 / 12.1 / 0.542
    * - fs typ 1.08 V 85 C
      - 0.3700
-     - 1.139 / 0.63 / 99 / 1
+     - 1.090 / 0.82 / 97 / 1
      - 50.07 / 0.25 / 408
      - 212 / 0.982
      - 76.2 / 70.2 / 160 / 1.15
      - 0.004 / 0.0084
      - 1
      - 2.45 / 7.9
-     - 1.95 / 1.81 / 12.7 / 0.478
+     - 1.91 / 1.77 / 12.6 / 0.489
 
 What stops working or misses, by crossing:
 
-- Resolution row (at most 2 pH): 2.05 pH at D_out = 1 at ss, wcs, 1.08 V, 85 C (an estimate, 1.91 at D_out = 0),
-  over the row; 1.18 to 1.95 pH at every other crossing. The oscillator's PMOS loads at 100 um (see "Linearity at
-  fast_hot") lower the tank's common mode, and hot at 1.08 V the tail sits deeper in triode: the tank swings 0.449
-  V there against 0.488 V with the 200 um loads (1.89 pH). Over the design's own 1.6 pH are the four crossings at
-  85 C and 1.08 V: ss, wcs (2.05), ff, bcs (1.84), sf (1.82) and fs (1.95). Their largest sources are the input
-  pair's 1/f, then the folding sinks XM3 and XM4, raised by G_lf; wcs passives raise G_lf to 14.8. The miss is
-  listed in signoff/pending.
+- Resolution row (at most 2 pH): 1.20 to 1.94 pH at D_out = 1 (estimates), met at every crossing; the most at
+  ss, wcs, 1.08 V, 85 C, where the tank swings 0.479 V (2.05 pH and 0.449 V with the oscillator's pair at 80 um;
+  see "Resolution at the hot end of the low supply"). Over the design's own 1.6 pH are the four crossings at 85 C
+  and 1.08 V: ss, wcs (1.94), ff, bcs (1.84), sf (1.80) and fs (1.91). Their largest sources are the input pair's
+  1/f, then the folding sinks XM3 and XM4, raised by G_lf; wcs passives raise G_lf to 14.8.
 - Clock duty row (49.8 to 50.2%): 50.28% at ss, wcs, 1.08 V, 85 C, where PH1 stays high 50.71% of the period and
-  PH2 50.15%; 49.83 to 50.08% elsewhere (comp_clk.sp). It is listed in signoff/pending.
+  PH2 50.15%; 49.83 to 50.08% elsewhere (comp_clk.sp). It is listed in signoff/pending. The deck reads the duty at
+  the 140th rising crossing of its input current (2.8 us); a copy that printed it at more crossings read 59.3,
+  53.8, 52.3, 51.3, 50.8 and 50.3% at the 70th, 90th, 100th, 110th, 120th and 140th at this crossing, and 49.81,
+  50.01 and 50.05% at the 110th, 120th and 140th at tt, so the duty loop has not settled there when it is read.
 - OTA gain (A0 at least 76 dB, within 6 dB of it at full swing): 75.6 and 68.7 dB at ss, wcs, 1.08 V, 85 C; 72.1
   and 64.4 at ff, bcs, 1.08 V, 85 C; 71.9 and 70.0 at ff, wcs, 1.32 V, 85 C; 68.1 and 59.0 at sf, 1.08 V, 85 C;
   76.2 and 70.2 at fs, 1.08 V, 85 C. Three changes were tried (see "OTA gain at the crossings"). GBW is 142 to
   257 MHz against 300 everywhere, as at the locked corners.
 - OTA current (at most 1.2 mA each): 1.30 mA at ff, wcs, 1.32 V, 85 C. Comparator current (at most 0.6 mA): 0.82
   mA there. Comparator lag: 834 ps at ss, wcs, 1.08 V, 85 C.
-- Oscillator with EN low: the EN switch is over 150 ohm only at sf, 1.08 V, 85 C (151 ohm), 55 to 128 ohm
-  elsewhere; the 10 mV kick decays at every crossing, which is what the 150 ohm is for. Headroom (1.067 to 1.268 V
-  against 1.0) and g_m/2 against 3/R_p (0.56 to 1.01 against 1) miss as at the locked corners, most at 85 C.
+- Oscillator with EN low: the EN switch is 54 to 148 ohm, within its 150 ohm at every crossing (the most at sf,
+  1.08 V, 85 C; 151 ohm with the pair at 80 um), and the 10 mV kick decays at every crossing. Headroom (1.010 to
+  1.224 V against 1.0) misses as at the locked corners; g_m/2 against 3/R_p (0.76 to 1.30 against 1) misses at the
+  five crossings at 85 C (0.76 to 0.90), as at fast_hot.
 - Trim switches (R_on C_bit w at most 0.01): 0.0139 at fs, 1.08 V, -40 C; 0.0092 at most elsewhere.
 - Channels: the transfer error stays within 2.6% FS at every crossing on the schematic sensor channel with ideal
   clocks; the ripple, 6.4 to 10.1 mV against 3, misses as at the locked corners.
 - Bias (V_CM/VDD 0.3699 to 0.3701), mixer gain (0.970 to 0.993), trim DNL (0.023 LSB at most) and the TIA's
   start-up from VDD (settled everywhere) hold at every crossing.
 
-The resolution at ss, wcs, 1.08 V, 85 C, the OTA gain and the block budgets are not mended here; they stand in
-signoff/pending.
+The OTA gain, the clock duty and the block budgets are not mended here; they stand in signoff/pending.
 
 Noise bench's tank from the oscillator alone
 --------------------------------------------
@@ -1026,3 +1027,42 @@ decap cells placed before detailed routing, still left Metal2 at 34.0% and Metal
 with decaps and fillers placed before detailed routing and the ports on the west edge: no marker, and a least
 slack of +0.11 ns (hold at the fast corner; flow bench). The decaps make the block 0.062 mm2 and double the
 detailed router's time.
+
+Resolution at the hot end of the low supply
+-------------------------------------------
+
+The PMOS loads at 100 um (see "Linearity at fast_hot") cost the resolution row at ss, wcs, 1.08 V, 85 C, inside
+the specification's supply and temperature ranges, where it was met with the 200 um loads. The project's row
+resolution_hot_low_supply holds the noise bench to 2 pH there; at commit 1b784fc it read 2.05 pH at D_out = 1 and
+1.91 at D_out = 0 with the tank at 0.449 V differential (signoff sim, estimates).
+
+Cause. The loads are a diode at DC and set the tank's common mode to VDD - V_SG; at 100 um V_SG is larger and the
+common mode lower. With EN low at that crossing the pair's V_GS left the tail 0.12 V of V_DS against its V_dsat of
+0.24 V and 0.53 mA (osc_enoff.sp), where tt has 0.70 mA. Oscillating in the passive tank and loads of the block
+decks, the oscillator drew 0.60 mA against 0.73 at tt, and the swing follows that current (0.459 V against
+0.560).
+The output noise, led by the OTA input pair's 1/f raised by G_lf (14.8 there), does not fall with the swing, so the
+resolution rises by the swing's ratio.
+
+Attempts, each run on commit 1b784fc with its change. The first three are oscillator-only runs in the passive tank
+(the set-up of osc_startup.sp and osc_cm.sp) at that crossing and at the locked corners; the last two are also
+whole-circuit runs (signoff sim, one corner or crossing each). The fourth is commit 3e9e9ff.
+
+1. The loads at 200 um again: 0.501 V at the crossing, but at fast_hot they keep 0.157 V at the peak of each node
+   against 0.233 V, the linearity fault. Not taken.
+2. The tail and its diode twice as wide, for a lower V_dsat at the same current: 0.468 V (+2%). Too little.
+3. The pair at 160 um: a lower V_GS leaves the tail 0.19 V instead of 0.15 V, 0.65 mA and 0.502 V. The whole
+   circuit read 1.89 pH at the crossing (noise bench), but the pair also switches more fully, fast_hot swung 2%
+   more, its loads kept 6 mV less at the peaks, and the transistors' INL at fast_hot was 0.188% FS against 0.155%
+   for the 80 um pair in the same session (the dout deck at -10, 0 and +10 nH, extracted sensor channel); the
+   4 f_exc common mode at slow_cold rose from 7.2 to 8.6 mV (osc_cm.sp), a fifth over a budget that the circuit
+   already misses. Left out.
+4. As 3, with the tail at 53.5 instead of 55 times the 10 uA reference (107 um in 11 fingers), so that fast_hot
+   keeps the 80 um pair's swing. Kept: at the crossing the tank swings 0.479 V and the noise bench reads 1.94 pH at
+   D_out = 1 and 1.79 at D_out = 0 (G_lf 14.8); at fast_hot the loads keep 0.232 V at the peaks (0.233 before),
+   and the transistors' INL is 0.170% FS against 0.155% in the same session; start-up at slow_cold takes 0.82 us
+   at 85 C (1.41 before) and 0.56 us at -40 C (startup bench). With EN low the pair's g_m/2 is now 0.90 to 1.08 of
+   3/R_p (0.70 to 0.80 before) and the headroom at slow_cold 1.16 V (1.18); the 4 f_exc common mode is 7.7 mV at
+   slow_cold (7.2), 3.4 mV at tt (2.6) and 2.1 mV at fast_hot (1.6), and the 2 f_exc part at slow_cold fell from
+   5.1 to 3.3 mV (osc_cm.sp). The INL's rise with the swing held is not separated; the pair's larger gate
+   capacitance, which lowers f_exc by about 0.5%, is a candidate.

@@ -44,7 +44,7 @@ wire loads (schematic). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40
 | offset over mismatch (within 2 %FS) | -0.71 to +1.45 %FS at -6 nH, -0.94 to +1.23 %FS at +6 nH | trim, tt, six fixed-seed samples, the search's code | extracted | met |
 | offset before trim (printed) | -60.1 / +61.1 (tt), -59.7 / +60.7 (slow_cold), -60.4 / +61.0 (fast_hot) %FS | trim, every corner, code 32 | extracted | printed |
 | resolution (at most 2 pH; an estimate) | 1.49 / 1.38 (tt), 1.41 / 1.30 (slow_cold), 1.65 / 1.53 (fast_hot) pH at D_out = 1 / 0 | noise, every corner | schematic channel with its extracted capacitance; tank from the whole circuit | met |
-| resolution at ss, wcs, 1.08 V, 85 C (at most 2 pH; an estimate; the project's own row resolution_hot_low_supply) | 2.05 / 1.91 pH at D_out = 1 / 0 (signoff sim of commit ef7487d with this row) | noise, slow_cold at 1.08 V and 85 C | as above | failing, in `signoff/pending` |
+| resolution at ss, wcs, 1.08 V, 85 C (at most 2 pH; an estimate; the project's own row resolution_hot_low_supply) | 1.94 / 1.79 pH at D_out = 1 / 0 (signoff sim of commit 3e9e9ff; 2.05 / 1.91 with the oscillator's pair at 80 um) | noise, slow_cold at 1.08 V and 85 C | as above | met |
 | resolution stretch (1 pH; an estimate) | as above | noise | as above | stretch, not met |
 | stability (at least 55 deg) | 61.7 deg least (fast_hot, 85 C, a TIA common-mode loop); 65.2 deg at slow_cold, -40 C; gain margin 8.5 dB least | stability, every corner, -40 and 85 C | extracted sensor channel, schematic reference channel and comparator | met |
 | stability of the drawn channel (at least 55 deg) | 59.8 deg least (fast_hot, 85 C), 67.1 deg most | sens_channel.toml, stability, every corner, -40 and 85 C | extracted (Magic, finger by finger) | met |
@@ -94,13 +94,13 @@ folded from the odd harmonics, which ranks third at fast_hot (the bench's source
 loop gain a0_db is 76.5 to 85.9 dB over the corners and both temperatures (stability bench); the virtual-ground
 ripple at +10 nH is 6.4 mV pp differential at tt (dout bench), against the plan's 3 mV.
 
-Crossed corners (`make crossings`, outside CI, commit 2c1c874, 18 859 CPU-seconds with four runs at once): every
+Crossed corners (`make crossings`, outside CI, commit 3e9e9ff, 8 569 CPU-seconds with seven runs at once): every
 block's shortest deck and the noise estimate ran once at the ten crossings that the supply, temperature and
-process ranges allow. Resolution is 1.18 to 2.05 pH at D_out = 1 (estimates): 2.05 pH at ss, wcs, 1.08 V, 85 C is
-over the 2 pH row, where the tank swings 0.449 V with the oscillator's 100 um loads, and the four crossings at
-85 C and 1.08 V are over the design's 1.6 pH. The OTA's gain falls to 68 to 76 dB when hot at 1.08 V, and the
-clock duty reads 50.28% at ss, wcs, 1.08 V, 85 C; these and the smaller budget misses stand in `signoff/pending`,
-and the table is in the design failures ("Crossed corners").
+process ranges allow. Resolution is 1.20 to 1.94 pH at D_out = 1 (estimates), the most at ss, wcs, 1.08 V, 85 C,
+where the tank swings 0.479 V; the four crossings at 85 C and 1.08 V are over the design's 1.6 pH. The OTA's gain
+falls to 68 to 76 dB when hot at 1.08 V, and the clock duty reads 50.28% at ss, wcs, 1.08 V, 85 C, where its loop
+has not settled when the deck reads it; these and the smaller budget misses stand in `signoff/pending`, and the
+table is in the design failures ("Crossed corners").
 
 ## The drawn sensor channel
 
@@ -210,9 +210,9 @@ figure in every row of the front end's table.
 
 Block budgets of the plan that the circuit misses, from the block decks in `benches/blocks/` (schematic): the OTA's
 GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator needs V_SGp + V_GSn
-+ V_dsat,tail = 1.18 V at slow_cold against 1.0 V, so its tail is in triode while EN is low, its small-signal
-negative conductance g_m/2 is 0.70 to 0.80 of 3/R_p against 1 (osc_enoff.sp), and its 4 f_exc common mode is
-7.2 mV per node at slow_cold against 4 mV (osc_cm.sp); the comparator lags the quadrature of V_LREF by 0.9 ns at
++ V_dsat,tail = 1.16 V at slow_cold against 1.0 V, so its tail is in triode while EN is low, its small-signal
+negative conductance g_m/2 is 0.90 of 3/R_p at fast_hot against 1 (1.03 at tt, 1.08 at slow_cold; osc_enoff.sp),
+and its 4 f_exc common mode is 7.7 mV per node at slow_cold against 4 mV (osc_cm.sp); the comparator lags the quadrature of V_LREF by 0.9 ns at
 slow_cold and draws 0.92 mA at fast_hot against 0.6 mA (comp_clk.sp); the virtual-ground ripple is 6 to 11 mV pp
 against 3 mV (channels.sp).
 
