@@ -168,7 +168,7 @@ with the corner's block parameters.
 Results
 -------
 
-Every figure comes from one fresh-clone run of ``.ci/run`` (commit 86e423f, ``signoff run`` whole on both
+Every figure comes from one fresh-clone run of ``.ci/run`` (commit 5243de7, ``signoff run`` whole on both
 configurations), with the bench and corner named in the table, unless the row names another run. The limits are
 the specification's. The margin is the distance from the worst figure to the nearest limit, negative where the
 limit is missed.
@@ -186,29 +186,29 @@ limit is missed.
      - View
    * - transfer_tt
      - within +-3 %FS
-     - -0.45, +0.02, +0.54, +1.05, +1.48 %FS at -10, -5, 0, +5, +10 nH
-     - 1.52 %FS
+     - -0.45, +0.03, +0.54, +1.11, +1.49 %FS at -10, -5, 0, +5, +10 nH
+     - 1.51 %FS
      - tt
      - dout, tt
      - extracted
    * - dout_p5_tt
      - 0.45 to 0.55
-     - 0.5105
-     - 0.040
+     - 0.5111
+     - 0.039
      - tt
      - dout, tt
      - extracted
    * - dout_p5_high
      - at most 0.55
-     - 0.5105 (tt), 0.5070 (slow_cold), 0.5090 (fast_hot)
-     - 0.040
+     - 0.5111 (tt), 0.5108 (slow_cold), 0.5093 (fast_hot)
+     - 0.039
      - every corner
      - dout, every corner
      - extracted
    * - dout_p5_low
      - at least 0.45
      - as dout_p5_high
-     - 0.057
+     - 0.059
      - every corner
      - dout, every corner
      - extracted
@@ -221,46 +221,46 @@ limit is missed.
      - extracted
    * - ratio_stability_low
      - at least 0.98 of tt
-     - 0.993 (slow_cold), 0.997 (fast_hot)
-     - 0.013
+     - 0.999 (slow_cold), 0.997 (fast_hot)
+     - 0.017
      - every corner
      - dout, every corner
      - extracted
    * - offset
      - within +-2 %FS
-     - +0.62 / +0.83 (tt), +0.86 / +0.56 (slow_cold), +0.46 / +0.59 (fast_hot) %FS at -6 / +6 nH, at the
+     - +0.58 / +0.91 (tt), +0.52 / +0.99 (slow_cold), +0.49 / +0.65 (fast_hot) %FS at -6 / +6 nH, at the
        search's codes 8 and 56
-     - 1.14 %FS
+     - 1.01 %FS
      - every corner
      - trim, every corner, the search's code
      - extracted
    * - offset_mismatch
      - within +-2 %FS
-     - -0.71 to +1.45 %FS at -6 nH (codes 7 and 8), -0.94 to +1.23 %FS at +6 nH (codes 55 to 57), at the
+     - -0.85 to +1.51 %FS at -6 nH (codes 7 and 8), -1.19 to +1.27 %FS at +6 nH (codes 55 to 57), at the
        search's codes
-     - 0.55 %FS
+     - 0.49 %FS
      - tt, six samples
      - trim, tt, six fixed-seed samples, the search's code
      - extracted
    * - offset_untrimmed (stretch, printed)
      - none
-     - -60.1 / +61.1 (tt), -59.7 / +60.7 (slow_cold), -60.4 / +61.0 (fast_hot) %FS at -6 / +6 nH
+     - -60.1 / +61.2 (tt), -60.0 / +61.2 (slow_cold), -60.3 / +61.1 (fast_hot) %FS at -6 / +6 nH
      -
      - every corner
      - trim, every corner
      - extracted
    * - resolution
      - at most 2 pH
-     - 1.49 (tt), 1.41 (slow_cold), 1.65 (fast_hot) pH at D_out = 1 and 1.38, 1.30, 1.53 at D_out = 0, an
+     - 1.52 (tt), 1.39 (slow_cold), 1.67 (fast_hot) pH at D_out = 1 and 1.40, 1.28, 1.54 at D_out = 0, an
        estimate
-     - 0.35 pH
+     - 0.33 pH
      - every corner
      - noise, every corner
      - schematic channel with its extracted capacitance
    * - resolution_hot_low_supply (the project's own row)
      - at most 2 pH
-     - 1.94 pH at D_out = 1 and 1.79 at D_out = 0 at ss, wcs, 1.08 V, 85 C, an estimate (signoff sim of commit
-       3e9e9ff; 2.05 and 1.91 with the oscillator's pair at 80 um)
+     - 1.94 pH at D_out = 1 and 1.79 at D_out = 0 at ss, wcs, 1.08 V, 85 C, an estimate (2.05 and 1.91 with
+       the oscillator's pair at 80 um, signoff sim of commit 1b784fc)
      - 0.06 pH
      - slow_cold at 1.08 V and 85 C
      - noise
@@ -268,7 +268,7 @@ limit is missed.
    * - resolution_stretch (stretch)
      - at most 1 pH
      - as resolution
-     - -0.65 pH, not met
+     - -0.67 pH, not met
      - every corner
      - noise, every corner
      - as resolution
@@ -289,36 +289,36 @@ limit is missed.
      - extracted (Magic, finger by finger)
    * - startup
      - at most 2 us
-     - 0.53 to 1.41 us (slowest slow_cold at 85 C)
-     - 0.59 us
+     - 0.44 to 0.82 us (slowest slow_cold at 85 C)
+     - 1.18 us
      - every corner, -40 and 85 C
      - startup, every corner, -40 and 85 C
      - extracted
    * - power
      - at most 10 mA
-     - 3.51 mA
-     - 6.49 mA
+     - 3.50 mA
+     - 6.50 mA
      - tt, dL = 0
      - dout, tt, dL = 0
      - extracted
    * - linearity
      - at most 0.3 %FS
-     - 0.067 (tt), 0.095 (slow_cold), 0.101 (fast_hot) %FS
-     - 0.199 %FS
+     - 0.071 (tt), 0.246 (slow_cold), 0.121 (fast_hot) %FS
+     - 0.054 %FS
      - every corner
      - model_inl, every corner
      - model
    * - linearity_transistors (the project's own row)
      - at most 0.3 %FS
-     - 0.024 (tt), 0.045 (slow_cold), 0.156 (fast_hot) %FS at -10, 0, +10 nH
-     - 0.144 %FS
+     - 0.023 (tt), 0.169 (slow_cold), 0.170 (fast_hot) %FS at -10, 0, +10 nH
+     - 0.130 %FS
      - every corner
      - model_check's transistor runs, every corner
      - extracted
    * - model_agreement
      - within +-2 %
-     - +0.17 (tt), +0.11 (slow_cold), +0.15 (fast_hot) %
-     - 1.83 %
+     - +0.06 (tt), +0.15 (slow_cold), +0.23 (fast_hot) %
+     - 1.77 %
      - every corner
      - model_check, every corner
      - model against extracted
@@ -372,7 +372,7 @@ The offset rows hold the code that the trim search picks at each corner and samp
 linearity row is judged on the model, as the specification asks; the project's own row linearity_transistors
 holds the transistors to the same 0.3% FS at every corner, from model_check's whole-circuit runs at -10, 0 and +10
 nH. The transistors' transfer in five points at every corner, recorded outside CI (``make transfer``,
-doc/transfer.csv, commit 12c5dcb, extracted), lies within 0.156% FS (fast_hot), 0.050% (tt) and 0.049%
+doc/transfer.csv, commit 5243de7, extracted), lies within 0.170% FS (fast_hot), 0.101% (tt) and 0.169%
 (slow_cold) of its end-point line. With the oscillator's PMOS loads at 200 um it bowed 0.54% FS at fast_hot
 while the model, which then had no tank harmonics, read 0.19% (design failures, "Linearity at fast_hot").
 
@@ -383,23 +383,23 @@ wcs, 1.08 V, 85 C, which the row resolution_hot_low_supply holds in sign-off; wi
 it read 2.05 pH there (design failures, "Resolution at the hot end of the low supply"), and the table is in the
 design failures ("Crossed corners").
 
-Other figures of the same runs are f_exc of 49.7 to 52.3 MHz and a tank amplitude of 0.54 to 0.60 V differential
+Other figures of the same runs are f_exc of 49.5 to 52.1 MHz and a tank amplitude of 0.54 to 0.59 V differential
 peak over dL at tt (dout bench), an OTA low-frequency loop gain of 76.5 to 85.9 dB over the corners and both
-temperatures (stability bench), and a clocked low-frequency noise gain G_lf of 12.5 (tt), 14.3 (slow_cold) and
-10.7 (fast_hot) in the sensor channel and 4.8, 5.5 and 4.1 in the reference channel, with a channel gain of 28.7,
-31.2 and 23.5 mV/nH (noise bench).
+temperatures (stability bench), and a clocked low-frequency noise gain G_lf of 12.4 (tt), 14.2 (slow_cold) and
+10.7 (fast_hot) in the sensor channel and 4.8, 5.4 and 4.1 in the reference channel, with a channel gain of 28.1,
+31.8 and 23.2 mV/nH (noise bench).
 
 .. figure:: transfer.png
 
    D_out against dL: the transistors at five points at tt and at +5 nH at slow_cold and fast_hot (dout bench;
    extracted sensor channel) with the model at each corner's block parameters (model_inl; model), both from the
-   fresh-clone run of commit 86e423f. The model's offset is its own here; model_check anchors it on a transistor
+   fresh-clone run of commit 5243de7. The model's offset is its own here; model_check anchors it on a transistor
    run. The transistors' transfer at every corner is in doc/transfer.csv.
 
 .. figure:: startup.png
 
    Tank amplitude against time after EN rises, every corner at -40 and 85 C (startup bench, fresh-clone run of
-   commit 86e423f; extracted sensor channel).
+   commit 5243de7; extracted sensor channel).
 
 Design choices
 --------------
@@ -408,7 +408,7 @@ Excitation near 50 MHz
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The tank is the two coils in series (200 nH) with C_T and about 2 pF of chip and wiring capacitance, which puts
-the excitation near 51 MHz at dL = 0. It moves from 49.7 to 52.3 MHz over dL at tt (dout bench). The published
+the excitation near 51 MHz at dL = 0. It moves from 49.5 to 52.1 MHz over dL at tt (dout bench). The published
 interface ran at 126 MHz. At 1.2 V the OTA reaches a GBW of about 195 MHz (ota_gain.sp, schematic), so each
 mixer edge leaves a ripple at 2 f_exc = 100 MHz on the virtual ground where the OTA's loop gain is only about 1.
 At 126 MHz the loop gain there would be well under 1.
@@ -416,7 +416,7 @@ At 126 MHz the loop gain there would be well under 1.
 The OTA therefore does not hold the virtual ground at 2 f_exc. The ripple is held passively by the capacitance of
 each TIA input (C_s of 1 pF, the OTA input pair and the feedback network). Both channels have the same mixer, the
 same TIA and the same 2.0 pF summing node, so the ripple acts alike in both and cancels in the ratio D_out. The
-measured ripple is 6.4 mV pp differential at dL = +10 nH at tt (dout bench), about twice the plan's 3 mV, and 6 to
+measured ripple is 6.8 mV pp differential at dL = +10 nH at tt (dout bench), about twice the plan's 3 mV, and 6 to
 11 mV pp in the channel block deck over the corners (channels.sp, schematic). The transfer and ratiometric rows are
 met with this ripple. A lower f_exc also lowers G_lf, which grows with f_exc (below), and makes the comparator's
 lag a smaller phase. The lag of 0.9 ns behind the quadrature of V_LREF at slow_cold (comp_clk.sp, schematic) is 16
@@ -444,13 +444,13 @@ and offset reach the output with the gain
    G_lf = 1 + 2 R_f f_exc C_S  (13 for R_f = 60 kohm, f_exc = 50 MHz, C_S = 2.0 pF)
 
 instead of 1, and the TIA's low-frequency loop gain is A0 / G_lf. The noise bench measures G_lf in a clocked
-transient as 12.5 (tt), 14.3 (slow_cold) and 10.7 (fast_hot). A0 / G_lf is then 56 to 61 dB, and the gain
+transient as 12.4 (tt), 14.2 (slow_cold) and 10.7 (fast_hot). A0 / G_lf is then 56 to 61 dB, and the gain
 error that remains is alike in both channels.
 
 G_lf sets the noise. The OTA's baseband noise times G_lf is the largest part of the resolution estimate. At
-fast_hot the sensor output carries 35.9 uV rms over 10 Hz to 2 kHz at D_out = 0, of which 32.0 uV is what G_lf
+fast_hot the sensor output carries 35.8 uV rms over 10 Hz to 2 kHz at D_out = 0, of which 31.8 uV is what G_lf
 adds to the OTA's baseband noise and 15.9 uV the noise folded from the odd harmonics (noise bench, fast_hot,
-commit 86e423f, schematic channel with its extracted capacitance; an estimate). The OTA's input noise is 0.39
+commit 5243de7, schematic channel with its extracted capacitance; an estimate). The OTA's input noise is 0.39
 uV/rtHz at 10 Hz against a budget of 0.45 (ota_noise.sp, tt, schematic). The reference channel takes three times
 C_ref with R_f / 3, which keeps Vo,ref and lowers its G_lf to 1 + (G_lf - 1) / 3, so at D_out = 1 its noise adds
 0.14 to 0.15 of the sensor's power. Chopping would move the OTA's noise away from baseband, but it needs a second clock
@@ -558,15 +558,15 @@ is placed by where it enters.
 The figure is the worse of D_out = 0 and D_out = 1. The noise runs need an ammeter beside the mixer, so they use
 the sensor channel's schematic with the extracted capacitance of S, INP, INN, OAP, OAN, VOSP and VOSN added from
 the layout. At D_out = 1 the reference channel adds 0.14 to 0.15 of the sensor channel's output noise power at
-every corner, since its G_lf is 4.8, 5.5 and 4.1 at tt, slow_cold and fast_hot against the sensor's 12.5, 14.3
-and 10.7 (noise bench, commit 86e423f). The largest sources at every corner are the input pair's 1/f, raised by
+every corner, since its G_lf is 4.8, 5.4 and 4.1 at tt, slow_cold and fast_hot against the sensor's 12.4, 14.2
+and 10.7 (noise bench, commit 5243de7). The largest sources at every corner are the input pair's 1/f, raised by
 G_lf, then the folding sinks' 1/f (XM3, XM4) and XM5's thermal noise folded from the odd harmonics, which ranks
 third at fast_hot.
 
 .. figure:: noise.png
 
    Parts of the sensor output noise at D_out = 0 and the resolution estimate at D_out = 0 and 1, every corner; an
-   estimate (noise bench, fresh-clone run of commit 86e423f; schematic channel with its extracted capacitance).
+   estimate (noise bench, fresh-clone run of commit 5243de7; schematic channel with its extracted capacitance).
 
 Trim search
 -----------
@@ -640,8 +640,9 @@ runs the transistors once more only if the code moved. The offset is D_out of th
      - extracted
    * - codes picked, every corner and sample
      - 8 and 56 at every corner; 7 or 8 and 55 to 57 over the samples. The first pick, with the model's
-       sensor gain scaled by the transistors' Vo,ref at code 32, was final at 15 of the 18 points; sample 4 at
-       -6 nH (9, then 8) and samples 2 and 4 at +6 nH (55 then 56, 56 then 57) took a third run
+       sensor gain scaled by the transistors' Vo,ref at code 32, was final at 13 of the 18 points; samples 4
+       and 6 at -6 nH (9, then 8) and samples 2, 5 and 6 at +6 nH (55 then 56, 56 then 55, 56 then 57) took a
+       third run
      - trim, every corner and sample
      - model, then extracted
    * - logic bench failures, unknown outputs after reset
@@ -656,7 +657,7 @@ runs the transistors once more only if the code moved. The offset is D_out of th
 .. figure:: offset.png
 
    Offset after trim at -6 and +6 nH, every corner and the six mismatch samples, at the codes that the search
-   picked (trim bench, fresh-clone run of commit 86e423f; extracted sensor channel).
+   picked (trim bench, fresh-clone run of commit 5243de7; extracted sensor channel).
 
 Behavioural model
 -----------------
@@ -739,31 +740,33 @@ from the dL = 0 run and never from the +5 nH run that it is compared with.
      - centre above the line through -10 and +10 nH: model, transistors (%FS)
      - Model against transistors at +5 nH (%)
    * - tt
-     - 0.067
-     - -0.080, +0.024
-     - +0.17 (0.5113 against 0.5105)
+     - 0.071
+     - -0.085, +0.023
+     - +0.06 (0.5114 against 0.5111)
    * - slow_cold
-     - 0.095
-     - -0.121, -0.045
-     - +0.11 (0.5075 against 0.5070)
+     - 0.246
+     - -0.291, -0.169
+     - +0.15 (0.5116 against 0.5108)
    * - fast_hot
-     - 0.101
-     - +0.078, +0.156
-     - +0.15 (0.5098 against 0.5090)
+     - 0.121
+     - +0.098, +0.170
+     - +0.23 (0.5105 against 0.5093)
 
-The figures are from model_inl and model_check in the fresh-clone run of commit 86e423f (model; the transistor
-runs with the extracted sensor channel). The model's fit finds V_lim of 11.0 V (tt), 100 V, its linear bound
-(slow_cold), and 8.5 V (fast_hot) in model_check's seven-segment run, and 7.8, 9.3 and 7.0 V in model_inl's
-four-segment run. At the three points the model's centre lies 0.08 to 0.10% FS below the transistors' at every
-corner (signed figures from model_check's printed D_out and its model_ends run): it bows the same way at fast_hot,
-by half as much. The transistors' own row, linearity_transistors, is the one that holds the circuit's bow; the
+The figures are from model_inl and model_check in the fresh-clone run of commit 5243de7 (model; the transistor
+runs with the extracted sensor channel). The model's fit finds V_lim of 11.7 V (tt), 100 V, its linear bound
+(slow_cold), and 8.0 V (fast_hot) in model_check's seven-segment run, and 7.8, 9.3 and 7.1 V in model_inl's
+five-segment run. At the three points the model's centre lies 0.07 to 0.12% FS below the transistors' at every
+corner (signed figures from model_check's printed D_out and its model_ends run): it bows the same way at slow_cold
+and fast_hot. With the oscillator's pair at 80 um (the CI of commit 86e423f) the transistors bowed -0.045% FS at
+slow_cold and the model's row there read 0.095%; the wider pair that gives the tank its swing at ss, 1.08 V, 85 C
+moved both, by a cause not separated (design failures, "Resolution at the hot end of the low supply"). The transistors' own row, linearity_transistors, is the one that holds the circuit's bow; the
 part that the model misses is in the design failures ("Linearity at fast_hot").
 
 .. figure:: inl.png
 
    INL of the model over 41 points at every corner (model_inl; model) and the transistors' points at -10, 0, +5
    and +10 nH against their end-point line (model_check's transistor runs; extracted sensor channel), fresh-clone
-   run of commit 86e423f.
+   run of commit 5243de7.
 
 Layout of the sensor channel
 ----------------------------
@@ -777,5 +780,5 @@ the schematic's 65 devices, and whole-circuit runs use the same extraction with 
 
 .. figure:: sens_channel_layout.png
 
-   Layout of sens_channel (``make render`` on the layout that ``.ci/run`` drew from commit 86e423f).
+   Layout of sens_channel (``make render`` on the layout that ``.ci/run`` drew from commit 5243de7).
 

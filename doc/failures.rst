@@ -1039,8 +1039,7 @@ resolution_hot_low_supply holds the noise bench to 2 pH there; at commit 1b784fc
 Cause. The loads are a diode at DC and set the tank's common mode to VDD - V_SG; at 100 um V_SG is larger and the
 common mode lower. With EN low at that crossing the pair's V_GS left the tail 0.12 V of V_DS against its V_dsat of
 0.24 V and 0.53 mA (osc_enoff.sp), where tt has 0.70 mA. Oscillating in the passive tank and loads of the block
-decks, the oscillator drew 0.60 mA against 0.73 at tt, and the swing follows that current (0.459 V against
-0.560).
+decks, the oscillator drew 0.60 mA against 0.73 at tt, and the swing follows that current (0.459 V against 0.560).
 The output noise, led by the OTA input pair's 1/f raised by G_lf (14.8 there), does not fall with the swing, so the
 resolution rises by the swing's ratio.
 
@@ -1054,15 +1053,24 @@ whole-circuit runs (signoff sim, one corner or crossing each). The fourth is com
 3. The pair at 160 um: a lower V_GS leaves the tail 0.19 V instead of 0.15 V, 0.65 mA and 0.502 V. The whole
    circuit read 1.89 pH at the crossing (noise bench), but the pair also switches more fully, fast_hot swung 2%
    more, its loads kept 6 mV less at the peaks, and the transistors' INL at fast_hot was 0.188% FS against 0.155%
-   for the 80 um pair in the same session (the dout deck at -10, 0 and +10 nH, extracted sensor channel); the
+   for the 80 um pair in runs beside it (the dout deck at -10, 0 and +10 nH, extracted sensor channel); the
    4 f_exc common mode at slow_cold rose from 7.2 to 8.6 mV (osc_cm.sp), a fifth over a budget that the circuit
    already misses. Left out.
 4. As 3, with the tail at 53.5 instead of 55 times the 10 uA reference (107 um in 11 fingers), so that fast_hot
    keeps the 80 um pair's swing. Kept: at the crossing the tank swings 0.479 V and the noise bench reads 1.94 pH at
    D_out = 1 and 1.79 at D_out = 0 (G_lf 14.8); at fast_hot the loads keep 0.232 V at the peaks (0.233 before),
-   and the transistors' INL is 0.170% FS against 0.155% in the same session; start-up at slow_cold takes 0.82 us
+   and the transistors' INL is 0.170% FS against the same 0.155%; start-up at slow_cold takes 0.82 us
    at 85 C (1.41 before) and 0.56 us at -40 C (startup bench). With EN low the pair's g_m/2 is now 0.90 to 1.08 of
    3/R_p (0.70 to 0.80 before) and the headroom at slow_cold 1.16 V (1.18); the 4 f_exc common mode is 7.7 mV at
    slow_cold (7.2), 3.4 mV at tt (2.6) and 2.1 mV at fast_hot (1.6), and the 2 f_exc part at slow_cold fell from
    5.1 to 3.3 mV (osc_cm.sp). The INL's rise with the swing held is not separated; the pair's larger gate
    capacitance, which lowers f_exc by about 0.5%, is a candidate.
+
+The fresh-clone CI of commit 5243de7 (both sign-offs pass, 4556 s) reads the row at 1.94 pH, and every row at the
+locked corners holds. The runs above left out linearity at slow_cold, where the transistors now bow -0.169% FS at
+dL = 0 from their end-point line (-0.045% in the CI of commit 86e423f) and the model's linearity row reads 0.246%
+(0.095%), against the 0.3% limit; at fast_hot they read 0.170 and 0.121% (0.156 and 0.101). The pair's least V_DS
+over a period, at its drain's trough, fell from 0.066 to 0.033 V at slow_cold and from 0.070 to 0.037 V at tt
+(oscillator-only runs in the passive tank), and tt's INL did not move (0.023%), so whether the slow_cold bow comes
+from the pair near triode is not separated. Resolution reads 1.52, 1.39 and 1.67 pH at tt, slow_cold and fast_hot
+(1.49, 1.41 and 1.65 before) and start-up 0.44 to 0.82 us (0.53 to 1.41).

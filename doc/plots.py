@@ -361,7 +361,7 @@ def plot_inl(path, sweeps, douts, checks, label):
         deviation = from_line_pct(dl, dout)
         deviations.append((corner, dl, deviation, f"{float(np.max(np.abs(deviation))):.3f} %FS"))
     span = max([INL_LIMIT] + [sweep["inl_pct"] for sweep in sweeps]
-               + [float(np.max(np.abs(d))) for _, _, d, _ in deviations]) * 1.3
+               + [float(np.max(np.abs(d))) for _, _, d, _ in deviations]) * 1.9
     for sweep in sorted(sweeps, key=lambda s: corner_key(s["corner"])):
         axis.plot(sweep["dl_nh"], from_line_pct(sweep["dl_nh"], sweep["dout"]), color=colour(sweep["corner"]),
                   linewidth=1, label=f"model, {sweep['corner']}: INL {sweep['inl_pct']:.3f} %FS")
@@ -372,7 +372,7 @@ def plot_inl(path, sweeps, douts, checks, label):
     limits(axis, -INL_LIMIT, INL_LIMIT, "linearity limit")
     axis.set_xlabel("dL (nH)")
     axis.set_ylabel("D_out from the end-point line (%FS)")
-    axis.legend(fontsize=7, loc="lower right")
+    axis.legend(fontsize=7, loc="lower center", ncol=2)  # below the limit line, clear of the points
     axis.grid(alpha=0.3)
     items = [("model_inl", row["folder"], "model, the corner's block parameters") for row in sweeps]
     items += [("dout", row["folder"], row["view"]) for row in douts]
@@ -381,10 +381,17 @@ def plot_inl(path, sweeps, douts, checks, label):
            f"{sources(items)}", label)
 
 
+def run_label(name):
+    """A run folder's corner, with its supply and temperature on a second line where the run sets them."""
+    corner, at, _ = parse_run(name)
+    settings = [f"{at['vdd']:g} V" if key == "vdd" else f"{at['temp']:g} C" for key in ("vdd", "temp") if key in at]
+    return "\n".join([corner] + ([", ".join(settings)] if settings else []))
+
+
 def plot_noise(path, rows, label):
     plt, fig, (left, right) = figure(1, 2)
     rows = sorted(rows, key=lambda row: corner_key(row["corner"]))
-    names = [row["corner"] for row in rows]
+    names = [run_label(row["corner"]) for row in rows]
     x = np.arange(len(rows))
     parts = (("sen_held_uv", "after the mixer, baseband"), ("sen_ota_extra_uv", "OTA baseband, raised to G_lf"),
              ("sen_folded_uv", "folded from odd harmonics"))

@@ -27,7 +27,7 @@ rebuilt at 1.2 V with a plain two-stage Miller OTA and a 6-bit cancellation arra
 
 ## Results
 
-All figures are from one fresh-clone run of `.ci/run` (commit 86e423f, `signoff run` whole on both
+All figures are from one fresh-clone run of `.ci/run` (commit 5243de7, `signoff run` whole on both
 configurations, an empty HOME), bench and corner as named, unless a row names another run. In every whole-circuit
 run of `signoff/rovant.toml` the sensor channel is its layout's capacitance-only extraction with the parallel
 fingers merged (extracted); the oscillator, comparator, bias and reference channel are schematics with estimated
@@ -36,37 +36,38 @@ wire loads (schematic). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40
 
 | row (limit) | figure | run | view | status |
 |---|---|---|---|---|
-| transfer_tt (within 3 %FS) | -0.45, +0.02, +0.54, +1.05, +1.48 %FS at -10, -5, 0, +5, +10 nH | dout, tt | extracted | met |
-| dout_p5_tt (0.45 to 0.55) | 0.5105 | dout, tt | extracted | met |
-| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.5105 (tt), 0.5070 (slow_cold), 0.5090 (fast_hot) | dout, every corner | extracted | met |
-| ratiometric stability (0.98 to 1.02 of tt) | 0.993 (slow_cold), 0.997 (fast_hot) | dout, every corner | extracted | met |
-| offset after trim (within 2 %FS) | +0.62 / +0.83 (tt), +0.86 / +0.56 (slow_cold), +0.46 / +0.59 (fast_hot) %FS at -6 / +6 nH | trim, every corner, the search's code | extracted | met |
-| offset over mismatch (within 2 %FS) | -0.71 to +1.45 %FS at -6 nH, -0.94 to +1.23 %FS at +6 nH | trim, tt, six fixed-seed samples, the search's code | extracted | met |
-| offset before trim (printed) | -60.1 / +61.1 (tt), -59.7 / +60.7 (slow_cold), -60.4 / +61.0 (fast_hot) %FS | trim, every corner, code 32 | extracted | printed |
-| resolution (at most 2 pH; an estimate) | 1.49 / 1.38 (tt), 1.41 / 1.30 (slow_cold), 1.65 / 1.53 (fast_hot) pH at D_out = 1 / 0 | noise, every corner | schematic channel with its extracted capacitance; tank from the whole circuit | met |
-| resolution at ss, wcs, 1.08 V, 85 C (at most 2 pH; an estimate; the project's own row resolution_hot_low_supply) | 1.94 / 1.79 pH at D_out = 1 / 0 (signoff sim of commit 3e9e9ff; 2.05 / 1.91 with the oscillator's pair at 80 um) | noise, slow_cold at 1.08 V and 85 C | as above | met |
-| resolution stretch (1 pH; an estimate) | as above | noise | as above | stretch, not met |
+| transfer_tt (within 3 %FS) | -0.45, +0.03, +0.54, +1.11, +1.49 %FS at -10, -5, 0, +5, +10 nH | dout, tt | extracted | met |
+| dout_p5_tt (0.45 to 0.55) | 0.5111 | dout, tt | extracted | met |
+| dout_p5_high, dout_p5_low (0.45 to 0.55) | 0.5111 (tt), 0.5108 (slow_cold), 0.5093 (fast_hot) | dout, every corner | extracted | met |
+| ratiometric stability (0.98 to 1.02 of tt) | 0.999 (slow_cold), 0.997 (fast_hot) | dout, every corner | extracted | met |
+| offset after trim (within 2 %FS) | +0.58 / +0.91 (tt), +0.52 / +0.99 (slow_cold), +0.49 / +0.65 (fast_hot) %FS at -6 / +6 nH | trim, every corner, the search's code | extracted | met |
+| offset over mismatch (within 2 %FS) | -0.85 to +1.51 %FS at -6 nH, -1.19 to +1.27 %FS at +6 nH | trim, tt, six fixed-seed samples, the search's code | extracted | met |
+| offset before trim (printed) | -60.1 / +61.2 (tt), -60.0 / +61.2 (slow_cold), -60.3 / +61.1 (fast_hot) %FS | trim, every corner, code 32 | extracted | printed |
+| resolution (at most 2 pH; an estimate) | 1.52 / 1.40 (tt), 1.39 / 1.28 (slow_cold), 1.67 / 1.54 (fast_hot) pH at D_out = 1 / 0 | noise, every corner | schematic channel with its extracted capacitance; tank from the whole circuit | met |
+| resolution at ss, wcs, 1.08 V, 85 C (at most 2 pH; an estimate; the project's own row resolution_hot_low_supply) | 1.94 / 1.79 pH at D_out = 1 / 0 (2.05 / 1.91 with the oscillator's pair at 80 um, signoff sim of commit 1b784fc) | noise, slow_cold at 1.08 V and 85 C | as above | met |
+| resolution stretch (1 pH; an estimate) | as the resolution row, 1.67 pH worst (fast_hot) | noise | as the resolution row | stretch, not met |
 | stability (at least 55 deg) | 61.7 deg least (fast_hot, 85 C, a TIA common-mode loop); 65.2 deg at slow_cold, -40 C; gain margin 8.5 dB least | stability, every corner, -40 and 85 C | extracted sensor channel, schematic reference channel and comparator | met |
 | stability of the drawn channel (at least 55 deg) | 59.8 deg least (fast_hot, 85 C), 67.1 deg most | sens_channel.toml, stability, every corner, -40 and 85 C | extracted (Magic, finger by finger) | met |
-| start-up t90 (at most 2 us) | 0.53 to 1.41 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C | extracted | met |
-| power (at most 10 mA) | 3.51 mA | dout, tt, dL = 0 | extracted | met |
+| start-up t90 (at most 2 us) | 0.44 to 0.82 us (slowest: slow_cold at 85 C); the kick with EN low decays and both TIAs leave their stuck state at every corner and temperature | startup, every corner, -40 and 85 C | extracted | met |
+| power (at most 10 mA) | 3.50 mA | dout, tt, dL = 0 | extracted | met |
 | clock duty (49.8 to 50.2 %, the project's own row) | 50.05 (tt), 50.07 (slow_cold), 49.98 (fast_hot) % | clock, every corner | schematic | met |
 | DRC, LVS of sens_channel | zero errors; match | sens_channel.toml | layout | met |
-| linearity (INL at most 0.3 %FS) | 0.067 (tt), 0.095 (slow_cold), 0.101 (fast_hot) %FS | model_inl, every corner | model | met |
-| linearity_transistors (INL at most 0.3 %FS, the project's own row) | 0.024 (tt), 0.045 (slow_cold), 0.156 (fast_hot) %FS at -10, 0, +10 nH | model_check's transistor runs, every corner | extracted | met |
-| model agreement (within 2 %) | +0.17 (tt), +0.11 (slow_cold), +0.15 (fast_hot) % | model_check, every corner | model against extracted | met |
+| linearity (INL at most 0.3 %FS) | 0.071 (tt), 0.246 (slow_cold), 0.121 (fast_hot) %FS | model_inl, every corner | model | met |
+| linearity_transistors (INL at most 0.3 %FS, the project's own row) | 0.023 (tt), 0.169 (slow_cold), 0.170 (fast_hot) %FS at -10, 0, +10 nH | model_check's transistor runs, every corner | extracted | met |
+| model agreement (within 2 %) | +0.06 (tt), +0.15 (slow_cold), +0.23 (fast_hot) % | model_check, every corner | model against extracted | met |
 | logic bench (0 failures) | 0 failures (eleven cases; the reset test 0) | logic (RTL through d_cosim around the model at tt, Icarus reset test) | RTL | met |
 | logic route (0 violations) | 0 (detailed routing 0, final DRC 0) | flow | routed layout of the trim search | met |
 | logic slack (at least 0 ns) | +0.109 ns least (hold, fast); setup 11.85 (slow) and 14.15 ns (fast), hold 0.345 ns (slow) | flow, slow and fast cell corners, 5% derate | routed layout of the trim search | met |
-| planted faults | the Miller capacitors at a quarter of their area fail the drawn channel's stability row (phase margin -7.9 to +3.9 deg); a C_drr unit wired to LSEN fails LVS; the V_CM divider's lower resistor at half its length fails the linearity row through the model (V_lim 0.77, 1.01 and 0.67 V; INL 1.75, 1.24 and 1.41% FS at tt, slow_cold and fast_hot); the search without its final neighbour step fails the logic bench (11 failures) | faults of sens_channel.toml and rovant.toml | extracted; layout; schematic bias with the model; RTL | caught |
+| planted faults | the Miller capacitors at a quarter of their area fail the drawn channel's stability row (phase margin -7.9 to +3.9 deg); a C_drr unit wired to LSEN fails LVS; the V_CM divider's lower resistor at half its length fails the linearity row through the model (V_lim 0.77, 1.01 and 0.68 V; INL 1.67, 1.38 and 1.38% FS at tt, slow_cold and fast_hot); the search without its final neighbour step fails the logic bench (11 failures) | faults of sens_channel.toml and rovant.toml | extracted; layout; schematic bias with the model; RTL | caught |
 
 The offset rows are judged at the code that the trim search picks. At each corner and sample the trim bench runs
 the whole front end at code 32 (the untrimmed value), runs the search (the RTL through d_cosim) on the model
 anchored on that run, runs the transistors at its pick, refits the model's offset and slope from the two runs,
 searches again, and runs the transistors a third time only where the code moved. The codes picked were 8 and 56 at
 every corner, and 7 or 8 and 55 to 57 over the samples. The first pick, on the model with its sensor gain scaled by
-the transistors' Vo,ref at code 32 (0.81 to 1.11 over the points), was the final code at 15 of the 18 points;
-sample 4 at -6 nH (9, then 8) and samples 2 and 4 at +6 nH (55 then 56, 56 then 57) took a third run. On the drawn
+the transistors' Vo,ref at code 32 (0.80 to 1.12 over the points), was the final code at 13 of the 18 points;
+samples 4 and 6 at -6 nH (9, then 8) and samples 2, 5 and 6 at +6 nH (55 then 56, 56 then 55, 56 then 57) took a
+third run. On the drawn
 channel the summing node couples 23 fF to each tank node, which made a trim step 0.244 nH; C_in and C_drr are drawn
 2.5% smaller in area than the trim units, so that the whole C_in is 1.0 pF again (design failures, "Offset with the
 nominal-rule code on the extracted channel").
@@ -74,25 +75,28 @@ nominal-rule code on the extracted channel").
 The locked linearity row is the model's. The project's own row linearity_transistors holds the transistors to the
 same 0.3% FS at every corner, from whole-circuit runs at -10, 0 and +10 nH (model_check's transistor runs). The
 transistors' transfer in five points at every corner is recorded in `doc/transfer.csv` (`make transfer`, outside
-CI, commit 12c5dcb, extracted): it lies within 0.156% FS (fast_hot), 0.050% (tt) and 0.049% (slow_cold) of its
-end-point line. At -10, 0 and +10 nH the model's centre lies 0.08 to 0.10% FS below the transistors' at every
-corner in this run (+0.078 against +0.156% FS at fast_hot; model_check). Until the oscillator's PMOS loads were
-halved the transistors bowed 0.54% FS at fast_hot while the model read 0.19%; the cause, the attempts and the
-model's new parts are in the design failures ("Linearity at fast_hot").
+CI, commit 5243de7, extracted): it lies within 0.170% FS (fast_hot), 0.101% (tt) and 0.169% (slow_cold) of its
+end-point line. At -10, 0 and +10 nH the model's centre lies 0.07 to 0.12% FS below the transistors' at every
+corner in this run (-0.291 against -0.169% FS at slow_cold, +0.098 against +0.170 at fast_hot; model_check). Until the oscillator's PMOS loads were halved the transistors bowed 0.54% FS at fast_hot while the
+model read 0.19%; the cause, the attempts and the model's new parts are in the design failures ("Linearity at
+fast_hot"). The oscillator's pair at 160 um, which gives the tank its swing at ss, 1.08 V, 85 C, moved the bow at
+slow_cold from -0.045 to -0.169% FS (transistors) and the model's row there from 0.095 to 0.246% (the CIs of
+commits 86e423f and 5243de7); its cause is not separated (design failures, "Resolution at the hot end of the low
+supply").
 
 The stability figures come from the real cells. The TIA of each channel is split at the OTA outputs (OAP, OAN)
 from its feedback network (OUTP, OUTN), which the CMFB senses, and rovant_fe joins them. The comparator's input
 inverter has the pin pair YA, Y. The common-mode loops print their low-frequency gain (54 to 65 dB); under 20 dB a
 deck refuses the run.
 
-Other figures of the same runs: the noise bench's clocked low-frequency noise gain G_lf is 12.5 (tt), 14.3
-(slow_cold) and 10.7 (fast_hot) in the sensor channel and 4.8, 5.5 and 4.1 in the reference channel, with a channel
-gain of 28.7, 31.2 and 23.5 mV/nH at the whole circuit's tank amplitude of 0.573, 0.529 and 0.584 V differential at
-dL = 0; at D_out = 1 the reference channel adds 0.14 to 0.15 of the sensor's output noise power. The largest noise
+Other figures of the same runs: the noise bench's clocked low-frequency noise gain G_lf is 12.4 (tt), 14.2
+(slow_cold) and 10.7 (fast_hot) in the sensor channel and 4.8, 5.4 and 4.1 in the reference channel, with a channel
+gain of 28.1, 31.8 and 23.2 mV/nH at the whole circuit's tank amplitude of 0.565, 0.536 and 0.580 V differential at
+dL = 0 (0.479 V and 14.8 at ss, wcs, 1.08 V, 85 C); at D_out = 1 the reference channel adds 0.14 to 0.15 of the sensor's output noise power. The largest noise
 sources are the input pair's 1/f, raised by G_lf, then the folding sinks' 1/f (XM3, XM4) and XM5's thermal noise
 folded from the odd harmonics, which ranks third at fast_hot (the bench's source lists). The OTA's low-frequency
 loop gain a0_db is 76.5 to 85.9 dB over the corners and both temperatures (stability bench); the virtual-ground
-ripple at +10 nH is 6.4 mV pp differential at tt (dout bench), against the plan's 3 mV.
+ripple at +10 nH is 6.8 mV pp differential at tt (dout bench), against the plan's 3 mV.
 
 Crossed corners (`make crossings`, outside CI, commit 3e9e9ff, 8 569 CPU-seconds with seven runs at once): every
 block's shortest deck and the noise estimate ran once at the ten crossings that the supply, temperature and
@@ -176,45 +180,51 @@ of six, 10.5 us instead of 14.5 us: 717 CPU-seconds at tt against 870 in the sam
 slow_cold). The noise bench now takes 680 to 820 CPU-seconds a corner (181 before), for its whole-circuit tank runs
 at both cases and its clocked runs of both channels.
 
-The fresh-clone `.ci/run` of commit 86e423f (empty HOME, 8 cores, no other simulation beside it) took 4123 s (69
-minutes) of wall time and 28 088 CPU-seconds of user time, both sign-offs SIGNOFF PASS, within the project's 95
+The fresh-clone `.ci/run` of commit 5243de7 (empty HOME, 8 cores, no other simulation beside it) took 4556 s (76
+minutes) of wall time and 31 679 CPU-seconds of user time, both sign-offs SIGNOFF PASS, within the project's 95
 minutes. Its run cost, bench by bench, as CI printed it (each run's wall time from its folder's files, one thread
 a run, up to eight runs at once; the drawn channel's sign-off runs beside the front end's):
 
 | configuration | bench | runs | thread-seconds |
 |---|---|---|---|
-| sens_channel | stability | 6 | 315 |
-| sens_channel | fault miller_quarter | 6 | 219 |
-| rovant | clock | 3 | 832 |
-| rovant | dout | 7 | 2583 |
-| rovant | flow | 1 | 421 |
-| rovant | logic | 1 | 66 |
-| rovant | model_check | 3 | 3721 |
-| rovant | model_inl | 3 | 3614 |
-| rovant | noise | 3 | 1394 |
-| rovant | stability | 6 | 77 |
-| rovant | startup | 6 | 1122 |
-| rovant | trim | 18 | 12899 |
-| rovant | fault no_neighbour_step | 1 | 32 |
-| rovant | fault vcm_divider_half | 3 | 1662 |
+| sens_channel | stability | 6 | 383 |
+| sens_channel | fault miller_quarter | 6 | 267 |
+| sens_channel | total | 12 | 650 |
+| rovant | clock | 3 | 405 |
+| rovant | dout | 7 | 3156 |
+| rovant | flow | 1 | 363 |
+| rovant | logic | 1 | 44 |
+| rovant | model_check | 3 | 3623 |
+| rovant | model_inl | 3 | 3466 |
+| rovant | noise | 4 | 1838 |
+| rovant | stability | 6 | 83 |
+| rovant | startup | 6 | 771 |
+| rovant | trim | 18 | 16175 |
+| rovant | fault no_neighbour_step | 1 | 23 |
+| rovant | fault vcm_divider_half | 3 | 1518 |
+| rovant | total | 56 | 31466 |
 
-The rows took 3521 s and the faults 581 s. The trim points are the largest part: with the first search's sensor
-gain scaled by the transistors' Vo,ref, 15 of the 18 points took two whole-circuit runs and three took three. The
-fresh-clone CI of commit c8b9dff took 112 minutes (the trim bench 23 921 thread-seconds, 14 points at three runs),
-and that of commit edf2cb6 did not finish within CI's 120. The trapezoidal rule, tried as a further cut (on one
-trim deck at fast_hot, side by side in one session, 279 CPU-seconds damped by xmu 0.49 against gear's 341), stopped
-a run at a clock edge in each of two CIs, undamped and at xmu 0.499, and was taken back (design failures, "CI time
-over its budget"). The fresh-clone CI of commit 9adfdf3, which changed only documents and plots after 86e423f, took
-4172 s (70 minutes, 28 645 CPU-seconds), both sign-offs SIGNOFF PASS, with the same worst, least and greatest
-figure in every row of the front end's table.
+The rows took 3998 s and the faults 536 s. The trim points are the largest part: with the first search's sensor
+gain scaled by the transistors' Vo,ref, 13 of the 18 points took two whole-circuit runs and five took three (15 and
+three in the CI of commit 86e423f, 4123 s with the oscillator's pair at 80 um). The row resolution_hot_low_supply
+added a fourth noise run (1838 thread-seconds for four against 1394 for three); the startup deck, cut from 5 to 4
+us for it, took 771 thread-seconds for its six runs against 1122. The thread-seconds of a deck are not stable from
+one CI to the next under a different mix of runs at once: the unchanged clock deck took 405 against 832. The dout
+deck at slow_cold and +5 nH took 303 CPU-seconds with the oscillator's pair at 160 um against 292 at 80 um, two
+copies of the CI's run side by side (4% more), so most of the dout runs' 451 thread-seconds a run against 369 in
+the CI of commit 86e423f is the mix of runs, not the circuit. The fresh-clone CI of commit c8b9dff took 112 minutes
+(the trim bench 23 921 thread-seconds, 14 points at three runs), and that of commit edf2cb6 did not finish within
+CI's 120. The trapezoidal rule, tried as a further cut (on one trim deck at fast_hot, side by side in one session,
+279 CPU-seconds damped by xmu 0.49 against gear's 341), stopped a run at a clock edge in each of two CIs, undamped
+and at xmu 0.499, and was taken back (design failures, "CI time over its budget").
 
 Block budgets of the plan that the circuit misses, from the block decks in `benches/blocks/` (schematic): the OTA's
 GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator needs V_SGp + V_GSn
 + V_dsat,tail = 1.16 V at slow_cold against 1.0 V, so its tail is in triode while EN is low, its small-signal
 negative conductance g_m/2 is 0.90 of 3/R_p at fast_hot against 1 (1.03 at tt, 1.08 at slow_cold; osc_enoff.sp),
-and its 4 f_exc common mode is 7.7 mV per node at slow_cold against 4 mV (osc_cm.sp); the comparator lags the quadrature of V_LREF by 0.9 ns at
-slow_cold and draws 0.92 mA at fast_hot against 0.6 mA (comp_clk.sp); the virtual-ground ripple is 6 to 11 mV pp
-against 3 mV (channels.sp).
+and its 4 f_exc common mode is 7.7 mV per node at slow_cold against 4 mV (osc_cm.sp); the comparator lags the
+quadrature of V_LREF by 0.9 ns at slow_cold and draws 0.92 mA at fast_hot against 0.6 mA (comp_clk.sp); the
+virtual-ground ripple is 6 to 11 mV pp against 3 mV (channels.sp).
 
 ## Use
 
