@@ -283,8 +283,9 @@ is open and with which later work it comes.
      - serious
      - At most 95 minutes; model_inl's channel run holds only its four code-32 segments; the Miller fault is
        signed off with the drawn channel, so that the V_CM fault's three model runs go out together.
-     - the fresh-clone CI time in the README: 76 minutes at commit 5243de7 with the trim bench's scaled first
-       pick and the two sign-offs side by side (112 minutes at commit c8b9dff)
+     - the fresh-clone CI time in the README: 76 and 85 minutes in two runs of the same circuit (commits 5243de7
+       and 679bb22) with the trim bench's scaled first pick and the two sign-offs side by side (112 minutes at
+       commit c8b9dff)
    * - R27
      - Scaling C_f with C_ref doubles the reference loop's feedback factor and lowers its input impedance at
        f_exc, so the shares at S part (D_out about 0.91 of its value).

@@ -77,12 +77,12 @@ same 0.3% FS at every corner, from whole-circuit runs at -10, 0 and +10 nH (mode
 transistors' transfer in five points at every corner is recorded in `doc/transfer.csv` (`make transfer`, outside
 CI, commit 5243de7, extracted): it lies within 0.170% FS (fast_hot), 0.101% (tt) and 0.169% (slow_cold) of its
 end-point line. At -10, 0 and +10 nH the model's centre lies 0.07 to 0.12% FS below the transistors' at every
-corner in this run (-0.291 against -0.169% FS at slow_cold, +0.098 against +0.170 at fast_hot; model_check). Until the oscillator's PMOS loads were halved the transistors bowed 0.54% FS at fast_hot while the
-model read 0.19%; the cause, the attempts and the model's new parts are in the design failures ("Linearity at
-fast_hot"). The oscillator's pair at 160 um, which gives the tank its swing at ss, 1.08 V, 85 C, moved the bow at
-slow_cold from -0.045 to -0.169% FS (transistors) and the model's row there from 0.095 to 0.246% (the CIs of
-commits 86e423f and 5243de7); its cause is not separated (design failures, "Resolution at the hot end of the low
-supply").
+corner in this run (-0.291 against -0.169% FS at slow_cold, +0.098 against +0.170 at fast_hot; model_check). Until
+the oscillator's PMOS loads were halved the transistors bowed 0.54% FS at fast_hot while the model read 0.19%; the
+cause, the attempts and the model's new parts are in the design failures ("Linearity at fast_hot"). The
+oscillator's pair at 160 um, which gives the tank its swing at ss, 1.08 V, 85 C, moved the bow at slow_cold from
+-0.045 to -0.169% FS (transistors) and the model's row there from 0.095 to 0.246% (the CIs of commits 86e423f and
+5243de7); its cause is not separated (design failures, "Resolution at the hot end of the low supply").
 
 The stability figures come from the real cells. The TIA of each channel is split at the OTA outputs (OAP, OAN)
 from its feedback network (OUTP, OUTN), which the CMFB senses, and rovant_fe joins them. The comparator's input
@@ -92,11 +92,12 @@ deck refuses the run.
 Other figures of the same runs: the noise bench's clocked low-frequency noise gain G_lf is 12.4 (tt), 14.2
 (slow_cold) and 10.7 (fast_hot) in the sensor channel and 4.8, 5.4 and 4.1 in the reference channel, with a channel
 gain of 28.1, 31.8 and 23.2 mV/nH at the whole circuit's tank amplitude of 0.565, 0.536 and 0.580 V differential at
-dL = 0 (0.479 V and 14.8 at ss, wcs, 1.08 V, 85 C); at D_out = 1 the reference channel adds 0.14 to 0.15 of the sensor's output noise power. The largest noise
-sources are the input pair's 1/f, raised by G_lf, then the folding sinks' 1/f (XM3, XM4) and XM5's thermal noise
-folded from the odd harmonics, which ranks third at fast_hot (the bench's source lists). The OTA's low-frequency
-loop gain a0_db is 76.5 to 85.9 dB over the corners and both temperatures (stability bench); the virtual-ground
-ripple at +10 nH is 6.8 mV pp differential at tt (dout bench), against the plan's 3 mV.
+dL = 0 (0.479 V and 14.8 at ss, wcs, 1.08 V, 85 C); at D_out = 1 the reference channel adds 0.14 to 0.15 of the
+sensor's output noise power. The largest noise sources are the input pair's 1/f, raised by G_lf, then the folding
+sinks' 1/f (XM3, XM4) and XM5's thermal noise folded from the odd harmonics, which ranks third at fast_hot (the
+bench's source lists). The OTA's low-frequency loop gain a0_db is 76.5 to 85.9 dB over the corners and both
+temperatures (stability bench); the virtual-ground ripple at +10 nH is 6.8 mV pp differential at tt (dout bench),
+against the plan's 3 mV.
 
 Crossed corners (`make crossings`, outside CI, commit 3e9e9ff, 8 569 CPU-seconds with seven runs at once): every
 block's shortest deck and the noise estimate ran once at the ten crossings that the supply, temperature and
@@ -216,7 +217,11 @@ the CI of commit 86e423f is the mix of runs, not the circuit. The fresh-clone CI
 (the trim bench 23 921 thread-seconds, 14 points at three runs), and that of commit edf2cb6 did not finish within
 CI's 120. The trapezoidal rule, tried as a further cut (on one trim deck at fast_hot, side by side in one session,
 279 CPU-seconds damped by xmu 0.49 against gear's 341), stopped a run at a clock edge in each of two CIs, undamped
-and at xmu 0.499, and was taken back (design failures, "CI time over its budget").
+and at xmu 0.499, and was taken back (design failures, "CI time over its budget"). The fresh-clone CI of commit
+679bb22, which changed only documents and plots after 5243de7, took 5096 s (85 minutes, 35 352 CPU-seconds), both
+sign-offs SIGNOFF PASS with every figure of the front end's table the same; with the same decks model_check and
+model_inl took 5041 and 4925 thread-seconds against 3623 and 3466, so on this machine the CI time of one commit
+moved by 9 minutes between two runs, inside the project's 95.
 
 Block budgets of the plan that the circuit misses, from the block decks in `benches/blocks/` (schematic): the OTA's
 GBW is about 195 MHz against 300 MHz (ota_gain.sp), kept lower for phase margin; the oscillator needs V_SGp + V_GSn
