@@ -384,8 +384,8 @@ def plot_inl(path, sweeps, douts, checks, label):
 def run_label(name):
     """A run folder's corner, with its supply and temperature on a second line where the run sets them."""
     corner, at, _ = parse_run(name)
-    settings = [f"{at['vdd']:g} V" if key == "vdd" else f"{at['temp']:g} C" for key in ("vdd", "temp") if key in at]
-    return "\n".join([corner] + ([", ".join(settings)] if settings else []))
+    settings = ", ".join(f"{at[key]:g} {unit}" for key, unit in (("vdd", "V"), ("temp", "C")) if key in at)
+    return f"{corner}\n{settings}" if settings else corner
 
 
 def plot_noise(path, rows, label):

@@ -69,6 +69,7 @@ C {devices/lab_pin.sym} 660 -370 0 0 {name=l44 lab=VSS}
 T {NMOS pair on a current tail, not a pair with grounded sources: that pair loaded the tank common mode,} -340 -495 0 0 0.15 0.15 {}
 T {turned the sensor coil by -4.3 deg (coil R gives +2.9) and put 15 mV of 4 f_exc on both nodes. L 1u: lower V_T} -340 -480 0 0 0.15 0.15 {}
 T {160u: a low V_GS leaves the tail V_DS when the common mode is low (ss, 1.08 V, 85 C: tank 0.479 V, 0.449 with 80u); 4 f_exc 3.4 mV at tt} -340 -510 0 0 0.15 0.15 {}
+T {its cost: the transistors' INL at slow_cold 0.169% FS (0.045 with 80u), cause not separated} -340 -525 0 0 0.15 0.15 {}
 T {PMOS loads 100u: gate at the tank common mode through 2 x 52k, held by 1.35 pF to VDD (pole 4.5 MHz, 11x below f_exc);} -20 -460 0 0 0.15 0.15 {}
 T {a diode at DC that sets V_CM = VDD - V_SG (0.46 V at slow_cold, 0.82 V at fast_hot), a current source at f_exc} -20 -445 0 0 0.15 0.15 {}
 T {not 200u: at fast_hot it left saturation at each node's peak, a harmonic of that node alone (D_out INL 0.54% FS)} 240 -425 0 0 0.15 0.15 {}
